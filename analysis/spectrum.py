@@ -1,0 +1,69 @@
+# ----------------------------------------------------------------------------
+# spectrum.py : SFDR of a coherent record, least-squares tone fit
+# ----------------------------------------------------------------------------
+import math
+
+import numpy as np
+
+
+class RecordError(ValueError):
+    pass
+
+
+def _record(samples, least):
+    x = np.asarray(samples, dtype=float)
+    if x.ndim != 1 or x.size < least:
+        raise RecordError(f"a record needs at least {least} samples, got {x.size}")
+    if not np.all(np.isfinite(x)):
+        raise RecordError("the record holds a value that is not finite")
+    return x
+
+
+def sfdr_db(samples, cycles):
+    """SFDR of a coherent record holding exactly `cycles` periods of one tone.
+
+    Returns (sfdr_db, spur_bin). DC is left out; the spur is the largest
+    other bin up to Nyquist.
+    """
+    x = _record(samples, 8)
+    n = x.size
+    if not 0 < cycles < n / 2 or cycles != int(cycles):
+        raise RecordError(f"{cycles} cycles do not fit a coherent record of {n}")
+    power = np.abs(np.fft.rfft(x - x.mean())) ** 2
+    tone = power[cycles]
+    if tone <= 0.0:
+        raise RecordError("the record has no tone at its bin")
+    others = power.copy()
+    others[0] = 0.0
+    others[cycles] = 0.0
+    spur_bin = int(np.argmax(others))
+    spur = others[spur_bin]
+    if spur <= 0.0:
+        return math.inf, spur_bin
+    return 10.0 * math.log10(tone / spur), spur_bin
+
+
+def fit_tone(times, samples, frequency):
+    """Least-squares fit of DC, slope and one tone of known frequency.
+
+    Returns (amplitude, phase, dc, slope) for
+    y = dc + slope * t + amplitude * cos(2 pi f t + phase).
+    """
+    y = _record(samples, 4)
+    t = _record(times, 4)
+    if t.size != y.size:
+        raise RecordError(f"{t.size} times against {y.size} samples")
+    if not np.all(np.diff(t) > 0):
+        raise RecordError("sample times do not increase")
+    if not frequency > 0.0:
+        raise RecordError(f"tone frequency {frequency} is not positive")
+
+    centre = 0.5 * (t[0] + t[-1])
+    w = 2.0 * math.pi * frequency
+    basis = np.column_stack([np.ones_like(t), t - centre, np.cos(w * t), np.sin(w * t)])
+    if np.linalg.matrix_rank(basis) < 4:
+        raise RecordError("the record is too short to tell the tone from DC and slope")
+    (dc, slope, c, s), *_ = np.linalg.lstsq(basis, y, rcond=None)
+    amplitude = math.hypot(c, s)
+    phase = math.atan2(-s, c)
+    return amplitude, phase, dc - slope * centre, slope

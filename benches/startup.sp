@@ -1,0 +1,46 @@
+CAVNUL startup bench
+* ----------------------------------------------------------------------------
+* startup.sp : power-up ramp, reset state and release, whole circuit
+* ----------------------------------------------------------------------------
+.include harness.inc
+
+* The supply ramps from zero in 200 ns while the sequencer is held in reset;
+* rst_n rises at 350 ns, so period 0 starts at 362.5 ns.
+.param code = 3
+.param vicm = 0.45
+.param trel = 350n
+
+* ---- supply ramp, bias current, reset --------------------------------------
+vsup  vsup 0 pwl(0 0 200n {vdd})
+rsup  vsup vdd 0.2
+iref  vdd iref pwl(0 0 200n 20u)
+riref vdd iref 10meg
+vrst  rst_n 0 pwl(0 0 {trel} 0 {trel+0.1n} {vdd})
+
+* ---- input at its common mode, 500 ohm a side --------------------------------
+vinp  inp_s 0 pwl(0 0 200n {vicm})
+vinn  inn_s 0 pwl(0 0 200n {vicm})
+rinp  inp_s inp 500
+rinn  inn_s inn 500
+
+.options klu
+.tran 0.5n 500n
+.save v(xtop.samp_p) v(xtop.samp_n) v(xtop.vrst) v(xtop.vcm) v(vdd)
+
+.control
+* The bridges would cut trtol to 1 for the whole circuit; keep the default.
+set xtrtol=7
+run
+let sampcm = (v(xtop.samp_p) + v(xtop.samp_n)) / 2
+let vrstv = v(xtop.vrst)
+let vcmv = v(xtop.vcm)
+meas tran cm_reset find sampcm at=340n
+meas tran cm_v find sampcm at=450n
+meas tran vrst_v find vrstv at=450n
+meas tran vcm_v find vcmv at=450n
+echo "cm_reset_v = $&cm_reset"
+echo "cm_v = $&cm_v"
+echo "vrst_v = $&vrst_v"
+echo "vcm_v = $&vcm_v"
+.endc
+.end

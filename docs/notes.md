@@ -1,0 +1,36 @@
+# CAVNUL design notes
+
+Each design failure met while building the first whole circuit, with its cause and its fix.
+Figures come from schematic simulations at the corner named.
+
+## 1. Transconductor and bias
+
+| failure | cause | fix |
+|---|---|---|
+| vcm was 0.29 V at ss_cold and 0.79 V at ff_hot | the first divider, a triode PMOS over a triode NMOS, starved its PMOS when slow and cold | a diode PMOS over a diode NMOS, whose threshold shifts largely cancel, with a replica level shift and followers at equal current density |
+| the input pair had no headroom at L >= 0.5 um | pfet_01v8's threshold is about 1.1 V at ss_cold, so the pair's source would sit above 1.62 V | input pair at L = 0.15 um |
+| input tail in triode at ss_cold (-35 mV margin) | L = 1 um tail units have a Vdsat of 0.14 V | L = 0.5 um units at three times the width (Vdsat 0.07 V) |
+| CMFB sense tails 8 mV inside triode at ss_cold | sense devices too narrow | W from 4 to 8 um |
+| output common mode 19 mV below vcm at ss_cold | the tail current falls 14 % there and a 12 uA CMFB share had too little loop gain | a 24 uA share with 16 uA sense tails, fold sinks trimmed to 58 uA; now within 7 mV at all three corners |
+| vrst output resistance 1.1 kohm at ff_hot | 60 uA follower | 80 uA follower |
+| a scratch bench read vcm at 0.70 V | its hold sources were referred to the vcm node, so the transconductor's output current flowed into vcm | sources written as expressions that draw no current from vcm |
+| anomalous gm of a pfet at L = 0.15 um with 2 um fingers; a BSIM parameter check failing at L = 2 um with 1 um fingers at -40 C | model bin edges | both finger widths avoided |
+| `meas` refused after `.noise` | ngspice does not measure noise sweeps | a single-point noise sweep at 1 MHz |
+
+## 2. Readout and sequencer
+
+| failure | cause | fix |
+|---|---|---|
+| co-simulation hung after the initial transient solution | the Icarus bridge of d_cosim hangs on a port wider than 32 bits (33 hangs, 32 runs) | the wrapper's 41 outputs split into a 9-bit and a 32-bit port, in the same order |
+| 2 ns from a bridge input to its output | adc_bridge delays and d_cosim's own delay default to 1 ns | 1 ps on both |
+| bench arithmetic voided a run | ngspice's `.control` has no `min([a, b])` and cannot read netlist `.meas` results in `let` | all measures inside `.control`, the reset check counted in a loop |
+| follower output pinned at vdd at ss_cold | pfet_01v8 at L = 0.35 to 1 um needs Vsg of 1.03 to 1.27 V at 40 uA, leaving the load in triode | follower at L = 0.15 um, W = 320 um, near weak inversion |
+| readout did not settle in 10 ns at 40 uA | the follower's gate capacitance (about 0.23 pF) loads its output because the bus holds the gate still (tau about 1.3 ns), and output steps kick vbsf through the loads' gate-drain capacitance | 50 uA a side; the vbsf kick is common mode, so only the differential output settles in time |
+
+## 3. Whole circuit
+
+| failure | cause | fix |
+|---|---|---|
+| the startup bench read a sampling common mode of 0.08 V, 100 ns after release (tt) | the follower gate node vx of the vcm and vrst followers charged from a 2 uA source into 0.8 pF of filter plus the followers' gates, about 2.5 mV/ns, so vcm and vrst were still near zero 250 ns after the supply ramp | vx source raised to 8 uA (its diode and the current taken back from the divider scaled with it, so vcm is unchanged) and the filter MIM cut to 0.2 pF; cm_v is now 0.545 V at tt |
+| the first impulse analysis stopped at "period edges must increase" | at power-up all five unit-1 lines rise together into the reset state, which gave five equal edges | edges up to the last such cluster are dropped; a test covers it |
+| a whole-circuit impulse run took 6.7 minutes | with any XSPICE bridge in the circuit ngspice cuts trtol from 7 to 1 for every device, so the time step was several times smaller than needed | the whole-circuit decks `set xtrtol=7`; the run takes 3.8 minutes and moved the null by 1e-5 fs and the attenuation by 0.1 dB |
