@@ -22,6 +22,7 @@ BANKS = 5
 PULSES = 5
 SPACING = 7
 BASELINE = 10
+IREF = 20e-6
 
 
 def period_edges(vectors, level):
@@ -150,6 +151,8 @@ def main():
     t0, t1 = edges[first_pulse], edges[first_pulse + span]
     energy = integrals(time, vectors["psupply"], [t0, t1])[0]
     figures.append(("power_mw", 1e3 * energy / (t1 - t0)))
+    # the bench current is drawn from the same supply and counted in power_mw
+    figures.append(("power_iref_mw", 1e3 * vdd * IREF))
 
     print(nulls.format_figures(figures))
     return 0

@@ -3,10 +3,12 @@
 # ----------------------------------------------------------------------------
 """Supply rejection of the supply bench's two tones, read from SIGNOFF_DIR.
 
-The output tone is fitted by least squares with DC and slope over whole tone
+The differential output tone is fitted by least squares with DC and slope over whole tone
 cycles after the tone has settled, once the bank-by-bank offset pattern,
 taken before the input pulse, is subtracted. It is referred to the input by
-the gain that the same run's pulse measured at the tone's frequency.
+the gain that the same run's pulse measured at the tone's frequency. The same
+fit on the positive output alone shows that the tone reached the circuit,
+because a symmetric schematic rejects it differentially almost in full.
 """
 
 import math
@@ -45,11 +47,19 @@ def rejection_db(edges, samples, pulse, base, taps, frequency, begin, fit):
 
 def main():
     vdd = env_float("SIGNOFF_VDD")
-    edges, charge, samples = periods(read_wrdata(run_file("supply.dat")), vdd)
+    vectors = read_wrdata(run_file("supply.dat"))
+    edges, charge, samples = periods(vectors, vdd)
     pulse, base, taps = single_response(samples, charge)
     for name, frequency, begin, fit in TONES:
         value = rejection_db(edges, samples, pulse, base, taps, frequency, begin, fit)
         print(f"{name} = {value:.6g}")
+
+    vectors["vout"] = vectors["voutp"]
+    edges, charge, samples = periods(vectors, vdd)
+    pulse, base, taps = single_response(samples, charge)
+    name, frequency, begin, fit = TONES[0]
+    value = rejection_db(edges, samples, pulse, base, taps, frequency, begin, fit)
+    print(f"outp_{name} = {value:.6g}")
     return 0
 
 

@@ -4,11 +4,12 @@ CAVNUL startup bench
 * ----------------------------------------------------------------------------
 .include harness.inc
 
-* The supply ramps from zero in 200 ns while the sequencer is held in reset;
-* rst_n rises at 350 ns, so period 0 starts at 362.5 ns.
+* The supply ramps from zero in 200 ns while the sequencer is held in reset.
+* The bias needs about 0.6 us after the ramp to bring vcm and vrst up, so
+* rst_n rises at 1 us and period 0 starts at 1012.5 ns.
 .param code = 3
 .param vicm = 0.45
-.param trel = 350n
+.param trel = 1000n
 
 * ---- supply ramp, bias current, reset --------------------------------------
 vsup  vsup 0 pwl(0 0 200n {vdd})
@@ -24,7 +25,7 @@ rinp  inp_s inp 500
 rinn  inn_s inn 500
 
 .options klu
-.tran 0.5n 500n
+.tran 0.5n 1150n
 .save v(xtop.samp_p) v(xtop.samp_n) v(xtop.vrst) v(xtop.vcm) v(vdd)
 
 .control
@@ -34,10 +35,10 @@ run
 let sampcm = (v(xtop.samp_p) + v(xtop.samp_n)) / 2
 let vrstv = v(xtop.vrst)
 let vcmv = v(xtop.vcm)
-meas tran cm_reset find sampcm at=340n
-meas tran cm_v find sampcm at=450n
-meas tran vrst_v find vrstv at=450n
-meas tran vcm_v find vcmv at=450n
+meas tran cm_reset find sampcm at=990n
+meas tran cm_v find sampcm at=1100n
+meas tran vrst_v find vrstv at=1100n
+meas tran vcm_v find vcmv at=1100n
 echo "cm_reset_v = $&cm_reset"
 echo "cm_v = $&cm_v"
 echo "vrst_v = $&vrst_v"

@@ -49,6 +49,7 @@ set xtrtol=7
 run
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
+let voutp = v(outp)
 let strobe = v(strobe)
 let s1_0 = v(xtop.g_s1_0)
 let s1_1 = v(xtop.g_s1_1)
@@ -58,6 +59,6 @@ let s1_4 = v(xtop.g_s1_4)
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata supply.dat vin vout strobe s1_0 s1_1 s1_2 s1_3 s1_4
+wrdata supply.dat vin vout voutp strobe s1_0 s1_1 s1_2 s1_3 s1_4
 .endc
 .end

@@ -85,9 +85,10 @@ def synthetic_run(folder, a=1.375, a_bank2=None, pole=0.08, sign=1.0, swap_strob
         vout[inside] = bus[k] * (1.0 + 0.2 * (k % 5 - 2))
         vout[settled] = bus[k]
     vectors["vout"] = vout
+    vectors["voutp"] = 0.5 * vout
     vectors["psupply"] = np.full_like(t, 1.8e-3)
 
-    names = ["time", "vin", "vout", "strobe", "psupply"] + [f"s1_{b}" for b in range(5)]
+    names = ["time", "vin", "vout", "voutp", "strobe", "psupply"] + [f"s1_{b}" for b in range(5)]
     data = np.column_stack([vectors[name] for name in names])
     with open(folder / name, "w", encoding="ascii") as handle:
         handle.write(" ".join(names) + "\n")

@@ -28,6 +28,7 @@ def test_designed_filter_gives_designed_null(tmp_path):
     # the bus pole's tail of one pulse reaches the next window at about -90 dB
     assert fig["image_dbc"] < -80
     assert fig["power_mw"] == pytest.approx(1.8, rel=1e-6)
+    assert fig["power_iref_mw"] == pytest.approx(0.036, rel=1e-6)
     assert abs(fig["a_error_pct"]) < 0.01
 
 

@@ -39,6 +39,8 @@ def test_known_rejections(tmp_path):
     assert result.returncode == 0, result.stderr
     assert fig["psrr_db"] == pytest.approx(40.0, abs=0.05)
     assert fig["psrr10_db"] == pytest.approx(30.0, abs=0.05)
+    # half the tone at half the gain on one side
+    assert fig["outp_psrr_db"] == pytest.approx(40.0, abs=0.05)
 
 
 def test_rejections_in_the_other_order(tmp_path):

@@ -95,24 +95,24 @@ C {lab_pin.sym} 180 620 0 0 {name=l149 lab=vcm0}
 C {lab_pin.sym} 220 650 0 1 {name=l150 lab=vss}
 C {lab_pin.sym} 220 620 0 1 {name=l151 lab=vss}
 T {divider bottom diode} 140 670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 620 0 0 {name=M14 L=0.5 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 620 620 0 0 {name=M14 L=0.5 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 650 0 1 {name=l152 lab=vx}
 C {lab_pin.sym} 600 620 0 0 {name=l153 lab=vbp}
 C {lab_pin.sym} 640 590 0 1 {name=l154 lab=vdd}
 C {lab_pin.sym} 640 620 0 1 {name=l155 lab=vdd}
-T {8 uA: slews vx up in about 70 ns} 560 670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 620 0 0 {name=M15 L=1 W=48 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {2 uA} 560 670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 620 0 0 {name=M15 L=1 W=12 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 590 0 1 {name=l156 lab=vx}
 C {lab_pin.sym} 1020 620 0 0 {name=l157 lab=vx}
 C {lab_pin.sym} 1060 650 0 1 {name=l158 lab=vcm0}
 C {lab_pin.sym} 1060 620 0 1 {name=l159 lab=vss}
 T {low density: shifts vcm down} 980 670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 620 0 0 {name=M16 L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 620 0 0 {name=M16 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 590 0 1 {name=l160 lab=vcm0}
 C {lab_pin.sym} 1440 620 0 0 {name=l161 lab=iref}
 C {lab_pin.sym} 1480 650 0 1 {name=l162 lab=vss}
 C {lab_pin.sym} 1480 620 0 1 {name=l163 lab=vss}
-T {takes back the 8 uA} 1400 670 0 0 0.2 0.2 {}
+T {takes back the 2 uA} 1400 670 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1880 620 0 0 {name=M17 L=1 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1900 590 0 1 {name=l164 lab=vdd}
 C {lab_pin.sym} 1860 620 0 0 {name=l165 lab=vx}
@@ -141,10 +141,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 880 0 0 {name=C1 model=cap_mim_m3_1 W=20 
 C {lab_pin.sym} 1040 850 0 0 {name=l180 lab=vcm0}
 C {lab_pin.sym} 1040 910 0 0 {name=l181 lab=vss}
 T {divider filter} 980 930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 880 0 0 {name=C4 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 880 0 0 {name=C4 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1460 850 0 0 {name=l182 lab=vx}
 C {lab_pin.sym} 1460 910 0 0 {name=l183 lab=vss}
-T {follower gate filter, 0.2 pF} 1400 930 0 0 0.2 0.2 {}
+T {follower gate filter, 0.1 pF: vx charges from 2 uA} 1400 930 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 880 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
 C {lab_pin.sym} 1880 850 0 0 {name=l184 lab=vcm}
 C {lab_pin.sym} 1880 910 0 0 {name=l185 lab=vss}

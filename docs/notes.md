@@ -31,6 +31,6 @@ Figures come from schematic simulations at the corner named.
 
 | failure | cause | fix |
 |---|---|---|
-| the startup bench read a sampling common mode of 0.08 V, 100 ns after release (tt) | the follower gate node vx of the vcm and vrst followers charged from a 2 uA source into 0.8 pF of filter plus the followers' gates, about 2.5 mV/ns, so vcm and vrst were still near zero 250 ns after the supply ramp | vx source raised to 8 uA (its diode and the current taken back from the divider scaled with it, so vcm is unchanged) and the filter MIM cut to 0.2 pF; cm_v is now 0.545 V at tt |
+| the startup bench read a sampling common mode of 0.08 V, 100 ns after a release 150 ns after the supply ramp (tt) | the follower gate node vx of the vcm and vrst followers charges from a 2 uA source into 0.8 pF of filter plus the followers' gates, about 2.5 mV/ns, so vcm and vrst were still near zero | a first fix raised that source to 8 uA and took the same current back from the divider; cm_v became 0.545 V at tt, but the two mirrors' error current, four times larger, pulled vcm down to 0.43 V at ss_cold, so it was undone. Instead the vx filter MIM was cut from 0.8 pF to 0.1 pF, which leaves every DC level as it was, and the reset is held until 1 us after the supply starts (0.8 us after the ramp ends); cm_v is then 0.546 V at tt and 0.474 V at ss_cold, and that hold time is stated in the README |
 | the first impulse analysis stopped at "period edges must increase" | at power-up all five unit-1 lines rise together into the reset state, which gave five equal edges | edges up to the last such cluster are dropped; a test covers it |
 | a whole-circuit impulse run took 6.7 minutes | with any XSPICE bridge in the circuit ngspice cuts trtol from 7 to 1 for every device, so the time step was several times smaller than needed | the whole-circuit decks `set xtrtol=7`; the run takes 3.8 minutes and moved the null by 1e-5 fs and the attenuation by 0.1 dB |
