@@ -26,6 +26,7 @@ Figures come from schematic simulations at the corner named.
 | bench arithmetic voided a run | ngspice's `.control` has no `min([a, b])` and cannot read netlist `.meas` results in `let` | all measures inside `.control`, the reset check counted in a loop |
 | follower output pinned at vdd at ss_cold | pfet_01v8 at L = 0.35 to 1 um needs Vsg of 1.03 to 1.27 V at 40 uA, leaving the load in triode | follower at L = 0.15 um, W = 320 um, near weak inversion |
 | readout did not settle in 10 ns at 40 uA | the follower's gate capacitance (about 0.23 pF) loads its output because the bus holds the gate still (tau about 1.3 ns), and output steps kick vbsf through the loads' gate-drain capacitance | 50 uA a side; the vbsf kick is common mode, so only the differential output settles in time |
+| at 50 uA the differential readout settled in 10.8 ns at ff_hot, against the 10 ns that the strobe's falling edge leaves after a read begins (sfcheck bench) | follower gm too low for the bus and load at 125 C | 60 uA a side (loads W = 120 um): 8.2, 9.1 and 7.6 ns at tt, ff_hot and ss_cold, load headroom 57 mV at ss_cold; the follower now takes 0.21 mW at tt, over its 0.2 mW share of the plan's budget |
 
 ## 3. Whole circuit
 
