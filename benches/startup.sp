@@ -35,13 +35,13 @@ run
 let sampcm = (v(xtop.samp_p) + v(xtop.samp_n)) / 2
 let vrstv = v(xtop.vrst)
 let vcmv = v(xtop.vcm)
-meas tran cm_reset find sampcm at=990n
-meas tran cm_v find sampcm at=1100n
-meas tran vrst_v find vrstv at=1100n
-meas tran vcm_v find vcmv at=1100n
-echo "cm_reset_v = $&cm_reset"
-echo "cm_v = $&cm_v"
-echo "vrst_v = $&vrst_v"
-echo "vcm_v = $&vcm_v"
+meas tran cm_in_reset find sampcm at=990n
+meas tran cm_after find sampcm at=1100n
+meas tran vrst_after find vrstv at=1100n
+meas tran vcm_after find vcmv at=1100n
+echo "cm_reset_v = $&cm_in_reset"
+echo "cm_v = $&cm_after"
+echo "vrst_v = $&vrst_after"
+echo "vcm_v = $&vcm_after"
 .endc
 .end

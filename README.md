@@ -28,9 +28,44 @@ same RC. Disabled eighths of the weight-a unit never sample and carry no weight.
 The table below gives every locked row of the specification. Values come from the schematic
 (all blocks as transistors with junction areas and estimated wire loads, the sequencer
 co-simulated); no bank has been drawn yet, so rows that the specification judges on the
-extracted bank are held to the schematic until then and stay open. RESULTS_SOURCE
+extracted bank are held to the schematic until then and stay open. Every value is the worst over the
+row's corners and samples in one run: `signoff run signoff/cavnul.toml` on a clean clone on
+2026-12-23, the CI run of this circuit (SIGNOFF OPEN, with only the rows of parts not built yet
+open).
 
-RESULTS_TABLE
+| row | limit | worst value | where | source |
+|---|---|---|---|---|
+| null_000: null frequency, code 000 | 0.3233 to 0.3433 fs | 0.33351 fs (0.33343 to 0.33351) | ff_hot | schematic |
+| null_111: null frequency, code 111 | 0.4334 to 0.4534 fs | 0.44594 fs (0.44459 to 0.44594) | ff_hot | schematic |
+| atten: attenuation at the designed null, codes 000, 011, 111 | >= 40 dB | 49.7 dB (49.7 to 62.7) | ff_hot, code 000 | schematic |
+| atten_mismatch: the same, 8 fixed-seed samples | >= 34 dB | 51.4 dB (51.4 to 63.7) | tt, code 000, sample 5 | schematic |
+| psrr: 20 mV, 1 MHz supply tone, input-referred | >= 40 dB | 214.6 dB | ff_hot | schematic; the nominal circuit is symmetric, so only the mismatch row is a real figure |
+| psrr_mismatch: the same, 8 samples | >= 40 dB | 56.1 dB (56.1 to 81.8) | tt, sample 5 | schematic |
+| sfdr: fs/16 tone, 100 mVpp, code 000 | >= 44 dB | 54.7 dB (54.7 to 62.2) | ss_cold | schematic |
+| power: analog blocks and drivers, bench current included | <= 9 mW | 1.14 mW | tt, code 111 | schematic |
+| model_agreement | <= 0.005 fs | not measured | | the model is not built yet |
+| hold_leakage: tap shift over 45 ns at 125 C | <= 0.2 % | 0.035 % | ff_hot | schematic |
+| function_typical: null error at code 011 | <= 0.01 fs | 0.00011 fs | tt | schematic |
+| function: null error at code 011, every corner | <= 0.01 fs | 0.00014 fs | ff_hot | schematic |
+| cmfb_stability: CM loop phase margin, lightest load | >= 60 deg | 83.8 deg | ss_cold | schematic |
+| startup: sampling CM 100 ns after release | 0.45 to 0.65 V | 0.474 V (0.474 to 0.609) | ss_cold | schematic |
+| bbm_gap: break-before-make gap | 0 to 150 ps | 38.7 ps (38.7 to 91.1) | ff_hot | schematic |
+| seq_bench, seq_reset, seq_route, seq_setup, seq_hold | as locked | not measured | | the sequencer's bench, reset test and flow are not built yet |
+| atten_111_typical (stretch) | >= 55 dB | 60.0 dB | tt | schematic |
+| psrr_10mhz (stretch) | >= 30 dB | 169.5 dB | ff_hot | schematic, symmetric as psrr |
+| a_error (reported) | none | 0.043 to 0.57 % | ss_cold code 011 to ff_hot code 111 | schematic |
+| gm_noise (reported), a .noise estimate | none | 30.2 to 42.9 nV/rtHz | ss_cold to ff_hot | schematic |
+| bank_area (reported) | none | not measured | | the bank is not drawn yet |
+
+The project adds three rows of its own for the second review of the plan; they were met in the
+same run: atten_worst_phase (the worst single bank phase, at least 40 dB) at 48.1 dB (ff_hot,
+code 000), read_settle (readout settled to 0.01 % within 10 ns) at 9.06 ns (ff_hot), and
+strobe_lead (strobe falls one tick before the read ends) at 5.0 ns.
+
+The figure below shows the mean of the five phase responses of the same run at tt, with the
+designed nulls dotted.
+
+![Impulse response at tt](docs/response_tt.png)
 
 ## 2. Use
 
@@ -77,10 +112,20 @@ The project needs these tools, which the machine image provides:
 
 ## 5. CI time
 
-Each whole-circuit bench was timed once at tt on the 8-core machine, with other simulations
-running beside it. The plan's budget is given for comparison.
+The times below are those of the CI run named above, taken from each run's log files, with
+eight simulations sharing the 8 cores. The plan's budget is given for comparison.
 
-CI_TABLE
+| bench | runs | minutes a run | CPU-minutes | plan: runs, minutes a run, CPU-minutes |
+|---|---|---|---|---|
+| impulse | 9 corner + 24 mismatch | 4.1 | 135 | 33, 4, 132 |
+| supply | 3 corner + 8 mismatch | 8.5 | 94 | 11, 8, 88 |
+| sine | 3 | 6.2 | 19 | 3, 6, 18 |
+| startup | 3 | 1.8 | 5 | part of the small benches |
+| drivers, hold, cmfb, noise, sfcheck, seqcheck | 16 | 0.7 at most | 3 | about 30, 1, 40 |
+| model | not built | | | 8, 3, 24 |
+
+The whole `.ci/run` took 33.5 minutes on 8 cores (254 CPU-minutes). On a 2-core machine the
+same run would take over two hours, past CI's limit.
 
 ## 6. Files
 
