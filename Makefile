@@ -40,7 +40,7 @@ $(SEQ_VVP): rtl/cavnul_seq.sv rtl/cavnul_seq_cosim.sv
 
 # ---- simulation -------------------------------------------------------------
 sim: all
-	signoff sim signoff/cavnul.toml impulse --corner tt --at code=3
+	signoff sim signoff/cavnul.toml impulse --corner tt --at code=3 --samples 0
 
 # ---- tests and sign-off ----------------------------------------------------
 test: all pytest signoff pending

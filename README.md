@@ -27,11 +27,11 @@ same RC. Disabled eighths of the weight-a unit never sample and carry no weight.
 
 The table below gives every locked row of the specification. Values come from the schematic
 (all blocks as transistors with junction areas and estimated wire loads, the sequencer
-co-simulated); no bank has been drawn yet, so rows that the specification judges on the
-extracted bank are held to the schematic until then and stay open. Every value is the worst over the
-row's corners and samples in one run: `signoff run signoff/cavnul.toml` on a clean clone on
-2026-12-23, the CI run of this circuit (SIGNOFF OPEN, with only the rows of parts not built yet
-open).
+co-simulated). No bank has been drawn yet, so the rows that the specification judges on the
+extracted bank are held to the schematic until then, and the drawn bank stays on the pending
+list. Every value is the worst over the row's corners and samples in one run,
+`signoff run signoff/cavnul.toml` on a clean clone on 2026-12-23, the CI run of this circuit,
+which ended SIGNOFF OPEN with only the rows of parts not built yet open.
 
 | row | limit | worst value | where | source |
 |---|---|---|---|---|
@@ -61,6 +61,19 @@ The project adds three rows of its own for the second review of the plan; they w
 same run: atten_worst_phase (the worst single bank phase, at least 40 dB) at 48.1 dB (ff_hot,
 code 000), read_settle (readout settled to 0.01 % within 10 ns) at 9.06 ns (ff_hot), and
 strobe_lead (strobe falls one tick before the read ends) at 5.0 ns.
+
+The plan's budgets that a bench prints are given below from the same run, at tt and at the
+corner where they are tightest.
+
+| budget | plan | tt | worst corner |
+|---|---|---|---|
+| least sampling-switch overdrive (sine, code 000) | about 0.1 V or more | 0.37 V | 0.19 V, ss_cold |
+| top of the sampling node (sine) | <= 0.66 V | 0.60 V | 0.66 V, ff_hot (0.53 V at ss_cold) |
+| least headroom, Vsd - Vdsat of input tail, CMFB tails, follower loads (sine) | >= 50 mV | 411 mV | 72 mV, ss_cold (input tail) |
+| sampling-node common mode (impulse) | vcm, 0.45 to 0.65 V | 0.548 V | 0.475 V, ss_cold |
+| vrst against vcm (impulse) | within 10 mV | 1.3 mV | 1.7 mV, ss_cold |
+| vcm (impulse) | 0.55 V at 1.8 V, 0.50 V at 1.62 V, +-0.03 V | 0.540 V | 0.472 V, ss_cold |
+| power (impulse, code 111) | about 2 mW aimed | 1.14 mW | |
 
 The figure below shows the mean of the five phase responses of the same run at tt, with the
 designed nulls dotted.
