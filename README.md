@@ -137,8 +137,9 @@ eight simulations sharing the 8 cores. The plan's budget is given for comparison
 | drivers, hold, cmfb, noise, sfcheck, seqcheck | 16 | 0.7 at most | 3 | about 30, 1, 40 |
 | model | not built | | | 8, 3, 24 |
 
-The whole `.ci/run` took 33.5 minutes on 8 cores (254 CPU-minutes). On a 2-core machine the
-same run would take over two hours, past CI's limit.
+The whole `.ci/run` took 33.5 minutes on 8 cores (254 CPU-minutes), and 38.0 minutes in a
+second clean-clone run of the final sources, which gave the same figures. On a 2-core machine
+the same run would take over two hours, past CI's limit.
 
 ## 6. Files
 
