@@ -42,6 +42,26 @@ def period_edges(vectors, level):
     return edges
 
 
+def baseline_before(samples, start):
+    """Bank-by-bank output offsets over the periods just before a pulse."""
+    first = start - BASELINE
+    if first < 0:
+        raise RunError("no room for the baseline before the first pulse")
+    return bank_baseline(samples, first, BASELINE, BANKS)
+
+
+def pulse_window(samples, charge, base, start):
+    """Output less its bank offsets, and the input charge, over one pulse's window."""
+    stop = start + SPACING
+    window = samples[start:stop]
+    if window.size != SPACING or np.any(np.isnan(window)):
+        raise RunError(f"the response of the pulse at period {start} is cut short")
+    q = charge[start:stop]
+    if q[0] == 0.0 or abs(q[1:]).sum() >= abs(q[0]):
+        raise RunError("a pulse's later charge is not smaller than its first")
+    return window - np.array([base[k % BANKS] for k in range(start, stop)]), q
+
+
 def phase_responses(samples, charge):
     """Response to unit charge in a period of each bank phase, from the five pulses.
 
@@ -50,27 +70,14 @@ def phase_responses(samples, charge):
     out with that phase's own response.
     """
     starts = pulse_periods(charge, PULSES, SPACING)
-    first = starts[0] - BASELINE
-    if first < 0:
-        raise RunError("no room for the baseline before the first pulse")
-    base = bank_baseline(samples, first, BASELINE, BANKS)
+    base = baseline_before(samples, starts[0])
     if sorted(start % BANKS for start in starts) != list(range(BANKS)):
         raise RunError("the pulses do not cover every bank phase once")
-
-    windows = {}
-    for start in starts:
-        stop = start + SPACING
-        window = samples[start:stop]
-        if window.size != SPACING or np.any(np.isnan(window)):
-            raise RunError(f"the response of the pulse at period {start} is cut short")
-        offsets = np.array([base[k % BANKS] for k in range(start, stop)])
-        windows[start % BANKS] = (window - offsets, charge[start:stop])
+    windows = {start % BANKS: pulse_window(samples, charge, base, start) for start in starts}
 
     taps = np.zeros((BANKS, SPACING))
     for n in range(SPACING):
         for phase, (response, q) in windows.items():
-            if q[0] == 0.0 or abs(q[1:]).sum() >= abs(q[0]):
-                raise RunError("a pulse's later charge is not smaller than its first")
             later = sum(q[m] * taps[(phase + m) % BANKS, n - m] for m in range(1, n + 1))
             taps[phase, n] = (response[n] - later) / q[0]
     return [(phase, taps[phase]) for phase in range(BANKS)]
@@ -79,17 +86,8 @@ def phase_responses(samples, charge):
 def single_response(samples, charge):
     """Response to unit charge of one pulse, taken as time-invariant."""
     start = pulse_periods(charge, 1, SPACING)[0]
-    first = start - BASELINE
-    if first < 0:
-        raise RunError("no room for the baseline before the pulse")
-    base = bank_baseline(samples, first, BASELINE, BANKS)
-    window = samples[start:start + SPACING]
-    if window.size != SPACING or np.any(np.isnan(window)):
-        raise RunError(f"the response of the pulse at period {start} is cut short")
-    q = charge[start:start + SPACING]
-    if q[0] == 0.0 or abs(q[1:]).sum() >= abs(q[0]):
-        raise RunError("the pulse's later charge is not smaller than its first")
-    response = window - np.array([base[k % BANKS] for k in range(start, start + SPACING)])
+    base = baseline_before(samples, start)
+    response, q = pulse_window(samples, charge, base, start)
     taps = np.zeros(SPACING)
     for n in range(SPACING):
         later = sum(q[m] * taps[n - m] for m in range(1, n + 1))
