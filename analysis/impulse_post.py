@@ -112,13 +112,13 @@ def largest_image_dbc(responses, f):
     return 20.0 * math.log10(max(worst, 1e-300) / abs(mean.sum()))
 
 
-def periods(vectors, vdd):
-    """Period edges, input charge a period and output a period of one run."""
+def periods(vectors, vdd, output="vout"):
+    """Period edges, input charge a period and one output a period of a run."""
     time = vectors["time"]
     edges = period_edges(vectors, vdd / 2)
     charge = integrals(time, vectors["vin"], edges)
     falls = crossings(time, vectors["strobe"], vdd / 2, rising=False)
-    samples = outputs_by_period(time, vectors["vout"], falls, edges)
+    samples = outputs_by_period(time, vectors[output], falls, edges)
     return edges, charge, samples
 
 

@@ -3,9 +3,9 @@
 # ----------------------------------------------------------------------------
 """Supply rejection of the supply bench's two tones, read from SIGNOFF_DIR.
 
-The differential output tone is fitted by least squares with DC and slope over whole tone
-cycles after the tone has settled, once the bank-by-bank offset pattern,
-taken before the input pulse, is subtracted. It is referred to the input by
+The differential output tone is fitted by least squares with DC and slope
+over whole tone cycles after the tone has settled, once the bank-by-bank
+offset pattern, taken before the input pulse, is subtracted. It is referred to the input by
 the gain that the same run's pulse measured at the tone's frequency. The same
 fit on the positive output alone shows that the tone reached the circuit,
 because a symmetric schematic rejects it differentially almost in full.
@@ -54,8 +54,7 @@ def main():
         value = rejection_db(edges, samples, pulse, base, taps, frequency, begin, fit)
         print(f"{name} = {value:.6g}")
 
-    vectors["vout"] = vectors["voutp"]
-    edges, charge, samples = periods(vectors, vdd)
+    edges, charge, samples = periods(vectors, vdd, output="voutp")
     pulse, base, taps = single_response(samples, charge)
     name, frequency, begin, fit = TONES[0]
     value = rejection_db(edges, samples, pulse, base, taps, frequency, begin, fit)
