@@ -12,7 +12,7 @@ LEAVES     := cavnul_gm cavnul_sc8 cavnul_drv cavnul_sf cavnul_bias
 NETLISTS   := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 SEQ_VVP    := build/seq/cavnul_seq_cosim.vvp
 
-.PHONY: all netlists seq sim test pytest signoff pending clean
+.PHONY: all netlists seq sim test pytest signoff pending crossings crossings-supply clean
 
 all: netlists build/spice/cavnul_bank.spice seq
 
@@ -39,8 +39,33 @@ $(SEQ_VVP): rtl/cavnul_seq.sv rtl/cavnul_seq_cosim.sv
 	iverilog -g2012 -o $@ $^
 
 # ---- simulation -------------------------------------------------------------
+# Each impulse row runs at its own code (000, 011, 111); mismatch rows are left
+# to the sign-off.
 sim: all
-	signoff sim signoff/cavnul.toml impulse --corner tt --at code=3 --samples 0
+	signoff sim signoff/cavnul.toml impulse --corner tt --samples 0
+
+# ---- crossings, outside CI --------------------------------------------------
+# Each block's shortest bench at the crossings of the specification's ranges,
+# and the supply bench's mismatch run at the two extreme corners. Output,
+# failures too, is kept in build/crossings/.
+CROSSINGS := signoff/crossings/cavnul_crossings.toml
+CROSS_CORNERS := ss_cold_lowrc,ff_hot_highrc,ff_hot_lowv,ss_cold_highv
+CROSS_BENCHES := cmfb noise startup drivers hold sfcheck seqcheck
+CROSS_IMPULSE := ss_cold_lowrc,ff_hot_highrc,ff_hot_lowv
+
+crossings: all
+	@mkdir -p build/crossings
+	@set -o pipefail; status=0; \
+	signoff sim $(CROSSINGS) $(CROSS_BENCHES) --corner $(CROSS_CORNERS) \
+	  --out build/crossings/short | tee build/crossings/short.log || status=1; \
+	signoff sim $(CROSSINGS) impulse --corner $(CROSS_IMPULSE) --samples 0 \
+	  --out build/crossings/impulse | tee build/crossings/impulse.log || status=1; \
+	exit $$status
+
+crossings-supply: all
+	@mkdir -p build/crossings
+	set -o pipefail; signoff sim signoff/cavnul.toml supply --corner ss_cold,ff_hot --samples 8 \
+	  --out build/crossings/supply_mismatch | tee build/crossings/supply_mismatch.log
 
 # ---- tests and sign-off ----------------------------------------------------
 test: all pytest signoff pending

@@ -1,44 +1,154 @@
 CAVNUL design review record
 ===========================
 
-The plan was reviewed before design by reviewers who had the requirements and the plan alone,
-and a second review later read the plan and the specification again. Each row gives the failing
-case, its severity, the fix (or the reason for none) and the test or run that covers it.
+The plan was reviewed before design by reviewers who had the requirements and the plan alone.
+A second review later checked three cases against the first whole circuit, and a third read the
+changed plan (retiming, impulse method, layout, CI budget) with the specification. Each row gives
+the failing case, its severity, the fix (or the reason for none) and the bench, test or run that
+covers it, or says that none does yet.
 
 First review
 ------------
 
 The first review's findings were fixed in the plan before design began.
 
-=======  ==========================================================  ========  ==============================================  =====================================
-id       failing case                                                severity  fix                                             covered by
-=======  ==========================================================  ========  ==============================================  =====================================
-B1, L2   switch overdrive gone at the top of the swing, ss, -40 C    high      vcm 0.50-0.55 V, gm 0.4 mS, sized switches      sine bench overdrive, every corner
-B2, L1   follower and sense pairs in triode at ss, -40 C, 1.62 V     high      weak inversion, own wells, long-L loads         sine bench headroom, every corner
-B3, L3   reset charge sags the shared vcm by 30-400 mV               high      quiet vcm and stiff vrst follower               startup bench, impulse samp CM
-O1, L4   small unit-2 group overlaps the incoming units, 37.5 dB     high      equal line loads, one driver for all lines      drivers bench, twelve lines
-O2       one impulse sees one of five bank phases                    medium    five pulses, one a phase                        impulse bench
-O3, B5   null budget spent at 39.7 dB with terms missing             medium    RSS budget with named parts                     impulse bench, every corner
-O4       swing of 0.167 V at code 000 exceeds the range              medium    gm 0.4 mS, SFDR at code 000                     sine bench
-O5       registered strobe cannot mark 0.5 ns before read ends       medium    strobe timing moved (second review, case 3)     seqcheck bench
-L5       both supply tones at once, drift leaking into the bin       medium    separate tones, fit with DC and slope           supply bench, spectrum tests
-B4       CI budget on a quarter of the devices                       low       measured run table                              README run table
-=======  ==========================================================  ========  ==============================================  =====================================
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 27 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - B1, L2
+     - sampling switches lose their drive at the top of the swing at ss, -40 C, 1.62 V
+     - high
+     - vcm 0.50-0.55 V, gm 0.4 mS, 3 um switches (Ron C 0.32 ns at ss, -40 C)
+     - sine bench `min_overdrive_v` and `samp_top_v` at every corner; crossings run
+   * - B2, L1
+     - follower and CMFB sense pairs in triode at ss, -40 C, 1.62 V
+     - high
+     - weak inversion, own wells, long-L loads
+     - sine bench `min_headroom_v` (input tail, CMFB tails, follower loads) at every corner;
+       crossings run
+   * - B3, L3
+     - reset charge sags a shared vcm by 30-400 mV
+     - high
+     - quiet vcm for the CMFB, stiff 80 uA vrst follower with 22 pF
+     - startup bench `cm_v` and `vrst_v`; impulse bench `samp_cm_v` and `vrst_v`
+   * - O1, L4
+     - a small unit-2 group overlaps the incoming units, 37.5 dB
+     - high
+     - dummy gates pad s2_4, s2_2 and s2_1 to 16 switch gates; one driver for every line
+     - drivers bench, twelve lines of one handover at code 111, gap from the 1 % switch current
+       (bbm_gap row)
+   * - O2
+     - one impulse sees one of five bank phases
+     - medium
+     - five pulses, one a phase, 7 periods apart
+     - impulse bench `worst_phase_atten_db` and `image_dbc` (atten_worst_phase row)
+   * - O3, B5
+     - the null budget is spent at 39.7 dB with terms missing
+     - medium
+     - RSS budget with named parts, x nodes shielded in layout
+     - impulse `a_error_pct` and `atten_db` at every corner and in the mismatch run; extracted
+       coupling of the x nodes (bank configuration, reported)
+   * - O4
+     - a swing of 0.167 V at code 000 exceeds the range
+     - medium
+     - gm 0.4 mS, SFDR judged at code 000
+     - sine bench at every corner (sfdr row)
+   * - O5
+     - a registered strobe cannot mark 0.5 ns before the read ends
+     - medium
+     - strobe in tick 2, its falling edge the sample instant (second review, case 3)
+     - seqcheck bench (strobe_lead row); analysis tests with a swapped edge
+   * - L5
+     - both supply tones at once, drift leaking into the bin
+     - medium
+     - separate tone windows, fit over whole cycles with DC and slope
+     - supply bench; spectrum and supply tests (tone on a ramp, swapped sign)
+   * - B4
+     - the CI budget rested on a quarter of the devices
+     - low
+     - measured run table
+     - the README's CI table
 
 Second review
 -------------
 
-The second review's cases were each checked against the built circuit, as below. For case 1
-the drivers bench was run once at tt with the outgoing lines' inputs 150 ps late: the gap
-became -96 ps, an overlap, so the case holds for any sequencer whose outputs skew that much.
+The second review's cases were each run against the first whole circuit.
 
-=====  ==============================================================  ========  =====================================================  ===========================================
-case   failing case                                                    severity  fix or reason                                          covered by
-=====  ==============================================================  ========  =====================================================  ===========================================
-1      a routed s1 leaving 150 ps after the incoming phases overlaps   high      not built: the sequencer is not routed yet; its flow   pending (seqflow)
-       three fresh units by 75 ps and loses 13 % of its charge                   must bound the skew between the sampling phases
-2      pulses that end inside a period hide edge skew and unequal RC   high      pulses held across the closing sampling edge, each     impulse bench, atten_worst_phase row
-                                                                                 phase divided by its own two-period charge
-3      the next stage can sample after the read switches open, and     medium    strobe in tick 2, falling 5 ns before rd, is the       seqcheck (strobe_lead row), sfcheck
-       the rising strobe comes before the follower settles                       output sample instant; readout settles in 10 ns        (read_settle row)
-=====  ==============================================================  ========  =====================================================  ===========================================
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 27 27
+
+   * - case
+     - failing case
+     - severity
+     - fix or reason
+     - covered by
+   * - 1
+     - a routed s1 leaving 150 ps after the incoming phases overlaps three fresh units by 75 ps
+       (drivers bench at tt with the outgoing inputs 150 ps late: gap -96 ps)
+     - high
+     - fixed: every sampling line is retimed by its own cavnul_rt flop on one pclk line, so
+       the sequencer's skew never reaches a switch
+     - drivers bench `gap_skewed_ps` with D inputs moved by up to +-1 ns (bbm_gap_skewed row)
+   * - 2
+     - pulses that end inside a period hide edge skew and unequal RC
+     - high
+     - pulses held across the closing sampling edge, each phase divided by its own two-period
+       charge
+     - impulse bench (atten_worst_phase row)
+   * - 3
+     - the next stage can sample after the read switches open, and the rising strobe comes
+       before the follower settles
+     - medium
+     - strobe in tick 2, falling 5 ns before rd, is the output sample instant; readout settles
+       in 10 ns
+     - seqcheck (strobe_lead row), sfcheck (read_settle row)
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 27 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason
+     - covered by
+   * - R1
+     - the additions (wider impulse spacing, thirty flops, model codes) take CI to about 56
+       minutes on 8 cores
+     - high
+     - 7-period spacing kept, both memory poles modelled; the flops' cost measured on one
+       impulse run; each addition paid for by a measured saving
+     - impulse post tests (two poles, overlapping pulses 7 periods apart); the README's CI table
+   * - R2
+     - gate-line resistance closes the fast-corner gap unseen (500 um of minimum metal 1 lags
+       about 40 ps)
+     - high
+     - sampling lines drawn wide on a low-resistance metal
+     - drivers bench on the drawn lines with their resistance (bank configuration)
+   * - R3
+     - a model driven by the raw states integrates unit 1 for 15 ns: taps 0.75 : 1 : 1, null
+       moved 0.016 fs
+     - high
+     - the model holds the thirty pclk registers
+     - none yet: the model and its row model_agreement are not built (pending)
+   * - R4
+     - the first reads after release are not valid
+     - medium
+     - period 0's state presented before the first pclk edge after release
+     - startup bench; every bench discards the reads before the fifth
+   * - R5
+     - a one-cell group cannot share the array's centroid
+     - low
+     - the two u2_1 cells on the centre cells of one diagonal, the dummies on the other; each
+       half's u2_1 half a pitch off
+     - the layout script's map and the layout plot

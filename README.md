@@ -78,7 +78,7 @@ corner where they are tightest.
 The figure below shows the mean of the five phase responses of the same run at tt, with the
 designed nulls dotted.
 
-![Impulse response at tt](docs/response_tt.png)
+![Impulse response at tt](doc/response_tt.png)
 
 ## 2. Use
 
@@ -152,5 +152,4 @@ the same run would take over two hours, past CI's limit.
 | analysis/ | null finder, spectrum and tone fit, and the bench post scripts |
 | tests/ | pytest tests of the measurements; tests/cases holds their own inputs |
 | signoff/ | configuration, the locked limits and signoff/pending |
-| docs/ | design notes and the review table |
-| doc/ | the design review record |
+| doc/ | design notes, the design review record and plots |
