@@ -4,107 +4,252 @@
 """Figures of one impulse run, read from what the deck wrote in SIGNOFF_DIR.
 
 The deck applies five differential pulses, 7 periods apart, one in each bank
-phase. Each pulse spans a sampling edge, so it puts charge into two periods;
-its response is divided by that charge, taken from the transconductor's own
-input. Outputs are sampled at strobe's falling edge.
+phase. Each pulse spans a sampling edge, so it puts charge into two periods.
+Outputs are sampled at strobe's falling edge, less the bank-by-bank baseline
+taken before the first pulse.
+
+Two memory poles shape the response: charge left on samp's parasitic at a
+handover (before the FIR) and the shared read bus (after it). Both are linear,
+time-invariant and common to the five phases, so past the FIR's taps each
+phase response follows h[n] = s h[n-1] - p h[n-2], whose roots are the poles.
+The whole record from the first pulse on is fitted at once: FREE taps a phase,
+then that recursion, driven by every period's measured charge. So the tail of
+one pulse that falls into the next pulse's window is modelled, not taken as
+response, and the response beyond the 7-period window is not cut off.
 """
 
+import itertools
 import math
 import sys
 
 import numpy as np
 
 import nulls
-from sampled import (RunError, bank_baseline, crossings, env_float, integrals,
-                     outputs_by_period, pulse_periods, read_wrdata, run_file)
+from sampled import (BANKS, RunError, baseline_before, env_float, integrals, need,
+                     periods, pulse_periods, read_wrdata, run_file)
 
-BANKS = 5
 PULSES = 5
 SPACING = 7
-BASELINE = 10
-IREF = 20e-6
+# Taps 0..4 a phase are free: the FIR's three, the pulse's own period (the
+# first circuit reads about -6e-4 of the main tap there) and one more, which
+# takes the part of a pulse's charge that reaches the units a period late.
+FREE = 4
+MAX_POLE = 0.9      # a slower memory cannot be told from the record
+TAIL = 1e-13        # the response is carried until its tail is this far below the main tap
+MAX_TAPS = 2000
+ITERATIONS = 60
+STARTS = (-0.4, -0.15, 0.0, 0.15, 0.4)   # starting poles of the fit, a period
+# Moving all of a pulse's charge into one period makes the same record with
+# other taps; a transconductor's delay moves a few per cent.
+MAX_SHIFT = 0.25
+SECOND_POLE = 0.5   # a second pole must halve the rms residual to count
 
 
-def period_edges(vectors, level):
-    """Rising edges of the five unit-1 sampling lines, one a period.
+# ---- model of the record ---------------------------------------------------
+def tail_basis(s, p, length):
+    """Taps FREE.. of a response as weights of its taps FREE-2 and FREE-1."""
+    basis = np.zeros((length, 2))
+    basis[FREE - 2] = (1.0, 0.0)
+    basis[FREE - 1] = (0.0, 1.0)
+    for n in range(FREE, length):
+        basis[n] = s * basis[n - 1] - p * basis[n - 2]
+    return basis
 
-    The lines come up together at power-up into the reset state; edges up to
-    the last such cluster are no period edges.
+
+def design_matrix(charge, first, last, s, p):
+    """Outputs of periods first..last as a linear map of the FREE taps of each phase."""
+    rows = last - first + 1
+    tail = tail_basis(s, p, rows)
+    shapes = [np.eye(rows)[n] for n in range(FREE - 2)] + [tail[:, 0], tail[:, 1]]
+    window = np.asarray(charge[first:last + 1], dtype=float)
+    phase_of = np.arange(first, last + 1) % BANKS
+    matrix = np.zeros((rows, BANKS * FREE))
+    for phase in range(BANKS):
+        own = np.where(phase_of == phase, window, 0.0)
+        for n, shape in enumerate(shapes):
+            matrix[:, phase * FREE + n] = np.convolve(own, shape)[:rows]
+    return matrix
+
+
+def solve_taps(y, charge, first, last, s, p):
+    """Least-squares FREE taps of each phase for the recursion (s, p), and the residual."""
+    matrix = design_matrix(charge, first, last, s, p)
+    scale = np.linalg.norm(matrix, axis=0)
+    if np.any(scale == 0.0):
+        raise RunError("a bank phase carries no charge")
+    solution, *_ = np.linalg.lstsq(matrix / scale, y, rcond=None)
+    taps = solution / scale
+    return taps.reshape(BANKS, FREE), y - matrix @ taps
+
+
+def window_taps(y, charge, first):
+    """Each phase's taps from its own 7-period window, earlier charge taken out (a first guess)."""
+    taps = np.zeros((BANKS, SPACING))
+    for pulse in range(PULSES):
+        start = first + pulse * SPACING
+        phase = start % BANKS
+        q = charge[start:start + SPACING]
+        response = y[start - first:start - first + SPACING]
+        for n in range(SPACING):
+            later = sum(q[m] * taps[(phase + m) % BANKS, n - m] for m in range(1, n + 1))
+            taps[phase, n] = (response[n] - later) / q[0]
+    return taps
+
+
+def first_guess(y, charge, first):
+    """Recursion coefficients from the window taps past the FIR, all phases together."""
+    taps = window_taps(y, charge, first)
+    rows, rhs = [], []
+    for phase in range(BANKS):
+        for n in range(FREE, SPACING):
+            rows.append((taps[phase, n - 1], -taps[phase, n - 2]))
+            rhs.append(taps[phase, n])
+    (s, p), *_ = np.linalg.lstsq(np.array(rows), np.array(rhs), rcond=None)
+    return (s, p)
+
+
+def shifted_charge(charge, starts, shift):
+    """Charge a period with the share `shift` of each pulse's first period moved to the next."""
+    moved = np.array(charge, dtype=float)
+    for start in starts:
+        moved[start] -= shift * charge[start]
+        moved[start + 1] += shift * charge[start]
+    return moved
+
+
+def gauss_newton(residual_of, theta):
+    """Least squares over a few nonlinear parameters, from one start."""
+    theta = np.array(theta, dtype=float)
+    residual = residual_of(theta)
+    cost = residual @ residual
+    step_size = 1e-7
+    for _ in range(ITERATIONS):
+        jacobian = np.zeros((residual.size, theta.size))
+        for i in range(theta.size):
+            delta = np.zeros(theta.size)
+            delta[i] = step_size
+            jacobian[:, i] = (residual_of(theta + delta) - residual_of(theta - delta)) / (2 * step_size)
+        step, *_ = np.linalg.lstsq(jacobian, -residual, rcond=None)
+        scale = 1.0
+        while scale > 1e-6:
+            trial = theta + scale * step
+            trial_residual = residual_of(trial)
+            if trial_residual @ trial_residual <= cost:
+                break
+            scale *= 0.5
+        else:
+            break
+        theta, residual = trial, trial_residual
+        cost = residual @ residual
+        if np.max(np.abs(scale * step)) < 1e-12:
+            break
+    return theta, cost
+
+
+def fit_record(y, charge, starts, first, last, count=2):
+    """Memory poles, charge shift and FREE taps a phase that best explain outputs first..last.
+
+    Variable projection: for given poles and shift the taps are linear.
+    Gauss-Newton on (poles, shift) from several starting pole sets, since a
+    pole that carries no weight leaves the fit with more than one minimum.
+    Returns (poles, shift, taps, residual).
     """
-    edges = np.sort(np.concatenate([
-        crossings(vectors["time"], vectors[f"s1_{bank}"], level, rising=True)
-        for bank in range(BANKS)]))
-    together = np.nonzero(np.diff(edges) < 1e-9)[0]
-    if together.size:
-        edges = edges[together[-1] + 2:]
-    if edges.size < 2:
-        raise RunError("no sampling edges in the record")
-    return edges
+    def solve(theta):
+        found = theta[:count]
+        if np.max(np.abs(found)) > 0.99:
+            # a step out of the stable region: refused as worse than no model
+            return None, 10.0 * y
+        s, p = (found[0] + found[1], found[0] * found[1]) if count == 2 else (found[0], 0.0)
+        moved = shifted_charge(charge, starts, MAX_SHIFT * math.tanh(theta[count]))
+        return solve_taps(y, moved, first, last, s, p)
+
+    best = None
+    for start in itertools.combinations_with_replacement(STARTS, count):
+        theta, cost = gauss_newton(lambda t: solve(t)[1], start + (0.0,))
+        if best is None or cost < best[1]:
+            best = (theta, cost)
+    theta = best[0]
+    taps, residual = solve(theta)
+    return tuple(theta[:count]), MAX_SHIFT * math.tanh(theta[count]), taps, residual
 
 
-def baseline_before(samples, start):
-    """Bank-by-bank output offsets over the periods just before a pulse."""
-    first = start - BASELINE
-    if first < 0:
-        raise RunError("no room for the baseline before the first pulse")
-    return bank_baseline(samples, first, BASELINE, BANKS)
+def fit_poles(y, charge, starts, first, last):
+    """The two-pole fit, or one pole where a second one explains nothing more.
+
+    A second pole that lowers the rms residual by less than SECOND_POLE is not
+    in the record, and is given as 0: the fit would otherwise place it anywhere.
+    """
+    two = fit_record(y, charge, starts, first, last, 2)
+    one = fit_record(y, charge, starts, first, last, 1)
+    rms_two = math.sqrt(np.mean(two[3] ** 2))
+    rms_one = math.sqrt(np.mean(one[3] ** 2))
+    if rms_two < SECOND_POLE * rms_one:
+        return two
+    return (one[0][0], 0.0), one[1], one[2], one[3]
 
 
-def pulse_window(samples, charge, base, start):
-    """Output less its bank offsets, and the input charge, over one pulse's window."""
-    stop = start + SPACING
-    window = samples[start:stop]
-    if window.size != SPACING or np.any(np.isnan(window)):
-        raise RunError(f"the response of the pulse at period {start} is cut short")
-    q = charge[start:stop]
-    if q[0] == 0.0 or abs(q[1:]).sum() >= abs(q[0]):
-        raise RunError("a pulse's later charge is not smaller than its first")
-    return window - np.array([base[k % BANKS] for k in range(start, stop)]), q
+def full_response(free_taps, s, p, largest_pole):
+    """One phase's response: its free taps, then the recursion until the tail is negligible."""
+    if abs(largest_pole) < 1e-300:
+        length = FREE + 2
+    else:
+        length = FREE + 2 + int(math.ceil(math.log(TAIL) / math.log(abs(largest_pole))))
+    length = min(max(length, FREE + 2), MAX_TAPS)
+    basis = tail_basis(s, p, length)
+    response = basis @ free_taps[FREE - 2:]
+    response[:FREE - 2] = free_taps[:FREE - 2]
+    return response
 
 
 def phase_responses(samples, charge):
-    """Response to unit charge in a period of each bank phase, from the five pulses.
+    """Whole response to unit charge in a period of each bank phase, and the fit.
 
-    A pulse puts charge q[0] into its first period and q[1] into the next,
-    which belongs to the next phase, so the division takes the later charge
-    out with that phase's own response.
+    Returns (responses, (pole_small, pole_large), charge shift, relative rms
+    residual). The charge shift is the share of a pulse's first-period charge
+    that reaches the units in the next period although the input carried it
+    before the edge (the transconductor's delay); the taps answer the charge
+    that the units received.
     """
     starts = pulse_periods(charge, PULSES, SPACING)
-    base = baseline_before(samples, starts[0])
     if sorted(start % BANKS for start in starts) != list(range(BANKS)):
         raise RunError("the pulses do not cover every bank phase once")
-    windows = {start % BANKS: pulse_window(samples, charge, base, start) for start in starts}
+    base = baseline_before(samples, starts[0])
+    first, last = starts[0], starts[-1] + SPACING - 1
+    y = samples[first:last + 1]
+    if y.size != last - first + 1 or np.any(np.isnan(y)):
+        raise RunError(f"the response of the pulse at period {starts[-1]} is cut short")
+    for start in starts:
+        q = charge[start:start + SPACING]
+        if abs(q[1:]).sum() >= abs(q[0]):
+            raise RunError("a pulse's later charge is not smaller than its first")
+    y = y - np.array([base[k % BANKS] for k in range(first, last + 1)])
 
-    taps = np.zeros((BANKS, SPACING))
-    for n in range(SPACING):
-        for phase, (response, q) in windows.items():
-            later = sum(q[m] * taps[(phase + m) % BANKS, n - m] for m in range(1, n + 1))
-            taps[phase, n] = (response[n] - later) / q[0]
-    return [(phase, taps[phase]) for phase in range(BANKS)]
+    found, shift, free, residual = fit_poles(y, charge, starts, first, last)
+    small, large = sorted(found, key=abs)
+    if abs(large) >= MAX_POLE:
+        raise RunError(f"a memory pole of {large:.3g} a period decays too slowly")
+    s, p = small + large, small * large
+    responses = [full_response(free[phase], s, p, large) for phase in range(BANKS)]
+    relative = math.sqrt(np.mean(residual ** 2)) / np.max(np.abs(y))
+    return responses, (small, large), shift, relative
 
 
-def single_response(samples, charge):
-    """Response to unit charge of one pulse, taken as time-invariant."""
-    start = pulse_periods(charge, 1, SPACING)[0]
-    base = baseline_before(samples, start)
-    response, q = pulse_window(samples, charge, base, start)
-    taps = np.zeros(SPACING)
-    for n in range(SPACING):
-        later = sum(q[m] * taps[n - m] for m in range(1, n + 1))
-        taps[n] = (response[n] - later) / q[0]
-    return start, base, taps
+# ---- figures ---------------------------------------------------------------
+def mean_response(responses):
+    length = max(len(r) for r in responses)
+    return np.mean([np.pad(r, (0, length - len(r))) for r in responses], axis=0)
 
 
 def largest_image_dbc(responses, f):
     """Largest image of the five-phase filter at f, against the mean's low-frequency gain.
 
     The m-th harmonic transfer of a filter that is periodic over the banks is
-    the m-th discrete Fourier coefficient of the phase responses at f (the
-    read bus's pole is taken at f, not at the image frequency).
+    the m-th discrete Fourier coefficient of the phase responses at f (each
+    response is taken at f, not at the image frequency).
     """
-    mean = np.mean([taps for _, taps in responses], axis=0)
-    values = np.array([nulls.response(taps, f)[0] for _, taps in responses])
-    phases = np.array([phase for phase, _ in responses])
+    mean = mean_response(responses)
+    values = np.array([nulls.response(taps, f)[0] for taps in responses])
+    phases = np.arange(BANKS)
     worst = 0.0
     for m in range(1, BANKS):
         image = abs(np.mean(values * np.exp(-2j * math.pi * m * phases / BANKS)))
@@ -112,45 +257,44 @@ def largest_image_dbc(responses, f):
     return 20.0 * math.log10(max(worst, 1e-300) / abs(mean.sum()))
 
 
-def periods(vectors, vdd, output="vout"):
-    """Period edges, input charge a period and one output a period of a run."""
+def power_figures(vectors, edges, charge, vdd):
+    """Supply power over whole bank cycles from the first pulse on, and the bench current's share."""
     time = vectors["time"]
-    edges = period_edges(vectors, vdd / 2)
-    charge = integrals(time, vectors["vin"], edges)
-    falls = crossings(time, vectors["strobe"], vdd / 2, rising=False)
-    samples = outputs_by_period(time, vectors[output], falls, edges)
-    return edges, charge, samples
+    first_pulse = pulse_periods(charge, PULSES, SPACING)[0]
+    span = (len(edges) - 1 - first_pulse) // BANKS * BANKS
+    if span < BANKS:
+        raise RunError("no whole bank cycle after the first pulse")
+    t0, t1 = edges[first_pulse], edges[first_pulse + span]
+    energy = integrals(time, need(vectors, "psupply"), [t0, t1])[0]
+    # the bench current is drawn from the same supply and counted in power_mw
+    bench = integrals(time, need(vectors, "ibench"), [t0, t1])[0] / (t1 - t0)
+    if not bench > 0.0:
+        raise RunError(f"the bench current reads {bench:.3g} A")
+    return [("power_mw", 1e3 * energy / (t1 - t0)), ("power_iref_mw", 1e3 * vdd * bench)]
 
 
 def main():
     code = int(round(env_float("SIGNOFF_CODE")))
     vdd = env_float("SIGNOFF_VDD")
     vectors = read_wrdata(run_file("impulse.dat"))
-    time = vectors["time"]
     edges, charge, samples = periods(vectors, vdd)
 
-    responses = phase_responses(samples, charge)
-    mean = np.mean([taps for _, taps in responses], axis=0)
+    responses, (small, large), shift, residual = phase_responses(samples, charge)
+    mean = mean_response(responses)
     with open(run_file("impulse_response.txt"), "w", encoding="ascii") as handle:
-        handle.write("# mean of the five phase responses, one tap a period\n")
-        handle.writelines(f"{tap:.9e}\n" for tap in mean)
+        handle.write("# mean of the five phase responses, one tap a period, tail from the poles\n")
+        handle.writelines(f"{tap:.12e}\n" for tap in mean)
 
     figures = nulls.figures(mean, code)
     f0 = nulls.design_null(code)
-    phase_atten = [nulls.attenuation_db(taps, f0) for _, taps in responses]
+    phase_atten = [nulls.attenuation_db(taps, f0) for taps in responses]
     figures.append(("worst_phase_atten_db", min(phase_atten)))
     figures.append(("image_dbc", largest_image_dbc(responses, f0)))
-
-    # power over whole bank cycles from the first pulse on
-    first_pulse = pulse_periods(charge, PULSES, SPACING)[0]
-    span = (len(edges) - 1 - first_pulse) // BANKS * BANKS
-    if span < BANKS:
-        raise RunError("no whole bank cycle after the first pulse")
-    t0, t1 = edges[first_pulse], edges[first_pulse + span]
-    energy = integrals(time, vectors["psupply"], [t0, t1])[0]
-    figures.append(("power_mw", 1e3 * energy / (t1 - t0)))
-    # the bench current is drawn from the same supply and counted in power_mw
-    figures.append(("power_iref_mw", 1e3 * vdd * IREF))
+    figures.append(("pole_small", small))
+    figures.append(("pole_large", large))
+    figures.append(("charge_shift", shift))
+    figures.append(("fit_residual", residual))
+    figures += power_figures(vectors, edges, charge, vdd)
 
     print(nulls.format_figures(figures))
     return 0

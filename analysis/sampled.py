@@ -8,6 +8,10 @@ import pathlib
 import numpy as np
 
 
+BANKS = 5
+BASELINE = 10
+
+
 class RunError(ValueError):
     pass
 
@@ -115,7 +119,7 @@ def outputs_by_period(time, vout, strobe_falls, edges):
 
 
 # ---- baseline and pulses ---------------------------------------------------
-def bank_baseline(samples, first, count, banks=5):
+def bank_baseline(samples, first, count, banks=BANKS):
     """Mean output of each bank phase (k mod banks) over periods first .. first+count-1."""
     if count < banks:
         raise RunError(f"a baseline of {count} periods does not cover {banks} banks")
@@ -139,3 +143,73 @@ def pulse_periods(charge, expected, spacing):
     if np.any(np.diff(starts) != spacing):
         raise RunError(f"pulses are not {spacing} periods apart: {starts}")
     return starts
+
+
+def baseline_before(samples, start):
+    """Bank-by-bank output offsets over the BASELINE periods just before a pulse."""
+    first = start - BASELINE
+    if first < 0:
+        raise RunError("no room for the baseline before the first pulse")
+    return bank_baseline(samples, first, BASELINE, BANKS)
+
+
+def pulse_window(samples, charge, base, start, length):
+    """Output less its bank offsets, and the input charge, over one pulse's window."""
+    stop = start + length
+    window = samples[start:stop]
+    if window.size != length or np.any(np.isnan(window)):
+        raise RunError(f"the response of the pulse at period {start} is cut short")
+    q = charge[start:stop]
+    if q[0] == 0.0 or abs(q[1:]).sum() >= abs(q[0]):
+        raise RunError("a pulse's later charge is not smaller than its first")
+    return window - np.array([base[k % BANKS] for k in range(start, stop)]), q
+
+
+def single_response(samples, charge, length=7):
+    """Response to unit charge of one pulse over `length` periods, taken as time-invariant.
+
+    The window truncates the response; what lies beyond it is left out.
+    """
+    start = pulse_periods(charge, 1, length)[0]
+    base = baseline_before(samples, start)
+    response, q = pulse_window(samples, charge, base, start, length)
+    taps = np.zeros(length)
+    for n in range(length):
+        later = sum(q[m] * taps[n - m] for m in range(1, n + 1))
+        taps[n] = (response[n] - later) / q[0]
+    return start, base, taps
+
+
+# ---- periods of a whole-circuit run ---------------------------------------
+def period_edges(vectors, level):
+    """Rising edges of the five unit-1 sampling lines, one a period.
+
+    The lines come up together at power-up into the reset state; edges up to
+    the last such cluster are no period edges.
+    """
+    edges = np.sort(np.concatenate([
+        crossings(vectors["time"], need(vectors, f"s1_{bank}"), level, rising=True)
+        for bank in range(BANKS)]))
+    together = np.nonzero(np.diff(edges) < 1e-9)[0]
+    if together.size:
+        edges = edges[together[-1] + 2:]
+    if edges.size < 2:
+        raise RunError("no sampling edges in the record")
+    return edges
+
+
+def periods(vectors, vdd, output="vout"):
+    """Period edges, input charge a period and one output a period of a run."""
+    time = vectors["time"]
+    edges = period_edges(vectors, vdd / 2)
+    charge = integrals(time, need(vectors, "vin"), edges)
+    falls = crossings(time, need(vectors, "strobe"), vdd / 2, rising=False)
+    samples = outputs_by_period(time, need(vectors, output), falls, edges)
+    return edges, charge, samples
+
+
+def need(vectors, name):
+    """One vector of a run, or a RunError naming it."""
+    if name not in vectors:
+        raise RunError(f"the run wrote no vector {name!r}")
+    return vectors[name]

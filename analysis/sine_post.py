@@ -7,8 +7,8 @@ import sys
 
 import numpy as np
 
-from impulse_post import period_edges
-from sampled import RunError, crossings, env_float, outputs_by_period, read_wrdata, run_file
+from sampled import (RunError, crossings, env_float, outputs_by_period, period_edges, read_wrdata,
+                     run_file)
 from spectrum import RecordError, sfdr_db
 
 FIRST = 12

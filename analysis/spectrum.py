@@ -67,3 +67,42 @@ def fit_tone(times, samples, frequency):
     amplitude = math.hypot(c, s)
     phase = math.atan2(-s, c)
     return amplitude, phase, dc - slope * centre, slope
+
+
+def fit_banked_tone(times, samples, frequency, phases, banks, per_phase=True):
+    """Least-squares fit of a tone of known frequency with bank-by-bank offsets and one slope.
+
+    A filter that is periodic over the banks answers a tone with a complex
+    amplitude for each output phase: y = offset[b] + slope * t + Re(A[b] exp(j w t)),
+    b = phase mod banks. per_phase=False fits one amplitude for all phases.
+    Returns (amplitudes, offsets, slope, rms residual); amplitudes has banks
+    entries, or one.
+    """
+    y = _record(samples, 4)
+    t = _record(times, 4)
+    phases = np.asarray(phases, dtype=int) % banks
+    if t.size != y.size or phases.size != y.size:
+        raise RecordError(f"{t.size} times and {phases.size} phases against {y.size} samples")
+    if not np.all(np.diff(t) > 0):
+        raise RecordError("sample times do not increase")
+    if not frequency > 0.0:
+        raise RecordError(f"tone frequency {frequency} is not positive")
+
+    centre = 0.5 * (t[0] + t[-1])
+    w = 2.0 * math.pi * frequency
+    columns = [(phases == b).astype(float) for b in range(banks)]
+    columns.append((t - centre) / (t[-1] - t[0]))
+    groups = [phases == b for b in range(banks)] if per_phase else [np.ones(y.size, dtype=bool)]
+    for mask in groups:
+        columns.append(np.where(mask, np.cos(w * t), 0.0))
+        columns.append(np.where(mask, -np.sin(w * t), 0.0))
+    basis = np.column_stack(columns)
+    if np.linalg.matrix_rank(basis) < basis.shape[1]:
+        raise RecordError("the record is too short to tell the tone from the bank offsets")
+    solution, *_ = np.linalg.lstsq(basis, y, rcond=None)
+    residual = y - basis @ solution
+    offsets = solution[:banks]
+    slope = solution[banks] / (t[-1] - t[0])
+    tone = solution[banks + 1:]
+    amplitudes = tone[0::2] + 1j * tone[1::2]
+    return amplitudes, offsets, slope, math.sqrt(np.mean(residual ** 2))

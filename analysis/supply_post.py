@@ -17,8 +17,7 @@ import sys
 import numpy as np
 
 import nulls
-from impulse_post import BANKS, periods, single_response
-from sampled import RunError, env_float, read_wrdata, run_file
+from sampled import BANKS, RunError, env_float, periods, read_wrdata, run_file, single_response
 from spectrum import RecordError, fit_tone
 
 TS = 20e-9

@@ -12,11 +12,14 @@ CAVNUL impulse bench
 .param ts = 20n
 .param vid = 60m
 .param vicm = 0.45
+.param ibench = 20u
 
 * ---- supply, bias current, reset -------------------------------------------
 vsup  vsup 0 {vdd}
 rsup  vsup vdd 0.2
-iref  vdd iref 20u
+* The post script reads the bench current from the run (ibench).
+viref vdd irefs 0
+iref  irefs iref {ibench}
 riref vdd iref 10meg
 vrst  rst_n 0 pwl(0 0 50n 0 50.1n {vdd})
 
@@ -25,7 +28,7 @@ vrst  rst_n 0 pwl(0 0 50n 0 50.1n {vdd})
 
 .options klu
 .tran 0.5n 1125n
-.save v(outp) v(outn) v(strobe) v(inp) v(inn) v(vsup) i(vsup)
+.save v(outp) v(outn) v(strobe) v(inp) v(inn) v(vsup) i(vsup) i(viref)
 + v(xtop.g_s1_0) v(xtop.g_s1_1) v(xtop.g_s1_2) v(xtop.g_s1_3) v(xtop.g_s1_4)
 + v(xtop.samp_p) v(xtop.samp_n) v(xtop.vrst) v(xtop.vcm)
 
@@ -37,6 +40,7 @@ let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
 let strobe = v(strobe)
 let psupply = -v(vsup) * i(vsup)
+let ibench = i(viref)
 let s1_0 = v(xtop.g_s1_0)
 let s1_1 = v(xtop.g_s1_1)
 let s1_2 = v(xtop.g_s1_2)
@@ -45,7 +49,7 @@ let s1_4 = v(xtop.g_s1_4)
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata impulse.dat vin vout strobe psupply s1_0 s1_1 s1_2 s1_3 s1_4
+wrdata impulse.dat vin vout strobe psupply ibench s1_0 s1_1 s1_2 s1_3 s1_4
 
 * budgets: sampling node and reset level over the baseline periods
 let sampcm = (v(xtop.samp_p) + v(xtop.samp_n)) / 2

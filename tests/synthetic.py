@@ -14,6 +14,9 @@ PERIODS = 56
 FIRST_PULSE = 18
 AMPLITUDE = 0.06
 OFFSETS = [0.010, -0.020, 0.005, 0.0, 0.015]
+GAIN = 5e6
+IBENCH = 20e-6
+STEP = 0.05e-9
 
 
 def ramp_pulse(t, start, stop, edge=0.1e-9):
@@ -22,18 +25,52 @@ def ramp_pulse(t, start, stop, edge=0.1e-9):
     return rise - fall
 
 
-def synthetic_run(folder, a=1.375, a_bank2=None, pole=0.08, sign=1.0, swap_strobe=False,
-                  name="impulse.dat", periods=PERIODS, tone=None, pulses=5, power_up=False):
-    """Write a run file as the decks do, for a filter 1, a, 1 and a bus pole.
+def filter_outputs(charge, a=1.375, a_bank2=None, samp_pole=0.0, pole=0.08, feed=0.0):
+    """Outputs a period of the filter 1, a, 1 for a charge a period.
 
-    tone = [(frequency, amplitude, first period, end period), ...] adds tones
-    to the outputs;
-    power_up brings every unit-1 line up together at 0.3 ns, as the reset
-    state does.
+    samp_pole keeps that share of a period's charge for the next period
+    (before the FIR); pole is the read bus's memory (after it); feed is a
+    direct path from a period's charge to its own output. a_bank2 sets the
+    middle unit of bank 2 alone.
     """
-    t = np.arange(0.0, T0 + (periods + 1) * TS, 0.05e-9)
-    edges = T0 + TS * np.arange(periods + 1)
-    vectors = {"time": t}
+    periods = len(charge)
+    held = np.zeros(periods)
+    for k in range(periods):
+        held[k] = (1 - samp_pole) * charge[k] + (samp_pole * held[k - 1] if k else 0.0)
+    y = GAIN * feed * np.asarray(charge, dtype=float)
+    for k in range(periods):
+        for n, weight in ((1, 1.0), (2, a), (3, 1.0)):
+            j = k - n
+            if j < 0:
+                continue
+            # the bank that read in period k sampled its middle unit in period k - 2
+            w = a_bank2 if (n == 2 and a_bank2 is not None and j % 5 == 2) else weight
+            y[k] += GAIN * w * held[j]
+    bus = np.zeros(periods)
+    for k in range(periods):
+        bus[k] = (1 - pole) * y[k] + (pole * bus[k - 1] if k else 0.0)
+    return bus
+
+
+def true_responses(length=200, **filter_args):
+    """Response to unit charge in a period of each bank phase, from filter_outputs."""
+    responses = []
+    for phase in range(5):
+        start = 10 + phase
+        charge = np.zeros(start + length)
+        charge[start] = 1.0
+        responses.append(filter_outputs(charge, **filter_args)[start:])
+    return responses
+
+
+def timebase(periods):
+    t = np.arange(0.0, T0 + (periods + 1) * TS, STEP)
+    return t, T0 + TS * np.arange(periods + 1)
+
+
+def control_lines(t, edges, periods, swap_strobe=False, power_up=False):
+    """Unit-1 sampling lines of the five banks and the strobe."""
+    vectors = {}
     for bank in range(5):
         line = np.zeros_like(t)
         for k in range(bank, periods, 5):
@@ -41,7 +78,6 @@ def synthetic_run(folder, a=1.375, a_bank2=None, pole=0.08, sign=1.0, swap_strob
         if power_up:
             line += ramp_pulse(t, 0.3e-9, 1e-9)
         vectors[f"s1_{bank}"] = VDD * line
-
     strobe = np.zeros_like(t)
     for k in range(periods):
         start, stop = edges[k] + 10e-9, edges[k] + 15e-9
@@ -49,6 +85,40 @@ def synthetic_run(folder, a=1.375, a_bank2=None, pole=0.08, sign=1.0, swap_strob
             start, stop = edges[k] + 5e-9, edges[k] + 10e-9
         strobe += ramp_pulse(t, start, stop)
     vectors["strobe"] = VDD * strobe
+    return vectors
+
+
+def output_waveform(t, edges, bus):
+    """Output that settles to bus[k] in period k only around the strobe's falling edge."""
+    vout = np.zeros_like(t)
+    for k in range(len(bus)):
+        inside = (t >= edges[k]) & (t < edges[k + 1])
+        settled = (t >= edges[k] + 12e-9) & (t < edges[k] + 16e-9)
+        vout[inside] = bus[k] * (1.0 + 0.2 * (k % 5 - 2))
+        vout[settled] = bus[k]
+    return vout
+
+
+def write_run(folder, name, vectors, names):
+    data = np.column_stack([vectors[one] for one in names])
+    with open(folder / name, "w", encoding="ascii") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, data, fmt="%.12e")
+
+
+def synthetic_run(folder, a=1.375, a_bank2=None, pole=0.08, sign=1.0, swap_strobe=False,
+                  name="impulse.dat", periods=PERIODS, tone=None, pulses=5, power_up=False,
+                  samp_pole=0.0, feed=0.0, ibench=True):
+    """Write a run file as the decks do, for a filter 1, a, 1 and two memory poles.
+
+    tone = [(frequency, amplitude, first period, end period), ...] adds tones
+    to the outputs;
+    power_up brings every unit-1 line up together at 0.3 ns, as the reset
+    state does.
+    """
+    t, edges = timebase(periods)
+    vectors = {"time": t}
+    vectors.update(control_lines(t, edges, periods, swap_strobe, power_up))
 
     vin = np.zeros_like(t)
     pulses = [FIRST_PULSE + 7 * j for j in range(pulses)]
@@ -60,40 +130,54 @@ def synthetic_run(folder, a=1.375, a_bank2=None, pole=0.08, sign=1.0, swap_strob
     for k in pulses:
         charge[k] = sign * AMPLITUDE * (10e-9 - 0.05e-9)
         charge[k + 1] = sign * AMPLITUDE * (3e-9 + 0.05e-9)
-    gain = 5e6
-    y = np.zeros(periods)
-    for k in range(periods):
-        for n, weight in ((1, 1.0), (2, a), (3, 1.0)):
-            j = k - n
-            if j < 0:
-                continue
-            # the bank that read in period k sampled its middle unit in period k - 2
-            w = a_bank2 if (n == 2 and a_bank2 is not None and j % 5 == 2) else weight
-            y[k] += gain * w * charge[j]
-    bus = np.zeros(periods)
-    for k in range(periods):
-        bus[k] = (1 - pole) * y[k] + (pole * bus[k - 1] if k else 0.0)
+    bus = filter_outputs(charge, a, a_bank2, samp_pole, pole, feed)
     bus += np.array([OFFSETS[k % 5] for k in range(periods)])
     for frequency, amplitude, first, end in tone or []:
         for k in range(first, min(end, periods)):
             bus[k] += amplitude * math.sin(2 * math.pi * frequency * (edges[k] - edges[first]))
 
-    vout = np.zeros_like(t)
-    for k in range(periods):
-        inside = (t >= edges[k]) & (t < edges[k + 1])
-        settled = (t >= edges[k] + 12e-9) & (t < edges[k] + 16e-9)
-        vout[inside] = bus[k] * (1.0 + 0.2 * (k % 5 - 2))
-        vout[settled] = bus[k]
-    vectors["vout"] = vout
-    vectors["voutp"] = 0.5 * vout
+    vectors["vout"] = output_waveform(t, edges, bus)
+    vectors["voutp"] = 0.5 * vectors["vout"]
     vectors["psupply"] = np.full_like(t, 1.8e-3)
+    vectors["ibench"] = np.full_like(t, IBENCH)
 
     names = ["time", "vin", "vout", "voutp", "strobe", "psupply"] + [f"s1_{b}" for b in range(5)]
-    data = np.column_stack([vectors[name] for name in names])
-    with open(folder / name, "w", encoding="ascii") as handle:
-        handle.write(" ".join(names) + "\n")
-        np.savetxt(handle, data, fmt="%.12e")
-    return gain
+    if ibench:
+        names.append("ibench")
+    write_run(folder, name, vectors, names)
+    return GAIN
+
+
+def tone_charge(edges, frequency, amplitude, start, stop):
+    """Charge a period of amplitude * sin(2 pi f (t - start)) held from start to stop."""
+    w = 2 * math.pi * frequency
+    lo = np.clip(edges[:-1], start, stop)
+    hi = np.clip(edges[1:], start, stop)
+    return amplitude * (np.cos(w * (lo - start)) - np.cos(w * (hi - start))) / w
+
+
+def synthetic_tone_run(folder, f_null, periods=131, f_low=1.25e6, amplitude=0.05,
+                       null_stop=None, name="tone.dat", **filter_args):
+    """Write a tone run as tone.sp does: a tone at f_null from period 0, then one at f_low."""
+    t, edges = timebase(periods)
+    start = edges[0]
+    if null_stop is None:
+        null_stop = start + math.floor(80 * TS * f_null) / f_null
+    w_null, w_low = 2 * math.pi * f_null, 2 * math.pi * f_low
+    on_null = (t >= start) & (t < null_stop)
+    on_low = t >= null_stop
+    vin = np.where(on_null, amplitude * np.sin(w_null * (t - start)), 0.0)
+    vin += np.where(on_low, amplitude * np.sin(w_low * (t - null_stop)), 0.0)
+    charge = tone_charge(edges, f_null, amplitude, start, null_stop)
+    charge += tone_charge(edges, f_low, amplitude, null_stop, edges[-1])
+
+    vectors = {"time": t, "vin": vin}
+    vectors.update(control_lines(t, edges, periods))
+    bus = filter_outputs(charge, **filter_args)
+    bus += np.array([OFFSETS[k % 5] for k in range(periods)])
+    vectors["vout"] = output_waveform(t, edges, bus)
+    names = ["time", "vin", "vout", "strobe"] + [f"s1_{b}" for b in range(5)]
+    write_run(folder, name, vectors, names)
 
 
 def run_post(script, folder, **env):

@@ -6,9 +6,11 @@ import pathlib
 
 import numpy as np
 import pytest
-from synthetic import run_post, synthetic_run
+from synthetic import IBENCH, VDD, run_post, synthetic_run, true_responses
 
+import impulse_post
 import nulls
+from sampled import periods, read_wrdata
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "analysis" / "impulse_post.py"
@@ -25,10 +27,11 @@ def test_designed_filter_gives_designed_null(tmp_path):
     assert fig["null_fs"] == pytest.approx(nulls.design_null(3), abs=1e-5)
     assert fig["null_error_fs"] < 1e-5
     assert fig["atten_db"] > 80
-    # the bus pole's tail of one pulse reaches the next window at about -90 dB
-    assert fig["image_dbc"] < -80
+    assert fig["image_dbc"] < -120
+    assert fig["pole_large"] == pytest.approx(0.08, abs=1e-6)
+    assert abs(fig["pole_small"]) < 1e-6
     assert fig["power_mw"] == pytest.approx(1.8, rel=1e-6)
-    assert fig["power_iref_mw"] == pytest.approx(0.036, rel=1e-6)
+    assert fig["power_iref_mw"] == pytest.approx(1e3 * VDD * IBENCH, rel=1e-6)
     assert abs(fig["a_error_pct"]) < 0.01
 
 
@@ -83,3 +86,106 @@ def test_garbled_run_file_fails(tmp_path):
     result, _ = run(tmp_path)
     assert result.returncode != 0
     assert "not a number" in result.stderr
+
+
+# ---- memory poles: known answers ---------------------------------------------
+def fitted(folder):
+    vectors = read_wrdata(folder / "impulse.dat")
+    _, charge, samples = periods(vectors, VDD)
+    return charge, samples, impulse_post.phase_responses(samples, charge)
+
+
+def exact_atten(code, **filter_args):
+    responses = true_responses(**filter_args)
+    return nulls.attenuation_db(np.mean(responses, axis=0), nulls.design_null(code))
+
+
+CIRCUIT_LIKE = dict(a=1.376, samp_pole=0.12, pole=0.21)
+
+
+def test_two_poles_and_overlapping_pulses_give_the_true_null(tmp_path):
+    # a 0.07 % error in a puts the null about 76 dB deep, below the old window method's floor
+    synthetic_run(tmp_path, **CIRCUIT_LIKE)
+    result, fig = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    expected = exact_atten(3, **CIRCUIT_LIKE)
+    assert 72 < expected < 80
+    assert fig["atten_db"] == pytest.approx(expected, abs=0.02)
+    assert fig["worst_phase_atten_db"] == pytest.approx(expected, abs=0.02)
+    assert fig["pole_small"] == pytest.approx(0.12, abs=1e-5)
+    assert fig["pole_large"] == pytest.approx(0.21, abs=1e-5)
+    assert fig["fit_residual"] < 1e-7
+
+
+def test_tail_and_truncation_stay_below_1e_5_of_the_main_tap(tmp_path):
+    synthetic_run(tmp_path, **CIRCUIT_LIKE)
+    _, _, (responses, _, _, _) = fitted(tmp_path)
+    for got, want in zip(responses, true_responses(**CIRCUIT_LIKE)):
+        n = min(len(got), len(want))
+        assert np.max(np.abs(got[:n] - want[:n])) < 1e-5 * np.max(want)
+        # what the fit leaves beyond its own length is negligible too
+        assert np.abs(want[n:]).sum() < 1e-5 * np.max(want)
+
+
+def test_window_method_misses_the_same_run(tmp_path):
+    # the previous script's reading: the mean of 7-tap windows, tails not taken out
+    synthetic_run(tmp_path, **CIRCUIT_LIKE)
+    charge, samples, _ = fitted(tmp_path)
+    starts = impulse_post.pulse_periods(charge, 5, 7)
+    base = impulse_post.baseline_before(samples, starts[0])
+    first, last = starts[0], starts[-1] + 6
+    y = samples[first:last + 1] - np.array([base[k % 5] for k in range(first, last + 1)])
+    window = impulse_post.window_taps(y, charge, first)
+    old = nulls.attenuation_db(window.mean(axis=0), nulls.design_null(3))
+    assert old < exact_atten(3, **CIRCUIT_LIKE) - 10
+
+
+@pytest.mark.parametrize("samp_pole, pole", [(0.21, 0.12), (-0.15, 0.2), (0.2, -0.15), (0.0, 0.2),
+                                             (0.2, 0.0), (0.0, 0.0)])
+def test_pole_order_sign_and_a_missing_pole(tmp_path, samp_pole, pole):
+    args = dict(a=1.3755, samp_pole=samp_pole, pole=pole)
+    synthetic_run(tmp_path, **args)
+    result, fig = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert fig["atten_db"] == pytest.approx(exact_atten(3, **args), abs=0.02)
+    small, large = sorted((samp_pole, pole), key=abs)
+    assert fig["pole_small"] == pytest.approx(small, abs=1e-5)
+    assert fig["pole_large"] == pytest.approx(large, abs=1e-5)
+
+
+def test_feedthrough_in_the_pulse_period_is_kept(tmp_path):
+    # a direct path to the pulse's own output, as the circuit shows, at -6e-4 of the main tap
+    args = dict(a=1.375, samp_pole=0.12, pole=0.21, feed=-6e-4 * 1.375)
+    synthetic_run(tmp_path, **args)
+    _, fig = run(tmp_path)
+    expected = exact_atten(3, **args)
+    assert expected < 80
+    assert fig["atten_db"] == pytest.approx(expected, abs=0.02)
+
+
+@pytest.mark.parametrize("a_bank2", [1.3765, 1.3735])
+def test_one_bank_off_with_both_poles(tmp_path, a_bank2):
+    # bank-to-bank mismatch makes the pre-FIR pole and the FIR no longer commute;
+    # the tail model stays good to a few thousandths of a dB
+    args = dict(a=1.375, a_bank2=a_bank2, samp_pole=0.12, pole=0.21)
+    synthetic_run(tmp_path, **args)
+    _, fig = run(tmp_path)
+    responses = true_responses(**args)
+    f0 = nulls.design_null(3)
+    assert fig["atten_db"] == pytest.approx(exact_atten(3, **args), abs=0.05)
+    worst = min(nulls.attenuation_db(r, f0) for r in responses)
+    assert fig["worst_phase_atten_db"] == pytest.approx(worst, abs=0.05)
+
+
+def test_inverted_input_with_both_poles(tmp_path):
+    synthetic_run(tmp_path, sign=-1.0, **CIRCUIT_LIKE)
+    _, fig = run(tmp_path)
+    assert fig["atten_db"] == pytest.approx(exact_atten(3, **CIRCUIT_LIKE), abs=0.02)
+    assert fig["pole_large"] == pytest.approx(0.21, abs=1e-5)
+
+
+def test_missing_bench_current_fails(tmp_path):
+    synthetic_run(tmp_path, ibench=False)
+    result, _ = run(tmp_path)
+    assert result.returncode != 0
+    assert "ibench" in result.stderr
