@@ -12,7 +12,7 @@ LEAVES     := cavnul_gm cavnul_sc8 cavnul_drv cavnul_sf cavnul_bias
 NETLISTS   := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 SEQ_VVP    := build/seq/cavnul_seq_cosim.vvp
 
-.PHONY: all netlists seq sim test pytest signoff pending clean
+.PHONY: all netlists seq sim tone test pytest signoff pending clean
 
 all: netlists build/spice/cavnul_bank.spice seq
 
@@ -41,6 +41,13 @@ $(SEQ_VVP): rtl/cavnul_seq.sv rtl/cavnul_seq_cosim.sv
 # ---- simulation -------------------------------------------------------------
 sim: all
 	signoff sim signoff/cavnul.toml impulse --corner tt --at code=3 --samples 0
+
+# ---- direct-tone check of the impulse bench's null, outside CI -------------
+# No row names the tone bench, so signoff run leaves it out. About 9 minutes.
+tone: all
+	@mkdir -p build
+	set -o pipefail; signoff sim signoff/cavnul.toml tone --corner tt --at code=0,3,7 \
+	  --samples 0 -j 3 --out build/signoff/tone | tee build/tone.txt
 
 # ---- tests and sign-off ----------------------------------------------------
 test: all pytest signoff pending

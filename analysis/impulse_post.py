@@ -111,9 +111,9 @@ def first_guess(y, charge, first):
 def shifted_charge(charge, starts, shift):
     """Charge a period with the share `shift` of each pulse's first period moved to the next."""
     moved = np.array(charge, dtype=float)
-    for start in starts:
-        moved[start] -= shift * charge[start]
-        moved[start + 1] += shift * charge[start]
+    for start, one in zip(starts, np.broadcast_to(shift, len(starts))):
+        moved[start] -= one * charge[start]
+        moved[start + 1] += one * charge[start]
     return moved
 
 
@@ -160,17 +160,17 @@ def fit_record(y, charge, starts, first, last, count=2):
             # a step out of the stable region: refused as worse than no model
             return None, 10.0 * y
         s, p = (found[0] + found[1], found[0] * found[1]) if count == 2 else (found[0], 0.0)
-        moved = shifted_charge(charge, starts, MAX_SHIFT * math.tanh(theta[count]))
+        moved = shifted_charge(charge, starts, MAX_SHIFT * np.tanh(theta[count:]))
         return solve_taps(y, moved, first, last, s, p)
 
     best = None
     for start in itertools.combinations_with_replacement(STARTS, count):
-        theta, cost = gauss_newton(lambda t: solve(t)[1], start + (0.0,))
+        theta, cost = gauss_newton(lambda t: solve(t)[1], start + (0.0,) * len(starts))
         if best is None or cost < best[1]:
             best = (theta, cost)
     theta = best[0]
     taps, residual = solve(theta)
-    return tuple(theta[:count]), MAX_SHIFT * math.tanh(theta[count]), taps, residual
+    return tuple(theta[:count]), MAX_SHIFT * np.tanh(theta[count:]), taps, residual
 
 
 def fit_poles(y, charge, starts, first, last):
@@ -204,8 +204,10 @@ def full_response(free_taps, s, p, largest_pole):
 def phase_responses(samples, charge):
     """Whole response to unit charge in a period of each bank phase, and the fit.
 
-    Returns (responses, (pole_small, pole_large), charge shift, relative rms
-    residual). The charge shift is the share of a pulse's first-period charge
+    Returns a dict: responses, poles (smaller first), shift, residual (rms
+    against the largest output) and floor, a function of f that gives the
+    depth in dB at which the mean response at f equals its standard error from
+    the fit's residual. The charge shift is the share of a pulse's first-period charge
     that reaches the units in the next period although the input carried it
     before the edge (the transconductor's delay); the taps answer the charge
     that the units received.
@@ -231,7 +233,29 @@ def phase_responses(samples, charge):
     s, p = small + large, small * large
     responses = [full_response(free[phase], s, p, large) for phase in range(BANKS)]
     relative = math.sqrt(np.mean(residual ** 2)) / np.max(np.abs(y))
-    return responses, (small, large), shift, relative
+    matrix = design_matrix(shifted_charge(charge, starts, shift), first, last, s, p)
+    dc = mean_response(responses).sum()
+
+    def floor(f):
+        return floor_db(matrix, residual, s, p, large, f, dc)
+    return {"responses": responses, "poles": (small, large), "shift": shift,
+            "residual": relative, "floor": floor}
+
+
+def floor_db(matrix, residual, s, p, large, f, dc):
+    """Depth at which the mean response at f equals its standard error, poles held."""
+    dof = matrix.shape[0] - matrix.shape[1] - 2 - PULSES
+    if dof < 1:
+        raise RunError("the record has no more outputs than the fit has unknowns")
+    variance = residual @ residual / dof
+    covariance = variance * np.linalg.pinv(matrix.T @ matrix)
+    units = [full_response(np.eye(FREE)[n], s, p, large) for n in range(FREE)]
+    weights = np.tile([nulls.response(unit, f)[0] for unit in units], BANKS) / BANKS
+    error = math.sqrt(max(weights.real @ covariance @ weights.real
+                          + weights.imag @ covariance @ weights.imag, 0.0))
+    if error == 0.0:
+        return math.inf
+    return -20.0 * math.log10(error / abs(dc))
 
 
 # ---- figures ---------------------------------------------------------------
@@ -279,7 +303,8 @@ def main():
     vectors = read_wrdata(run_file("impulse.dat"))
     edges, charge, samples = periods(vectors, vdd)
 
-    responses, (small, large), shift, residual = phase_responses(samples, charge)
+    fit = phase_responses(samples, charge)
+    responses = fit["responses"]
     mean = mean_response(responses)
     with open(run_file("impulse_response.txt"), "w", encoding="ascii") as handle:
         handle.write("# mean of the five phase responses, one tap a period, tail from the poles\n")
@@ -290,10 +315,11 @@ def main():
     phase_atten = [nulls.attenuation_db(taps, f0) for taps in responses]
     figures.append(("worst_phase_atten_db", min(phase_atten)))
     figures.append(("image_dbc", largest_image_dbc(responses, f0)))
-    figures.append(("pole_small", small))
-    figures.append(("pole_large", large))
-    figures.append(("charge_shift", shift))
-    figures.append(("fit_residual", residual))
+    figures.append(("atten_floor_db", fit["floor"](f0)))
+    figures.append(("pole_small", fit["poles"][0]))
+    figures.append(("pole_large", fit["poles"][1]))
+    figures.append(("charge_shift", float(np.mean(fit["shift"]))))
+    figures.append(("fit_residual", fit["residual"]))
     figures += power_figures(vectors, edges, charge, vdd)
 
     print(nulls.format_figures(figures))

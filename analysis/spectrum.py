@@ -75,8 +75,9 @@ def fit_banked_tone(times, samples, frequency, phases, banks, per_phase=True):
     A filter that is periodic over the banks answers a tone with a complex
     amplitude for each output phase: y = offset[b] + slope * t + Re(A[b] exp(j w t)),
     b = phase mod banks. per_phase=False fits one amplitude for all phases.
-    Returns (amplitudes, offsets, slope, rms residual); amplitudes has banks
-    entries, or one.
+    Returns (amplitudes, offsets, slope, rms residual, error); amplitudes has
+    banks entries, or one; error is the standard error of their mean, from
+    the residual.
     """
     y = _record(samples, 4)
     t = _record(times, 4)
@@ -105,4 +106,14 @@ def fit_banked_tone(times, samples, frequency, phases, banks, per_phase=True):
     slope = solution[banks] / (t[-1] - t[0])
     tone = solution[banks + 1:]
     amplitudes = tone[0::2] + 1j * tone[1::2]
-    return amplitudes, offsets, slope, math.sqrt(np.mean(residual ** 2))
+    dof = y.size - basis.shape[1]
+    if dof < 1:
+        raise RecordError("the record has no more samples than the fit has unknowns")
+    covariance = (residual @ residual / dof) * np.linalg.pinv(basis.T @ basis)
+    groups = len(amplitudes)
+    real = np.zeros(basis.shape[1])
+    real[banks + 1::2] = 1.0 / groups
+    imag = np.zeros(basis.shape[1])
+    imag[banks + 2::2] = 1.0 / groups
+    error = math.sqrt(max(real @ covariance @ real + imag @ covariance @ imag, 0.0))
+    return amplitudes, offsets, slope, math.sqrt(np.mean(residual ** 2)), error

@@ -44,17 +44,17 @@ def record(edges, values, first, count):
 def gains(edges, charge, samples, frequency, first, count):
     """Output tone over input-charge tone, in each output phase and for one amplitude.
 
-    Returns (phase gains, single gain, rms residual of the output fit).
+    Returns (phase gains, single gain, standard error of the phases' mean gain).
     """
     times, q, index = record(edges, charge, first, count)
-    (q_amp,), _, _, q_rms = fit_banked_tone(times, q, frequency, index, 1, per_phase=False)
+    (q_amp,), _, _, q_rms, _ = fit_banked_tone(times, q, frequency, index, 1, per_phase=False)
     if abs(q_amp) == 0.0 or q_rms > CHARGE_RESIDUAL * abs(q_amp):
         raise RunError(f"the input charge in periods {first} to {first + count - 1} is no clean "
                        f"tone at {frequency:.6g} Hz (residual {q_rms / max(abs(q_amp), 1e-300):.3g})")
     times, y, index = record(edges, samples, first, count)
-    phase_amp, _, _, rms = fit_banked_tone(times, y, frequency, index, BANKS)
-    (single,), _, _, _ = fit_banked_tone(times, y, frequency, index, BANKS, per_phase=False)
-    return phase_amp / q_amp, single / q_amp, rms / abs(q_amp)
+    phase_amp, _, _, _, error = fit_banked_tone(times, y, frequency, index, BANKS)
+    (single,), _, _, _, _ = fit_banked_tone(times, y, frequency, index, BANKS, per_phase=False)
+    return phase_amp / q_amp, single / q_amp, error / abs(q_amp)
 
 
 def db(ratio):
@@ -71,7 +71,7 @@ def main():
         raise RunError(f"the period is {period:.9g} s, not {TS:g} s")
 
     f_null = nulls.design_null(code) / TS
-    null_phase, null_single, null_rms = gains(edges, charge, samples, f_null, *NULL_RECORD)
+    null_phase, null_single, null_error = gains(edges, charge, samples, f_null, *NULL_RECORD)
     low_phase, low_single, _ = gains(edges, charge, samples, LOW_HZ, *LOW_RECORD)
     low = abs(np.mean(low_phase))
     # amplitudes are ordered by output phase, period index mod BANKS
@@ -81,7 +81,8 @@ def main():
     print(f"atten_db = {-db(abs(null_harm[0]) / low):.6g}")
     print(f"single_atten_db = {-db(abs(null_single) / abs(low_single)):.6g}")
     print(f"image_dbc = {db(max(abs(h) for h in null_harm[1:]) / low):.6g}")
-    print(f"null_floor_db = {-db(null_rms / low):.6g}")
+    # depth at which the null tone's fitted amplitude equals its standard error
+    print(f"atten_floor_db = {-db(null_error / low):.6g}")
     print(f"low_gain = {low:.6g}")
     return 0
 

@@ -108,13 +108,14 @@ def write_run(folder, name, vectors, names):
 
 def synthetic_run(folder, a=1.375, a_bank2=None, pole=0.08, sign=1.0, swap_strobe=False,
                   name="impulse.dat", periods=PERIODS, tone=None, pulses=5, power_up=False,
-                  samp_pole=0.0, feed=0.0, ibench=True):
+                  samp_pole=0.0, feed=0.0, ibench=True, late=None):
     """Write a run file as the decks do, for a filter 1, a, 1 and two memory poles.
 
     tone = [(frequency, amplitude, first period, end period), ...] adds tones
     to the outputs;
     power_up brings every unit-1 line up together at 0.3 ns, as the reset
-    state does.
+    state does. late = [share, ...] moves that share of each pulse's first
+    charge into its second period on the way to the units, pulse by pulse.
     """
     t, edges = timebase(periods)
     vectors = {"time": t}
@@ -127,9 +128,10 @@ def synthetic_run(folder, a=1.375, a_bank2=None, pole=0.08, sign=1.0, swap_strob
     vectors["vin"] = sign * vin
 
     charge = np.zeros(periods)
-    for k in pulses:
-        charge[k] = sign * AMPLITUDE * (10e-9 - 0.05e-9)
-        charge[k + 1] = sign * AMPLITUDE * (3e-9 + 0.05e-9)
+    for number, k in enumerate(pulses):
+        moved = late[number] if late else 0.0
+        charge[k] = sign * AMPLITUDE * (10e-9 - 0.05e-9) * (1 - moved)
+        charge[k + 1] = sign * AMPLITUDE * ((3e-9 + 0.05e-9) + (10e-9 - 0.05e-9) * moved)
     bus = filter_outputs(charge, a, a_bank2, samp_pole, pole, feed)
     bus += np.array([OFFSETS[k % 5] for k in range(periods)])
     for frequency, amplitude, first, end in tone or []:

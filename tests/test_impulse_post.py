@@ -119,7 +119,8 @@ def test_two_poles_and_overlapping_pulses_give_the_true_null(tmp_path):
 
 def test_tail_and_truncation_stay_below_1e_5_of_the_main_tap(tmp_path):
     synthetic_run(tmp_path, **CIRCUIT_LIKE)
-    _, _, (responses, _, _, _) = fitted(tmp_path)
+    _, _, fit = fitted(tmp_path)
+    responses = fit["responses"]
     for got, want in zip(responses, true_responses(**CIRCUIT_LIKE)):
         n = min(len(got), len(want))
         assert np.max(np.abs(got[:n] - want[:n])) < 1e-5 * np.max(want)
@@ -189,3 +190,16 @@ def test_missing_bench_current_fails(tmp_path):
     result, _ = run(tmp_path)
     assert result.returncode != 0
     assert "ibench" in result.stderr
+
+
+def test_charge_reaching_the_units_late_pulse_by_pulse(tmp_path):
+    # a transconductor's delay moves part of each pulse's first charge over the edge;
+    # unequal shares, as unequal time steps at the edges give, in both orders
+    late = [0.03, 0.02, 0.035, 0.025, 0.03]
+    synthetic_run(tmp_path, late=late, **CIRCUIT_LIKE)
+    result, fig = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert fig["atten_db"] == pytest.approx(exact_atten(3, **CIRCUIT_LIKE), abs=0.02)
+    assert fig["charge_shift"] == pytest.approx(np.mean(late) + 0.005, abs=2e-4)
+    _, _, fit = fitted(tmp_path)
+    assert np.allclose(fit["shift"], np.array(late) + 0.005 * (1 - np.array(late)), atol=1e-6)
