@@ -5,17 +5,21 @@
 
 The deck applies five differential pulses, 7 periods apart, one in each bank
 phase. Each pulse spans a sampling edge, so it puts charge into two periods.
-Outputs are sampled at strobe's falling edge, less the bank-by-bank baseline
-taken before the first pulse.
+Outputs are sampled at strobe's falling edge.
 
 Two memory poles shape the response: charge left on samp's parasitic at a
-handover (before the FIR) and the shared read bus (after it). Both are linear,
-time-invariant and common to the five phases, so past the FIR's taps each
-phase response follows h[n] = s h[n-1] - p h[n-2], whose roots are the poles.
-The whole record from the first pulse on is fitted at once: FREE taps a phase,
-then that recursion, driven by every period's measured charge. So the tail of
-one pulse that falls into the next pulse's window is modelled, not taken as
-response, and the response beyond the 7-period window is not cut off.
+handover (a pole before the FIR, on the charge) and the shared read bus (a
+pole after it, on the outputs). The whole record, from BASELINE periods before
+the first pulse to the end of the last window, is fitted at once as
+
+    charge -> pre pole -> FIR of the receiving phase (taps 0..3) -> post pole
+
+plus an offset and a slope for each bank phase. So the tail of one pulse that
+falls into the next pulse's window is modelled, not taken as response, and
+the response beyond the 7-period window is not cut off. Each pulse may also
+hand a share of its first period's charge to the next period on its way to
+the units (the transconductor's delay): the taps answer the charge that the
+units received.
 """
 
 import itertools
@@ -25,20 +29,19 @@ import sys
 import numpy as np
 
 import nulls
-from sampled import (BANKS, RunError, baseline_before, env_float, integrals, need,
+from sampled import (BANKS, BASELINE, RunError, env_float, integrals, need,
                      periods, pulse_periods, read_wrdata, run_file)
 
 PULSES = 5
 SPACING = 7
-# Taps 0..4 a phase are free: the FIR's three, the pulse's own period (the
-# first circuit reads about -6e-4 of the main tap there) and one more, which
-# takes the part of a pulse's charge that reaches the units a period late.
-FREE = 4
+# Taps 0..3 of each phase's FIR: the three of the filter and the pulse's own
+# period, where a path from the input to the output would show.
+TAPS = 4
 MAX_POLE = 0.9      # a slower memory cannot be told from the record
-TAIL = 1e-13        # the response is carried until its tail is this far below the main tap
+TAIL = 1e-13        # a response is carried until its tail is this far below the main tap
 MAX_TAPS = 2000
 ITERATIONS = 60
-STARTS = (-0.4, -0.15, 0.0, 0.15, 0.4)   # starting poles of the fit, a period
+STARTS = (-0.3, 0.0, 0.3)   # starting poles of the fit, a period
 # Moving all of a pulse's charge into one period makes the same record with
 # other taps; a transconductor's delay moves a few per cent.
 MAX_SHIFT = 0.25
@@ -46,44 +49,62 @@ SECOND_POLE = 0.5   # a second pole must halve the rms residual to count
 
 
 # ---- model of the record ---------------------------------------------------
-def tail_basis(s, p, length):
-    """Taps FREE.. of a response as weights of its taps FREE-2 and FREE-1."""
-    basis = np.zeros((length, 2))
-    basis[FREE - 2] = (1.0, 0.0)
-    basis[FREE - 1] = (0.0, 1.0)
-    for n in range(FREE, length):
-        basis[n] = s * basis[n - 1] - p * basis[n - 2]
-    return basis
+def one_pole(x, pole):
+    """x through 1 / (1 - pole z^-1), column by column."""
+    y = np.array(x, dtype=float)
+    for k in range(1, len(y)):
+        y[k] += pole * y[k - 1]
+    return y
 
 
-def design_matrix(charge, first, last, s, p):
-    """Outputs of periods first..last as a linear map of the FREE taps of each phase."""
+def shifted_charge(charge, starts, shift):
+    """Charge a period with the share `shift` of each pulse's first period moved to the next."""
+    moved = np.array(charge, dtype=float)
+    for start, one in zip(starts, np.broadcast_to(shift, len(starts))):
+        moved[start] -= one * charge[start]
+        moved[start + 1] += one * charge[start]
+    return moved
+
+
+def tap_matrix(charge, first, last, pre, post):
+    """Outputs of periods first..last as a linear map of the TAPS taps of each phase."""
     rows = last - first + 1
-    tail = tail_basis(s, p, rows)
-    shapes = [np.eye(rows)[n] for n in range(FREE - 2)] + [tail[:, 0], tail[:, 1]]
-    window = np.asarray(charge[first:last + 1], dtype=float)
+    held = one_pole(charge[first:last + 1], pre)
     phase_of = np.arange(first, last + 1) % BANKS
-    matrix = np.zeros((rows, BANKS * FREE))
+    matrix = np.zeros((rows, BANKS * TAPS))
     for phase in range(BANKS):
-        own = np.where(phase_of == phase, window, 0.0)
-        for n, shape in enumerate(shapes):
-            matrix[:, phase * FREE + n] = np.convolve(own, shape)[:rows]
-    return matrix
+        own = np.where(phase_of == phase, held, 0.0)
+        for n in range(TAPS):
+            matrix[n:, phase * TAPS + n] = own[:rows - n]
+    return one_pole(matrix, post)
 
 
-def solve_taps(y, charge, first, last, s, p):
-    """Least-squares FREE taps of each phase for the recursion (s, p), and the residual."""
-    matrix = design_matrix(charge, first, last, s, p)
+def drift_matrix(first, last):
+    """Offset and slope of each bank phase's output, one column each."""
+    k = np.arange(first, last + 1)
+    phase_of = k % BANKS
+    centred = (k - 0.5 * (first + last)) / (last - first)
+    columns = [(phase_of == phase).astype(float) for phase in range(BANKS)]
+    columns += [np.where(phase_of == phase, centred, 0.0) for phase in range(BANKS)]
+    return np.column_stack(columns)
+
+
+def solve(y, matrix):
+    """Least squares with columns scaled first; the solution and the residual."""
     scale = np.linalg.norm(matrix, axis=0)
     if np.any(scale == 0.0):
         raise RunError("a bank phase carries no charge")
     solution, *_ = np.linalg.lstsq(matrix / scale, y, rcond=None)
-    taps = solution / scale
-    return taps.reshape(BANKS, FREE), y - matrix @ taps
+    solution = solution / scale
+    return solution, y - matrix @ solution
 
 
 def window_taps(y, charge, first):
-    """Each phase's taps from its own 7-period window, earlier charge taken out (a first guess)."""
+    """Each phase's taps from its own 7-period window, earlier charge taken out.
+
+    This is how the bench was read before the poles were modelled; the tests
+    keep it to show what it misses.
+    """
     taps = np.zeros((BANKS, SPACING))
     for pulse in range(PULSES):
         start = first + pulse * SPACING
@@ -94,27 +115,6 @@ def window_taps(y, charge, first):
             later = sum(q[m] * taps[(phase + m) % BANKS, n - m] for m in range(1, n + 1))
             taps[phase, n] = (response[n] - later) / q[0]
     return taps
-
-
-def first_guess(y, charge, first):
-    """Recursion coefficients from the window taps past the FIR, all phases together."""
-    taps = window_taps(y, charge, first)
-    rows, rhs = [], []
-    for phase in range(BANKS):
-        for n in range(FREE, SPACING):
-            rows.append((taps[phase, n - 1], -taps[phase, n - 2]))
-            rhs.append(taps[phase, n])
-    (s, p), *_ = np.linalg.lstsq(np.array(rows), np.array(rhs), rcond=None)
-    return (s, p)
-
-
-def shifted_charge(charge, starts, shift):
-    """Charge a period with the share `shift` of each pulse's first period moved to the next."""
-    moved = np.array(charge, dtype=float)
-    for start, one in zip(starts, np.broadcast_to(shift, len(starts))):
-        moved[start] -= one * charge[start]
-        moved[start + 1] += one * charge[start]
-    return moved
 
 
 def gauss_newton(residual_of, theta):
@@ -146,77 +146,68 @@ def gauss_newton(residual_of, theta):
     return theta, cost
 
 
-def fit_record(y, charge, starts, first, last, count=2):
-    """Memory poles, charge shift and FREE taps a phase that best explain outputs first..last.
+class Model:
+    """The record's model for given poles (pre, post) and charge shifts."""
 
-    Variable projection: for given poles and shift the taps are linear.
-    Gauss-Newton on (poles, shift) from several starting pole sets, since a
-    pole that carries no weight leaves the fit with more than one minimum.
-    Returns (poles, shift, taps, residual).
-    """
-    def solve(theta):
-        found = theta[:count]
-        if np.max(np.abs(found)) > 0.99:
+    def __init__(self, y, charge, starts, first, last):
+        self.y, self.charge, self.starts = y, charge, starts
+        self.first, self.last = first, last
+        self.drift = drift_matrix(first, last)
+
+    def matrix(self, pre, post, shift):
+        moved = shifted_charge(self.charge, self.starts, shift)
+        return np.hstack([tap_matrix(moved, self.first, self.last, pre, post), self.drift])
+
+    def residual(self, theta, count):
+        pre, post = (theta[0], theta[1]) if count == 2 else (0.0, theta[0])
+        if max(abs(pre), abs(post)) > 0.99:
             # a step out of the stable region: refused as worse than no model
-            return None, 10.0 * y
-        s, p = (found[0] + found[1], found[0] * found[1]) if count == 2 else (found[0], 0.0)
-        moved = shifted_charge(charge, starts, MAX_SHIFT * np.tanh(theta[count:]))
-        return solve_taps(y, moved, first, last, s, p)
+            return 10.0 * self.y
+        shift = MAX_SHIFT * np.tanh(theta[count:])
+        return solve(self.y, self.matrix(pre, post, shift))[1]
 
-    best = None
-    for start in itertools.combinations_with_replacement(STARTS, count):
-        theta, cost = gauss_newton(lambda t: solve(t)[1], start + (0.0,) * len(starts))
-        if best is None or cost < best[1]:
-            best = (theta, cost)
-    theta = best[0]
-    taps, residual = solve(theta)
-    return tuple(theta[:count]), MAX_SHIFT * np.tanh(theta[count:]), taps, residual
+    def fit(self, count):
+        """Best (pre, post, shifts) with `count` poles, from several starting poles."""
+        best = None
+        for start in itertools.product(STARTS, repeat=count):
+            theta, cost = gauss_newton(lambda t: self.residual(t, count),
+                                       start + (0.0,) * len(self.starts))
+            if best is None or cost < best[1]:
+                best = (theta, cost)
+        theta = best[0]
+        pre, post = (theta[0], theta[1]) if count == 2 else (0.0, theta[0])
+        return pre, post, MAX_SHIFT * np.tanh(theta[count:])
 
-
-def fit_poles(y, charge, starts, first, last):
-    """The two-pole fit, or one pole where a second one explains nothing more.
-
-    A second pole that lowers the rms residual by less than SECOND_POLE is not
-    in the record, and is given as 0: the fit would otherwise place it anywhere.
-    """
-    two = fit_record(y, charge, starts, first, last, 2)
-    one = fit_record(y, charge, starts, first, last, 1)
-    rms_two = math.sqrt(np.mean(two[3] ** 2))
-    rms_one = math.sqrt(np.mean(one[3] ** 2))
-    if rms_two < SECOND_POLE * rms_one:
-        return two
-    return (one[0][0], 0.0), one[1], one[2], one[3]
+    def residual_at(self, pre, post, shift):
+        return solve(self.y, self.matrix(pre, post, shift))[1]
 
 
-def full_response(free_taps, s, p, largest_pole):
-    """One phase's response: its free taps, then the recursion until the tail is negligible."""
-    if abs(largest_pole) < 1e-300:
-        length = FREE + 2
-    else:
-        length = FREE + 2 + int(math.ceil(math.log(TAIL) / math.log(abs(largest_pole))))
-    length = min(max(length, FREE + 2), MAX_TAPS)
-    basis = tail_basis(s, p, length)
-    response = basis @ free_taps[FREE - 2:]
-    response[:FREE - 2] = free_taps[:FREE - 2]
-    return response
+def response_of(taps, pre, post, phase, length):
+    """Response to unit charge in a period of `phase`, for FIR taps [phase, n]."""
+    held = pre ** np.arange(length)
+    out = np.zeros(length)
+    for m in range(length):
+        receiving = (phase + m) % BANKS
+        for n in range(TAPS):
+            if m + n < length:
+                out[m + n] += held[m] * taps[receiving, n]
+    return one_pole(out, post)
 
 
 def phase_responses(samples, charge):
     """Whole response to unit charge in a period of each bank phase, and the fit.
 
-    Returns a dict: responses, poles (smaller first), shift, residual (rms
-    against the largest output) and floor, a function of f that gives the
-    depth in dB at which the mean response at f equals its standard error from
-    the fit's residual. The charge shift is the share of a pulse's first-period charge
-    that reaches the units in the next period although the input carried it
-    before the edge (the transconductor's delay); the taps answer the charge
-    that the units received.
+    Returns a dict: responses, poles (smaller first), shift (one a pulse),
+    residual (rms against the largest output change) and floor, a function of
+    f that gives the depth in dB at which the mean response at f equals its
+    standard error from the fit's residual, the poles and shifts held.
     """
     starts = pulse_periods(charge, PULSES, SPACING)
     if sorted(start % BANKS for start in starts) != list(range(BANKS)):
         raise RunError("the pulses do not cover every bank phase once")
-    base = baseline_before(samples, starts[0])
-    first, last = starts[0], starts[-1] + SPACING - 1
+    first, last = starts[0] - BASELINE, starts[-1] + SPACING - 1
+    if first < 0:
+        raise RunError("no room for the baseline before the first pulse")
     y = samples[first:last + 1]
     if y.size != last - first + 1 or np.any(np.isnan(y)):
         raise RunError(f"the response of the pulse at period {starts[-1]} is cut short")
@@ -224,33 +215,49 @@ def phase_responses(samples, charge):
         q = charge[start:start + SPACING]
         if abs(q[1:]).sum() >= abs(q[0]):
             raise RunError("a pulse's later charge is not smaller than its first")
-    y = y - np.array([base[k % BANKS] for k in range(first, last + 1)])
 
-    found, shift, free, residual = fit_poles(y, charge, starts, first, last)
-    small, large = sorted(found, key=abs)
-    if abs(large) >= MAX_POLE:
-        raise RunError(f"a memory pole of {large:.3g} a period decays too slowly")
-    s, p = small + large, small * large
-    responses = [full_response(free[phase], s, p, large) for phase in range(BANKS)]
-    relative = math.sqrt(np.mean(residual ** 2)) / np.max(np.abs(y))
-    matrix = design_matrix(shifted_charge(charge, starts, shift), first, last, s, p)
+    model = Model(y, charge, starts, first, last)
+    two = model.fit(2)
+    one = model.fit(1)
+    rms = [math.sqrt(np.mean(model.residual_at(*fit) ** 2)) for fit in (two, one)]
+    pre, post, shift = two if rms[0] < SECOND_POLE * rms[1] else one
+    if max(abs(pre), abs(post)) >= MAX_POLE:
+        raise RunError(f"a memory pole of {max(abs(pre), abs(post)):.3g} a period decays too slowly")
+    matrix = model.matrix(pre, post, shift)
+    solution, residual = solve(y, matrix)
+    taps = solution[:BANKS * TAPS].reshape(BANKS, TAPS)
+
+    largest = max(abs(pre), abs(post))
+    length = TAPS + 2
+    if largest > 0.0:
+        length += int(math.ceil(math.log(TAIL) / math.log(largest)))
+    length = min(length, MAX_TAPS)
+    responses = [response_of(taps, pre, post, phase, length) for phase in range(BANKS)]
     dc = mean_response(responses).sum()
+    relative = math.sqrt(np.mean(residual ** 2)) / np.max(np.abs(y - np.median(y)))
 
     def floor(f):
-        return floor_db(matrix, residual, s, p, large, f, dc)
-    return {"responses": responses, "poles": (small, large), "shift": shift,
-            "residual": relative, "floor": floor}
+        return floor_db(matrix, residual, pre, post, length, f, dc)
+    return {"responses": responses, "poles": tuple(sorted((pre, post), key=abs)),
+            "shift": shift, "residual": relative, "floor": floor}
 
 
-def floor_db(matrix, residual, s, p, large, f, dc):
+def floor_db(matrix, residual, pre, post, length, f, dc):
     """Depth at which the mean response at f equals its standard error, poles held."""
     dof = matrix.shape[0] - matrix.shape[1] - 2 - PULSES
     if dof < 1:
         raise RunError("the record has no more outputs than the fit has unknowns")
     variance = residual @ residual / dof
-    covariance = variance * np.linalg.pinv(matrix.T @ matrix)
-    units = [full_response(np.eye(FREE)[n], s, p, large) for n in range(FREE)]
-    weights = np.tile([nulls.response(unit, f)[0] for unit in units], BANKS) / BANKS
+    scale = np.linalg.norm(matrix, axis=0)
+    scaled = matrix / scale
+    covariance = variance * np.linalg.pinv(scaled.T @ scaled) / np.outer(scale, scale)
+    weights = np.zeros(matrix.shape[1], dtype=complex)
+    for index in range(BANKS * TAPS):
+        unit = np.zeros(BANKS * TAPS)
+        unit[index] = 1.0
+        unit = unit.reshape(BANKS, TAPS)
+        mean = mean_response([response_of(unit, pre, post, phase, length) for phase in range(BANKS)])
+        weights[index] = nulls.response(mean, f)[0]
     error = math.sqrt(max(weights.real @ covariance @ weights.real
                           + weights.imag @ covariance @ weights.imag, 0.0))
     if error == 0.0:

@@ -10,7 +10,7 @@ from synthetic import IBENCH, VDD, run_post, synthetic_run, true_responses
 
 import impulse_post
 import nulls
-from sampled import periods, read_wrdata
+from sampled import baseline_before, periods, read_wrdata
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "analysis" / "impulse_post.py"
@@ -133,7 +133,7 @@ def test_window_method_misses_the_same_run(tmp_path):
     synthetic_run(tmp_path, **CIRCUIT_LIKE)
     charge, samples, _ = fitted(tmp_path)
     starts = impulse_post.pulse_periods(charge, 5, 7)
-    base = impulse_post.baseline_before(samples, starts[0])
+    base = baseline_before(samples, starts[0])
     first, last = starts[0], starts[-1] + 6
     y = samples[first:last + 1] - np.array([base[k % 5] for k in range(first, last + 1)])
     window = impulse_post.window_taps(y, charge, first)
