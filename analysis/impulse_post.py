@@ -14,7 +14,8 @@ the first pulse to the end of the last window, is fitted at once as
 
     charge -> pre pole -> FIR of the receiving phase (taps 0..3) -> post pole
 
-plus an offset and a slope for each bank phase. So the tail of one pulse that
+plus an offset for each bank phase and its settling from start-up (one decay
+a period, common to the phases). So the tail of one pulse that
 falls into the next pulse's window is modelled, not taken as response, and
 the response beyond the 7-period window is not cut off. Each pulse may also
 hand a share of its first period's charge to the next period on its way to
@@ -46,6 +47,9 @@ STARTS = (-0.3, 0.0, 0.3)   # starting poles of the fit, a period
 # other taps; a transconductor's delay moves a few per cent.
 MAX_SHIFT = 0.25
 SECOND_POLE = 0.5   # a second pole must halve the rms residual to count
+# In a mismatch sample the bank offsets still settle from start-up through the
+# baseline (by about 0.7 a period on the first circuit); fitted from here.
+DECAY_START = 0.4
 
 
 # ---- model of the record ---------------------------------------------------
@@ -79,14 +83,19 @@ def tap_matrix(charge, first, last, pre, post):
     return one_pole(matrix, post)
 
 
-def drift_matrix(first, last):
-    """Offset and slope of each bank phase's output, one column each."""
+def drift_matrix(first, last, decay):
+    """Offset of each bank phase's output, and its settling by `decay` a period."""
     k = np.arange(first, last + 1)
     phase_of = k % BANKS
-    centred = (k - 0.5 * (first + last)) / (last - first)
+    settling = decay ** (k - first)
     columns = [(phase_of == phase).astype(float) for phase in range(BANKS)]
-    columns += [np.where(phase_of == phase, centred, 0.0) for phase in range(BANKS)]
+    columns += [np.where(phase_of == phase, settling, 0.0) for phase in range(BANKS)]
     return np.column_stack(columns)
+
+
+def decay_of(value):
+    """Settling a period from a free parameter, kept within (0.05, 0.95)."""
+    return 0.5 + 0.45 * math.tanh(value)
 
 
 def solve(y, matrix):
@@ -152,34 +161,35 @@ class Model:
     def __init__(self, y, charge, starts, first, last):
         self.y, self.charge, self.starts = y, charge, starts
         self.first, self.last = first, last
-        self.drift = drift_matrix(first, last)
 
-    def matrix(self, pre, post, shift):
+    def matrix(self, pre, post, decay, shift):
         moved = shifted_charge(self.charge, self.starts, shift)
-        return np.hstack([tap_matrix(moved, self.first, self.last, pre, post), self.drift])
+        return np.hstack([tap_matrix(moved, self.first, self.last, pre, post),
+                          drift_matrix(self.first, self.last, decay)])
+
+    def unpack(self, theta, count):
+        pre, post = (theta[0], theta[1]) if count == 2 else (0.0, theta[0])
+        return pre, post, decay_of(theta[count]), MAX_SHIFT * np.tanh(theta[count + 1:])
 
     def residual(self, theta, count):
-        pre, post = (theta[0], theta[1]) if count == 2 else (0.0, theta[0])
+        pre, post, decay, shift = self.unpack(theta, count)
         if max(abs(pre), abs(post)) > 0.99:
             # a step out of the stable region: refused as worse than no model
             return 10.0 * self.y
-        shift = MAX_SHIFT * np.tanh(theta[count:])
-        return solve(self.y, self.matrix(pre, post, shift))[1]
+        return solve(self.y, self.matrix(pre, post, decay, shift))[1]
 
     def fit(self, count):
-        """Best (pre, post, shifts) with `count` poles, from several starting poles."""
+        """Best (pre, post, decay, shifts) with `count` poles, from several starting poles."""
         best = None
         for start in itertools.product(STARTS, repeat=count):
             theta, cost = gauss_newton(lambda t: self.residual(t, count),
-                                       start + (0.0,) * len(self.starts))
+                                       start + (DECAY_START,) + (0.0,) * len(self.starts))
             if best is None or cost < best[1]:
                 best = (theta, cost)
-        theta = best[0]
-        pre, post = (theta[0], theta[1]) if count == 2 else (0.0, theta[0])
-        return pre, post, MAX_SHIFT * np.tanh(theta[count:])
+        return self.unpack(best[0], count)
 
-    def residual_at(self, pre, post, shift):
-        return solve(self.y, self.matrix(pre, post, shift))[1]
+    def residual_at(self, pre, post, decay, shift):
+        return solve(self.y, self.matrix(pre, post, decay, shift))[1]
 
 
 def response_of(taps, pre, post, phase, length):
@@ -220,10 +230,10 @@ def phase_responses(samples, charge):
     two = model.fit(2)
     one = model.fit(1)
     rms = [math.sqrt(np.mean(model.residual_at(*fit) ** 2)) for fit in (two, one)]
-    pre, post, shift = two if rms[0] < SECOND_POLE * rms[1] else one
+    pre, post, decay, shift = two if rms[0] < SECOND_POLE * rms[1] else one
     if max(abs(pre), abs(post)) >= MAX_POLE:
         raise RunError(f"a memory pole of {max(abs(pre), abs(post)):.3g} a period decays too slowly")
-    matrix = model.matrix(pre, post, shift)
+    matrix = model.matrix(pre, post, decay, shift)
     solution, residual = solve(y, matrix)
     taps = solution[:BANKS * TAPS].reshape(BANKS, TAPS)
 
@@ -244,7 +254,7 @@ def phase_responses(samples, charge):
 
 def floor_db(matrix, residual, pre, post, length, f, dc):
     """Depth at which the mean response at f equals its standard error, poles held."""
-    dof = matrix.shape[0] - matrix.shape[1] - 2 - PULSES
+    dof = matrix.shape[0] - matrix.shape[1] - 3 - PULSES
     if dof < 1:
         raise RunError("the record has no more outputs than the fit has unknowns")
     variance = residual @ residual / dof

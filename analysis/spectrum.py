@@ -69,12 +69,13 @@ def fit_tone(times, samples, frequency):
     return amplitude, phase, dc - slope * centre, slope
 
 
-def fit_banked_tone(times, samples, frequency, phases, banks, per_phase=True):
-    """Least-squares fit of a tone of known frequency with bank-by-bank offsets and one slope.
+def fit_banked_tone(times, samples, frequency, phases, banks, per_phase=True, phase_slopes=False):
+    """Least-squares fit of a tone of known frequency with bank-by-bank offsets and a slope.
 
     A filter that is periodic over the banks answers a tone with a complex
     amplitude for each output phase: y = offset[b] + slope * t + Re(A[b] exp(j w t)),
-    b = phase mod banks. per_phase=False fits one amplitude for all phases.
+    b = phase mod banks. per_phase=False fits one amplitude for all phases;
+    phase_slopes=True fits a slope for each phase (offsets that still settle).
     Returns (amplitudes, offsets, slope, rms residual, error); amplitudes has
     banks entries, or one; error is the standard error of their mean, from
     the residual.
@@ -92,7 +93,12 @@ def fit_banked_tone(times, samples, frequency, phases, banks, per_phase=True):
     centre = 0.5 * (t[0] + t[-1])
     w = 2.0 * math.pi * frequency
     columns = [(phases == b).astype(float) for b in range(banks)]
-    columns.append((t - centre) / (t[-1] - t[0]))
+    ramp = (t - centre) / (t[-1] - t[0])
+    if phase_slopes:
+        columns += [np.where(phases == b, ramp, 0.0) for b in range(banks)]
+    else:
+        columns.append(ramp)
+    slopes = banks if phase_slopes else 1
     groups = [phases == b for b in range(banks)] if per_phase else [np.ones(y.size, dtype=bool)]
     for mask in groups:
         columns.append(np.where(mask, np.cos(w * t), 0.0))
@@ -103,8 +109,8 @@ def fit_banked_tone(times, samples, frequency, phases, banks, per_phase=True):
     solution, *_ = np.linalg.lstsq(basis, y, rcond=None)
     residual = y - basis @ solution
     offsets = solution[:banks]
-    slope = solution[banks] / (t[-1] - t[0])
-    tone = solution[banks + 1:]
+    slope = solution[banks:banks + slopes] / (t[-1] - t[0])
+    tone = solution[banks + slopes:]
     amplitudes = tone[0::2] + 1j * tone[1::2]
     dof = y.size - basis.shape[1]
     if dof < 1:
@@ -112,8 +118,8 @@ def fit_banked_tone(times, samples, frequency, phases, banks, per_phase=True):
     covariance = (residual @ residual / dof) * np.linalg.pinv(basis.T @ basis)
     groups = len(amplitudes)
     real = np.zeros(basis.shape[1])
-    real[banks + 1::2] = 1.0 / groups
+    real[banks + slopes::2] = 1.0 / groups
     imag = np.zeros(basis.shape[1])
-    imag[banks + 2::2] = 1.0 / groups
+    imag[banks + slopes + 1::2] = 1.0 / groups
     error = math.sqrt(max(real @ covariance @ real + imag @ covariance @ imag, 0.0))
     return amplitudes, offsets, slope, math.sqrt(np.mean(residual ** 2)), error

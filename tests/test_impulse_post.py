@@ -164,18 +164,19 @@ def test_feedthrough_in_the_pulse_period_is_kept(tmp_path):
     assert fig["atten_db"] == pytest.approx(expected, abs=0.02)
 
 
-@pytest.mark.parametrize("a_bank2", [1.3765, 1.3735])
-def test_one_bank_off_with_both_poles(tmp_path, a_bank2):
-    # bank-to-bank mismatch makes the pre-FIR pole and the FIR no longer commute;
-    # the tail model stays good to a few thousandths of a dB
-    args = dict(a=1.375, a_bank2=a_bank2, samp_pole=0.12, pole=0.21)
+@pytest.mark.parametrize("a_bank2, samp_pole, pole", [(1.3765, 0.12, 0.21), (1.3735, 0.12, 0.21),
+                                                       (1.385, 0.21, 0.12), (1.365, -0.15, 0.2)])
+def test_one_bank_off_with_both_poles(tmp_path, a_bank2, samp_pole, pole):
+    # bank-to-bank mismatch: the pre-FIR pole and the FIR no longer commute,
+    # so which pole is which shows
+    args = dict(a=1.375, a_bank2=a_bank2, samp_pole=samp_pole, pole=pole)
     synthetic_run(tmp_path, **args)
     _, fig = run(tmp_path)
     responses = true_responses(**args)
     f0 = nulls.design_null(3)
-    assert fig["atten_db"] == pytest.approx(exact_atten(3, **args), abs=0.05)
+    assert fig["atten_db"] == pytest.approx(exact_atten(3, **args), abs=0.005)
     worst = min(nulls.attenuation_db(r, f0) for r in responses)
-    assert fig["worst_phase_atten_db"] == pytest.approx(worst, abs=0.05)
+    assert fig["worst_phase_atten_db"] == pytest.approx(worst, abs=0.005)
 
 
 def test_inverted_input_with_both_poles(tmp_path):
