@@ -108,7 +108,7 @@ def write_run(folder, name, vectors, names):
 
 def synthetic_run(folder, a=1.375, a_bank2=None, pole=0.08, sign=1.0, swap_strobe=False,
                   name="impulse.dat", periods=PERIODS, tone=None, pulses=5, power_up=False,
-                  samp_pole=0.0, feed=0.0, ibench=True, late=None):
+                  samp_pole=0.0, feed=0.0, ibench=True, late=None, settle=None):
     """Write a run file as the decks do, for a filter 1, a, 1 and two memory poles.
 
     tone = [(frequency, amplitude, first period, end period), ...] adds tones
@@ -116,6 +116,8 @@ def synthetic_run(folder, a=1.375, a_bank2=None, pole=0.08, sign=1.0, swap_strob
     power_up brings every unit-1 line up together at 0.3 ns, as the reset
     state does. late = [share, ...] moves that share of each pulse's first
     charge into its second period on the way to the units, pulse by pulse.
+    settle = (decay, [amplitude of each phase]) adds offsets that settle from
+    period 0 by decay a period.
     """
     t, edges = timebase(periods)
     vectors = {"time": t}
@@ -134,6 +136,9 @@ def synthetic_run(folder, a=1.375, a_bank2=None, pole=0.08, sign=1.0, swap_strob
         charge[k + 1] = sign * AMPLITUDE * ((3e-9 + 0.05e-9) + (10e-9 - 0.05e-9) * moved)
     bus = filter_outputs(charge, a, a_bank2, samp_pole, pole, feed)
     bus += np.array([OFFSETS[k % 5] for k in range(periods)])
+    if settle:
+        decay, amplitudes = settle
+        bus += np.array([amplitudes[k % 5] * decay ** k for k in range(periods)])
     for frequency, amplitude, first, end in tone or []:
         for k in range(first, min(end, periods)):
             bus[k] += amplitude * math.sin(2 * math.pi * frequency * (edges[k] - edges[first]))

@@ -204,3 +204,15 @@ def test_charge_reaching_the_units_late_pulse_by_pulse(tmp_path):
     assert fig["charge_shift"] == pytest.approx(np.mean(late) + 0.005, abs=2e-4)
     _, _, fit = fitted(tmp_path)
     assert np.allclose(fit["shift"], np.array(late) + 0.005 * (1 - np.array(late)), atol=1e-6)
+
+
+@pytest.mark.parametrize("decay", [0.7, 0.85])
+def test_offsets_still_settling_at_the_baseline(tmp_path, decay):
+    # unequal settling of the bank offsets, as a mismatch sample shows after start-up;
+    # at period 8 they still move by several per cent of the main tap a period
+    settle = (decay, [0.04, -0.02, 0.03, 0.01, -0.03])
+    synthetic_run(tmp_path, settle=settle, **CIRCUIT_LIKE)
+    result, fig = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert fig["atten_db"] == pytest.approx(exact_atten(3, **CIRCUIT_LIKE), abs=0.02)
+    assert fig["pole_large"] == pytest.approx(0.21, abs=1e-5)
