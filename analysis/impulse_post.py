@@ -284,15 +284,15 @@ def mean_response(responses):
 def largest_image_dbc(responses, f):
     """Largest image of the five-phase filter at f, against the mean's low-frequency gain.
 
-    The m-th harmonic transfer of a filter that is periodic over the banks is
-    the m-th discrete Fourier coefficient of the phase responses at f (each
-    response is taken at f, not at the image frequency).
+    A tone at f leaves a filter that is periodic over the banks also at
+    f + m/BANKS; that image is the m-th discrete Fourier coefficient over the
+    phase responses, each taken at the image frequency.
     """
     mean = mean_response(responses)
-    values = np.array([nulls.response(taps, f)[0] for taps in responses])
     phases = np.arange(BANKS)
     worst = 0.0
     for m in range(1, BANKS):
+        values = np.array([nulls.response(taps, f + m / BANKS)[0] for taps in responses])
         image = abs(np.mean(values * np.exp(-2j * math.pi * m * phases / BANKS)))
         worst = max(worst, image)
     return 20.0 * math.log10(max(worst, 1e-300) / abs(mean.sum()))

@@ -216,3 +216,17 @@ def test_offsets_still_settling_at_the_baseline(tmp_path, decay):
     assert result.returncode == 0, result.stderr
     assert fig["atten_db"] == pytest.approx(exact_atten(3, **CIRCUIT_LIKE), abs=0.02)
     assert fig["pole_large"] == pytest.approx(0.21, abs=1e-5)
+
+
+def test_image_of_one_bank_off_with_both_poles(tmp_path):
+    args = dict(a=1.375, a_bank2=1.385, samp_pole=0.12, pole=0.21)
+    synthetic_run(tmp_path, **args)
+    _, fig = run(tmp_path)
+    responses = true_responses(**args)
+    f0 = nulls.design_null(3)
+    images = []
+    for m in range(1, 5):
+        values = np.array([nulls.response(r, f0 + m / 5)[0] for r in responses])
+        images.append(abs(np.mean(values * np.exp(-2j * math.pi * m * np.arange(5) / 5))))
+    expected = 20 * math.log10(max(images) / np.mean(responses, axis=0).sum())
+    assert fig["image_dbc"] == pytest.approx(expected, abs=0.01)
