@@ -5,9 +5,10 @@ CAVNUL tone bench
 .include harness.inc
 
 * A tone at the designed null of {code} from period 0, stopped after whole
-* cycles near period 80, then a 1.25 MHz tone. tone_post.py fits outputs
-* 12-76 and 90-129; both tones are 100 mVpp differential. One transient,
-* because a second analysis would restart the co-simulated sequencer empty.
+* cycles near period 79, then a 1.25 MHz tone. tone_post.py fits outputs
+* 12-76 and 90-129, counted from the first period edge after reset (period 1
+* here); both tones are 100 mVpp differential. One transient, because a
+* second analysis would restart the co-simulated sequencer empty.
 .param tedge = 62.5n
 .param ts = 20n
 .param vid = 100m
