@@ -230,3 +230,10 @@ def test_image_of_one_bank_off_with_both_poles(tmp_path):
         images.append(abs(np.mean(values * np.exp(-2j * math.pi * m * np.arange(5) / 5))))
     expected = 20 * math.log10(max(images) / np.mean(responses, axis=0).sum())
     assert fig["image_dbc"] == pytest.approx(expected, abs=0.01)
+
+
+def test_record_ending_inside_the_last_window_fails(tmp_path):
+    synthetic_run(tmp_path, periods=51, **CIRCUIT_LIKE)
+    result, _ = run(tmp_path)
+    assert result.returncode != 0
+    assert "cut short" in result.stderr
