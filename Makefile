@@ -12,7 +12,7 @@ LEAVES     := cavnul_gm cavnul_sc8 cavnul_drv cavnul_sf cavnul_bias
 NETLISTS   := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 SEQ_VVP    := build/seq/cavnul_seq_cosim.vvp
 
-.PHONY: all netlists seq sim test pytest signoff pending crossings crossings-supply clean
+.PHONY: all netlists seq sim tone test pytest signoff pending crossings crossings-supply clean
 
 all: netlists build/spice/cavnul_bank.spice seq
 
@@ -66,6 +66,13 @@ crossings-supply: all
 	@mkdir -p build/crossings
 	set -o pipefail; signoff sim signoff/cavnul.toml supply --corner ss_cold,ff_hot --samples 8 \
 	  --out build/crossings/supply_mismatch | tee build/crossings/supply_mismatch.log
+
+# ---- direct-tone check of the impulse bench's null, outside CI -------------
+# No row names the tone bench, so signoff run leaves it out. About 9 minutes.
+tone: all
+	@mkdir -p build
+	set -o pipefail; signoff sim signoff/cavnul.toml tone --corner tt --at code=0,3,7 \
+	  --samples 0 -j 3 --out build/signoff/tone | tee build/tone.txt
 
 # ---- tests and sign-off ----------------------------------------------------
 test: all pytest signoff pending

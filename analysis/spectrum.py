@@ -67,3 +67,59 @@ def fit_tone(times, samples, frequency):
     amplitude = math.hypot(c, s)
     phase = math.atan2(-s, c)
     return amplitude, phase, dc - slope * centre, slope
+
+
+def fit_banked_tone(times, samples, frequency, phases, banks, per_phase=True, phase_slopes=False):
+    """Least-squares fit of a tone of known frequency with bank-by-bank offsets and a slope.
+
+    A filter that is periodic over the banks answers a tone with a complex
+    amplitude for each output phase: y = offset[b] + slope * t + Re(A[b] exp(j w t)),
+    b = phase mod banks. per_phase=False fits one amplitude for all phases;
+    phase_slopes=True fits a slope for each phase (offsets that still settle).
+    Returns (amplitudes, offsets, slope, rms residual, error); amplitudes has
+    banks entries, or one; error is the standard error of their mean, from
+    the residual.
+    """
+    y = _record(samples, 4)
+    t = _record(times, 4)
+    phases = np.asarray(phases, dtype=int) % banks
+    if t.size != y.size or phases.size != y.size:
+        raise RecordError(f"{t.size} times and {phases.size} phases against {y.size} samples")
+    if not np.all(np.diff(t) > 0):
+        raise RecordError("sample times do not increase")
+    if not frequency > 0.0:
+        raise RecordError(f"tone frequency {frequency} is not positive")
+
+    centre = 0.5 * (t[0] + t[-1])
+    w = 2.0 * math.pi * frequency
+    columns = [(phases == b).astype(float) for b in range(banks)]
+    ramp = (t - centre) / (t[-1] - t[0])
+    if phase_slopes:
+        columns += [np.where(phases == b, ramp, 0.0) for b in range(banks)]
+    else:
+        columns.append(ramp)
+    slopes = banks if phase_slopes else 1
+    groups = [phases == b for b in range(banks)] if per_phase else [np.ones(y.size, dtype=bool)]
+    for mask in groups:
+        columns.append(np.where(mask, np.cos(w * t), 0.0))
+        columns.append(np.where(mask, -np.sin(w * t), 0.0))
+    basis = np.column_stack(columns)
+    if np.linalg.matrix_rank(basis) < basis.shape[1]:
+        raise RecordError("the record is too short to tell the tone from the bank offsets")
+    solution, *_ = np.linalg.lstsq(basis, y, rcond=None)
+    residual = y - basis @ solution
+    offsets = solution[:banks]
+    slope = solution[banks:banks + slopes] / (t[-1] - t[0])
+    tone = solution[banks + slopes:]
+    amplitudes = tone[0::2] + 1j * tone[1::2]
+    dof = y.size - basis.shape[1]
+    if dof < 1:
+        raise RecordError("the record has no more samples than the fit has unknowns")
+    covariance = (residual @ residual / dof) * np.linalg.pinv(basis.T @ basis)
+    groups = len(amplitudes)
+    real = np.zeros(basis.shape[1])
+    real[banks + slopes::2] = 1.0 / groups
+    imag = np.zeros(basis.shape[1])
+    imag[banks + slopes + 1::2] = 1.0 / groups
+    error = math.sqrt(max(real @ covariance @ real + imag @ covariance @ imag, 0.0))
+    return amplitudes, offsets, slope, math.sqrt(np.mean(residual ** 2)), error
