@@ -1,9 +1,10 @@
 * ----------------------------------------------------------------------------
-* drivers.sp : break-before-make gap of one sampling handover
+* drivers.sp : break-before-make gap of one retimed sampling handover
 * ----------------------------------------------------------------------------
 
 * ---- supplies and levels ----------------------------------------------------
 .param vcm = {0.305*vdd}
+.param dskew = 0
 vdd   vdd 0 {vdd}
 vss   vss 0 0
 vrst  vrst 0 {vcm}
@@ -14,29 +15,69 @@ rsn   sn samp_n 10
 vrbp  rbus_p 0 {vcm}
 vrbn  rbus_n 0 {vcm}
 
-* ---- bridge ramps, 100 ps, one instant --------------------------------------
-* Reset ends first, so the incoming units start from vrst.
-vup   up 0 pwl(0 0 2.5n 0 2.6n {vdd})
-vdown down 0 pwl(0 {vdd} 2.5n {vdd} 2.6n 0)
-vrs   rsin 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0)
+* ---- bridge ramps, 100 ps ----------------------------------------------------
+* pclk loads the old state at 0.2 ns and makes the handover at 4.5 ns. The D
+* inputs change at 2.5 ns, later by dskew ns on the outgoing lines and earlier
+* on the incoming ones, still 1 ns clear of both edges at dskew = 1.
+.param tdn = {2.5n + dskew*1n}
+.param tup = {2.5n - dskew*1n}
+vck   pclk_in 0 pwl(0 0 0.2n 0 0.3n {vdd} 2n {vdd} 2.1n 0 4.5n 0 4.6n {vdd})
+vup   up 0 pwl(0 0 {tup} 0 {tup+0.1n} {vdd})
+vdown down 0 pwl(0 {vdd} {tdn} {vdd} {tdn+0.1n} 0)
+vrs   rsin 0 pwl(0 {vdd} 3.5n {vdd} 3.6n 0)
 
-* ---- drivers: six outgoing, six incoming ------------------------------------
-xa_s1   vdd vss down a_s1   cavnul_drv
-xb_s2_8 vdd vss down b_s2_8 cavnul_drv
-xb_s2_4 vdd vss down b_s2_4 cavnul_drv
-xb_s2_2 vdd vss down b_s2_2 cavnul_drv
-xb_s2_1 vdd vss down b_s2_1 cavnul_drv
-xd_s3   vdd vss down d_s3   cavnul_drv
-xa_s2_8 vdd vss up   a_s2_8 cavnul_drv
-xa_s2_4 vdd vss up   a_s2_4 cavnul_drv
-xa_s2_2 vdd vss up   a_s2_2 cavnul_drv
-xa_s2_1 vdd vss up   a_s2_1 cavnul_drv
-xb_s3   vdd vss up   b_s3   cavnul_drv
-xc_s1   vdd vss up   c_s1   cavnul_drv
-xa_rs   vdd vss rsin a_rs   cavnul_drv
-xb_rs   vdd vss rsin b_rs   cavnul_drv
-xc_rs   vdd vss rsin c_rs   cavnul_drv
-xd_rs   vdd vss rsin d_rs   cavnul_drv
+* ---- pclk line: buffer, wire estimate and thirty flops ---------------------
+xd_pclk vdd vss pclk_in pclk cavnul_drv
+cw_pclk pclk vss 80f
+xr_a_s1   vdd vss down pclk a_s1_q   cavnul_rt
+xr_b_s2_8 vdd vss down pclk b_s2_8_q cavnul_rt
+xr_b_s2_4 vdd vss down pclk b_s2_4_q cavnul_rt
+xr_b_s2_2 vdd vss down pclk b_s2_2_q cavnul_rt
+xr_b_s2_1 vdd vss down pclk b_s2_1_q cavnul_rt
+xr_d_s3   vdd vss down pclk d_s3_q   cavnul_rt
+xr_a_s2_8 vdd vss up   pclk a_s2_8_q cavnul_rt
+xr_a_s2_4 vdd vss up   pclk a_s2_4_q cavnul_rt
+xr_a_s2_2 vdd vss up   pclk a_s2_2_q cavnul_rt
+xr_a_s2_1 vdd vss up   pclk a_s2_1_q cavnul_rt
+xr_b_s3   vdd vss up   pclk b_s3_q   cavnul_rt
+xr_c_s1   vdd vss up   pclk c_s1_q   cavnul_rt
+* the other eighteen flops hold still and only load pclk
+xr_x0  vdd vss vss pclk x0  cavnul_rt
+xr_x1  vdd vss vss pclk x1  cavnul_rt
+xr_x2  vdd vss vss pclk x2  cavnul_rt
+xr_x3  vdd vss vss pclk x3  cavnul_rt
+xr_x4  vdd vss vss pclk x4  cavnul_rt
+xr_x5  vdd vss vss pclk x5  cavnul_rt
+xr_x6  vdd vss vss pclk x6  cavnul_rt
+xr_x7  vdd vss vss pclk x7  cavnul_rt
+xr_x8  vdd vss vss pclk x8  cavnul_rt
+xr_x9  vdd vss vss pclk x9  cavnul_rt
+xr_x10 vdd vss vss pclk x10 cavnul_rt
+xr_x11 vdd vss vss pclk x11 cavnul_rt
+xr_x12 vdd vss vss pclk x12 cavnul_rt
+xr_x13 vdd vss vss pclk x13 cavnul_rt
+xr_x14 vdd vss vss pclk x14 cavnul_rt
+xr_x15 vdd vss vss pclk x15 cavnul_rt
+xr_x16 vdd vss vss pclk x16 cavnul_rt
+xr_x17 vdd vss vss pclk x17 cavnul_rt
+
+* ---- drivers: six outgoing, six incoming, and the reset lines ----------------
+xd_a_s1   vdd vss a_s1_q   a_s1   cavnul_drv
+xd_b_s2_8 vdd vss b_s2_8_q b_s2_8 cavnul_drv
+xd_b_s2_4 vdd vss b_s2_4_q b_s2_4 cavnul_drv
+xd_b_s2_2 vdd vss b_s2_2_q b_s2_2 cavnul_drv
+xd_b_s2_1 vdd vss b_s2_1_q b_s2_1 cavnul_drv
+xd_d_s3   vdd vss d_s3_q   d_s3   cavnul_drv
+xd_a_s2_8 vdd vss a_s2_8_q a_s2_8 cavnul_drv
+xd_a_s2_4 vdd vss a_s2_4_q a_s2_4 cavnul_drv
+xd_a_s2_2 vdd vss a_s2_2_q a_s2_2 cavnul_drv
+xd_a_s2_1 vdd vss a_s2_1_q a_s2_1 cavnul_drv
+xd_b_s3   vdd vss b_s3_q   b_s3   cavnul_drv
+xd_c_s1   vdd vss c_s1_q   c_s1   cavnul_drv
+xd_a_rs vdd vss rsin a_rs cavnul_drv
+xd_b_rs vdd vss rsin b_rs cavnul_drv
+xd_c_rs vdd vss rsin c_rs cavnul_drv
+xd_d_rs vdd vss rsin d_rs cavnul_drv
 
 * ---- four banks at code 111 -------------------------------------------------
 * Lines that take no part are held off, and so is read.
@@ -56,7 +97,7 @@ xrp drp gr sp vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.5
 xrn drn gr sn vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0
 
 .save v(a_s1) v(b_s2_8) v(b_s2_4) v(b_s2_2) v(b_s2_1) v(d_s3)
-+ v(a_s2_8) v(a_s2_4) v(a_s2_2) v(a_s2_1) v(b_s3) v(c_s1) v(vdd) v(gr) i(vdrp) i(vdrn)
++ v(a_s2_8) v(a_s2_4) v(a_s2_2) v(a_s2_1) v(b_s3) v(c_s1) v(pclk) v(vdd) v(gr) i(vdrp) i(vdrn)
 
 .control
 set num_threads=1
@@ -76,53 +117,68 @@ meas dc v1p find v(gr) when ip=$&thp
 meas dc v1n find v(gr) when in=$&thn
 set v1p = "$&v1p"
 set v1n = "$&v1n"
-
-* ---- handover ---------------------------------------------------------------
-tran 2p 4.5n
-let offp = 0
-let offn = 0
-let onp = 1
-let onn = 1
-foreach line a_s1 b_s2_8 b_s2_4 b_s2_2 b_s2_1 d_s3
-  meas tran tp when v($line)=$v1p fall=1
-  meas tran tn when v($line)=$v1n fall=1
-  if tp > offp
-    let offp = tp
-  end
-  if tn > offn
-    let offn = tn
-  end
-end
-let first = 1
-let last = 0
-foreach line a_s2_8 a_s2_4 a_s2_2 a_s2_1 b_s3 c_s1
-  meas tran tp when v($line)=$v1p rise=1
-  meas tran tn when v($line)=$v1n rise=1
-  if tp < onp
-    let onp = tp
-  end
-  if tn < onn
-    let onn = tn
-  end
-  if tp > last
-    let last = tp
-  end
-  if tp < first
-    let first = tp
-  end
-end
-let gapp = (onp - offp)*1e12
-let gapn = (onn - offn)*1e12
-let gap = gapp
-if gapn < gapp
-  let gap = gapn
-end
-let spread = (last - first)*1e12
 echo "v1p_v = $v1p"
 echo "v1n_v = $v1n"
-echo "gap_p_ps = $&gapp"
-echo "gap_n_ps = $&gapn"
-echo "gap_ps = $&gap"
-echo "edge_spread_ps = $&spread"
+
+* ---- handover, D aligned and then skewed ------------------------------------
+* The gap is taken from gate-line crossings of one pclk edge, so the flops'
+* clock-to-q spread is in it and the D skew must not be.
+foreach skew 0 1
+  alterparam dskew = $skew
+  reset
+  tran 10p 6.5n
+  let half = $vsup/2
+  meas tran tck when v(pclk)=$&half rise=2
+  let offp = 0
+  let offn = 0
+  let onp = 1
+  let onn = 1
+  foreach line a_s1 b_s2_8 b_s2_4 b_s2_2 b_s2_1 d_s3
+    meas tran tp when v($line)=$v1p fall=1 td=4n
+    meas tran tn when v($line)=$v1n fall=1 td=4n
+    if tp > offp
+      let offp = tp
+    end
+    if tn > offn
+      let offn = tn
+    end
+  end
+  let first = 1
+  let last = 0
+  foreach line a_s2_8 a_s2_4 a_s2_2 a_s2_1 b_s3 c_s1
+    meas tran tp when v($line)=$v1p rise=1 td=4n
+    meas tran tn when v($line)=$v1n rise=1 td=4n
+    if tp < onp
+      let onp = tp
+    end
+    if tn < onn
+      let onn = tn
+    end
+    if tp > last
+      let last = tp
+    end
+    if tp < first
+      let first = tp
+    end
+  end
+  let gapp = (onp - offp)*1e12
+  let gapn = (onn - offn)*1e12
+  let gap = gapp
+  if gapn < gapp
+    let gap = gapn
+  end
+  let spread = (last - first)*1e12
+  let delay = (first - tck)*1e12
+  if $skew eq 0
+    echo "gap_p_ps = $&gapp"
+    echo "gap_n_ps = $&gapn"
+    echo "gap_ps = $&gap"
+    echo "edge_spread_ps = $&spread"
+    echo "pclk_to_line_ps = $&delay"
+  else
+    echo "gap_skewed_ps = $&gap"
+    echo "edge_spread_skewed_ps = $&spread"
+  end
+end
 .endc
 .end

@@ -7,14 +7,15 @@
 
 * ---- clock and code ------------------------------------------------------------
 * 200 MHz, rising at 2.5 ns + k 5 ns. After rst_n rises at 50 ns the two-stage
-* release starts period 0 at 62.5 ns, so period edges fall at 62.5 ns + k 20 ns.
+* release and a start-up period start period 0 at 82.5 ns, so period edges
+* fall at 62.5 ns + k 20 ns.
 vclk  clk 0 pulse(0 {vdd} 2.5n 100p 100p 2.4n 5n)
 vc2   code2 0 {vdd*floor(code/4)}
 vc1   code1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
 vc0   code0 0 {vdd*(code - 2*floor(code/2))}
 
 * ---- filter and sequencer ----------------------------------------------------
-xseq  vdd 0 clk rst_n code2 code1 code0 strobe
+xseq  vdd 0 clk rst_n code2 code1 code0 pclk strobe
 + s1_0 s2_8_0 s2_4_0 s2_2_0 s2_1_0 s3_0 rd_0 rs_0
 + s1_1 s2_8_1 s2_4_1 s2_2_1 s2_1_1 s3_1 rd_1 rs_1
 + s1_2 s2_8_2 s2_4_2 s2_2_2 s2_1_2 s3_2 rd_2 rs_2
@@ -26,7 +27,7 @@ xtop  vdd 0 inp inn outp outn iref
 + s1_1 s2_8_1 s2_4_1 s2_2_1 s2_1_1 s3_1 rd_1 rs_1
 + s1_2 s2_8_2 s2_4_2 s2_2_2 s2_1_2 s3_2 rd_2 rs_2
 + s1_3 s2_8_3 s2_4_3 s2_2_3 s2_1_3 s3_3 rd_3 rs_3
-+ s1_4 s2_8_4 s2_4_4 s2_2_4 s2_1_4 s3_4 rd_4 rs_4
++ s1_4 s2_8_4 s2_4_4 s2_2_4 s2_1_4 s3_4 rd_4 rs_4 pclk
 + cavnul_top
 
 * ---- next stage's load, 0.5 pF a side ----------------------------------------

@@ -17,21 +17,23 @@ vc1 code1 0 {vdd*code1}
 vc0 code0 0 {vdd*code0}
 
 xseq vdd 0 clk rst_n code2 code1 code0
-+ strobe s1_0 s2_8_0 s2_4_0 s2_2_0 s2_1_0 s3_0 rd_0 rs_0 s1_1 s2_8_1 s2_4_1 s2_2_1 s2_1_1
++ pclk strobe s1_0 s2_8_0 s2_4_0 s2_2_0 s2_1_0 s3_0 rd_0 rs_0 s1_1 s2_8_1 s2_4_1 s2_2_1 s2_1_1
 + s3_1 rd_1 rs_1 s1_2 s2_8_2 s2_4_2 s2_2_2 s2_1_2 s3_2 rd_2 rs_2 s1_3 s2_8_3 s2_4_3 s2_2_3
 + s2_1_3 s3_3 rd_3 rs_3 s1_4 s2_8_4 s2_4_4 s2_2_4 s2_1_4 s3_4 rd_4 rs_4
 + cavnul_seq_cosim
 
-.save v(vdd) v(clk) v(strobe) v(s1_0) v(s2_8_0) v(s2_4_0) v(s2_2_0) v(s2_1_0) v(s3_0)
+.save v(vdd) v(clk) v(pclk) v(strobe) v(s1_0) v(s2_8_0) v(s2_4_0) v(s2_2_0) v(s2_1_0) v(s3_0)
 + v(rd_0) v(rs_0) v(s1_1) v(s2_8_1) v(s2_4_1) v(s2_2_1) v(s2_1_1) v(s3_1) v(rd_1)
 + v(rs_1) v(s1_2) v(s2_8_2) v(s2_4_2) v(s2_2_2) v(s2_1_2) v(s3_2) v(rd_2) v(rs_2)
 + v(s1_3) v(s2_8_3) v(s2_4_3) v(s2_2_3) v(s2_1_3) v(s3_3) v(rd_3) v(rs_3) v(s1_4)
 + v(s2_8_4) v(s2_4_4) v(s2_2_4) v(s2_1_4) v(s3_4) v(rd_4) v(rs_4)
-.tran 10p 170n
+.tran 10p 190n
 
-* Release at 50 ns: period 0 tick 0 starts on the third rising clock edge
-* after it (62.55 ns). Period 1 starts at 82.55 ns: bank 0 samples unit 2,
-* bank 1 unit 1, bank 3 is read and bank 2 is reset.
+* Release at 50 ns: pclk follows clk until 60 ns, a start-up period follows,
+* and period 0 starts at the pclk edge at 82.55 ns. Period 1 starts at
+* 102.55 ns: bank 0 samples unit 2, bank 1 unit 1, bank 3 is read and bank 2
+* is reset. The sampling lines here are the flops' D inputs, presented on
+* tick 2 of the period before.
 .control
 run
 meas tran vsup find v(vdd) at=40n
@@ -39,7 +41,7 @@ let half = vsup/2
 let low10 = 0.1*vsup
 let high90 = 0.9*vsup
 
-* ---- reset state at 40 ns ---------------------------------------------------
+* ---- reset state at 40 ns, pclk running -------------------------------------
 let wrong = 0
 foreach line s1_0 s1_1 s1_2 s1_3 s1_4 rs_0 rs_1 rs_2 rs_3 rs_4
   meas tran level find v($line) at=40n
@@ -49,46 +51,65 @@ foreach line strobe s2_8_0 s2_4_0 s2_2_0 s2_1_0 s3_0 rd_0 s2_8_1 s2_4_1 s2_2_1 s
   meas tran level find v($line) at=40n
   let wrong = wrong + (level gt 0.1*vsup)
 end
+meas tran t_pclk_reset when v(pclk)=$&half rise=2
+meas tran t_pclk_reset2 when v(pclk)=$&half rise=3
+
+* ---- release and start-up period --------------------------------------------
+meas tran t_p0 when v(pclk)=$&half rise=1 td=61n
+meas tran t_s1_1_d0 when v(s1_1)=$&half fall=1 td=60n
+meas tran t_s2_4_d0 when v(s2_8_4)=$&half rise=1 td=60n
+meas tran t_rs_0_fall when v(rs_0)=$&half fall=1 td=60n
 
 * ---- edges of period 1 ------------------------------------------------------
-meas tran t_clk when v(clk)=$&half rise=17
-meas tran t_s1_0_fall when v(s1_0)=$&half fall=1 td=70n
-meas tran t_s1_1_rise when v(s1_1)=$&half rise=1 td=70n
-meas tran t_s1_1_fall when v(s1_1)=$&half fall=1 td=70n
-meas tran t_s1_1_r10 when v(s1_1)=$&low10 rise=1 td=70n
-meas tran t_s1_1_r90 when v(s1_1)=$&high90 rise=1 td=70n
-meas tran t_rd_3_rise when v(rd_3)=$&half rise=1 td=70n
-meas tran t_rd_3_fall when v(rd_3)=$&half fall=1 td=70n
-meas tran t_st_rise when v(strobe)=$&half rise=1 td=85n
-meas tran t_st_fall when v(strobe)=$&half fall=1 td=85n
-meas tran t_rs_2_rise when v(rs_2)=$&half rise=1 td=70n
-meas tran t_rs_2_fall when v(rs_2)=$&half fall=1 td=70n
-meas tran t_s1_2_rise when v(s1_2)=$&half rise=1 td=70n
-meas tran t_rs_4_fall when v(rs_4)=$&half fall=1 td=50n
+meas tran t_p1 when v(pclk)=$&half rise=1 td=101n
+meas tran t_p1_fall when v(pclk)=$&half fall=1 td=101n
+meas tran t_p2 when v(pclk)=$&half rise=1 td=121n
+meas tran t_s1_0_fall when v(s1_0)=$&half fall=1 td=60n
+meas tran t_s1_1_rise when v(s1_1)=$&half rise=1 td=80n
+meas tran t_s1_1_fall when v(s1_1)=$&half fall=1 td=100n
+meas tran t_s1_1_r10 when v(s1_1)=$&low10 rise=1 td=80n
+meas tran t_s1_1_r90 when v(s1_1)=$&high90 rise=1 td=80n
+meas tran t_rd_3_rise when v(rd_3)=$&half rise=1 td=100n
+meas tran t_rd_3_fall when v(rd_3)=$&half fall=1 td=100n
+meas tran t_st_rise when v(strobe)=$&half rise=1 td=105n
+meas tran t_st_fall when v(strobe)=$&half fall=1 td=105n
+meas tran t_rs_2_rise when v(rs_2)=$&half rise=1 td=100n
+meas tran t_rs_2_fall when v(rs_2)=$&half fall=1 td=100n
 meas tran t_s1_0_rise when v(s1_0)=$&half rise=1 td=100n
 
-* ---- unit-2 lines of bank 0 in period 1 -------------------------------------
-meas tran v_s2_8 find v(s2_8_0) at=92n
-meas tran v_s2_4 find v(s2_4_0) at=92n
-meas tran v_s2_2 find v(s2_2_0) at=92n
-meas tran v_s2_1 find v(s2_1_0) at=92n
+* ---- unit-2 lines of bank 0 presented for period 1 --------------------------
+meas tran v_s2_8 find v(s2_8_0) at=100n
+meas tran v_s2_4 find v(s2_4_0) at=100n
+meas tran v_s2_2 find v(s2_2_0) at=100n
+meas tran v_s2_1 find v(s2_1_0) at=100n
 
+let reset_pclk_ns = (t_pclk_reset2 - t_pclk_reset) * 1e9
+let release_ns = (t_p0 - 50e-9) * 1e9
+let p0_setup_ns = (t_p0 - t_s2_4_d0) * 1e9
+let p0_reset_end_ns = (t_p0 - t_rs_0_fall) * 1e9
 let handover_ps = (t_s1_1_rise - t_s1_0_fall) * 1e12
-let edge_delay_ps = (t_s1_1_rise - t_clk) * 1e12
+let d_setup_ns = (t_p1 - t_s1_1_rise) * 1e9
+let d_hold_ns = (t_s1_1_fall - t_p1) * 1e9
+let pclk_high_ns = (t_p1_fall - t_p1) * 1e9
 let rise_ps = (t_s1_1_r90 - t_s1_1_r10) * 1e12
-let rd_start_ns = (t_rd_3_rise - t_s1_1_rise) * 1e9
-let rd_end_ns = (t_rd_3_fall - t_s1_1_fall) * 1e9
-let strobe_start_ns = (t_st_rise - t_s1_1_rise) * 1e9
+let rd_start_ns = (t_rd_3_rise - t_p1) * 1e9
+let rd_end_ns = (t_rd_3_fall - t_p2) * 1e9
+let strobe_start_ns = (t_st_rise - t_p1) * 1e9
 let strobe_to_rd_end_ns = (t_rd_3_fall - t_st_fall) * 1e9
-let rs_start_ns = (t_rs_2_rise - t_s1_1_rise) * 1e9
-let rs_to_edge_ns = (t_s1_2_rise - t_rs_2_fall) * 1e9
-let first_period_ns = (t_rs_4_fall - 50e-9) * 1e9
+let rs_start_ns = (t_rs_2_rise - t_p1) * 1e9
+let rs_to_edge_ns = (t_p2 - t_rs_2_fall) * 1e9
 let ring_ns = (t_s1_0_rise - t_s1_1_rise) * 1e9
 let s2_code = (4*v_s2_4 + 2*v_s2_2 + v_s2_1) / vsup
 let s2_8_level = v_s2_8 / vsup
 echo "reset_wrong_lines = $&wrong"
+echo "reset_pclk_period_ns = $&reset_pclk_ns"
+echo "release_to_period0_ns = $&release_ns"
+echo "period0_setup_ns = $&p0_setup_ns"
+echo "period0_reset_end_ns = $&p0_reset_end_ns"
 echo "handover_ps = $&handover_ps"
-echo "edge_delay_ps = $&edge_delay_ps"
+echo "d_setup_ns = $&d_setup_ns"
+echo "d_hold_ns = $&d_hold_ns"
+echo "pclk_high_ns = $&pclk_high_ns"
 echo "rise_ps = $&rise_ps"
 echo "rd_start_ns = $&rd_start_ns"
 echo "rd_end_ns = $&rd_end_ns"
@@ -96,7 +117,6 @@ echo "strobe_start_ns = $&strobe_start_ns"
 echo "strobe_to_rd_end_ns = $&strobe_to_rd_end_ns"
 echo "rs_start_ns = $&rs_start_ns"
 echo "rs_to_edge_ns = $&rs_to_edge_ns"
-echo "release_to_period0_ns = $&first_period_ns"
 echo "ring_period_ns = $&ring_ns"
 echo "s2_code = $&s2_code"
 echo "s2_8_level = $&s2_8_level"

@@ -3,11 +3,11 @@
 // ----------------------------------------------------------------------------
 `timescale 1ns/1ps
 
-// Ports map in order, MSB first, so {dout_high, dout_low} is {strobe, phase}.
-// The output is split because ivlng hangs on a port wider than 32 bits.
+// Ports map in order, MSB first, so {dout_high, dout_low} is {pclk, strobe,
+// phase}. The output is split because ivlng hangs on a port wider than 32 bits.
 module cavnul_seq_cosim (
   input  wire [4:0]  din,
-  output wire [8:0]  dout_high,
+  output wire [9:0]  dout_high,
   output wire [31:0] dout_low
 );
 
@@ -16,7 +16,8 @@ module cavnul_seq_cosim (
     .rst_n  (din[3]),
     .code   (din[2:0]),
     .phase  ({dout_high[7:0], dout_low}),
-    .strobe (dout_high[8])
+    .strobe (dout_high[8]),
+    .pclk   (dout_high[9])
   );
 
 endmodule
