@@ -27,39 +27,40 @@ vdown down 0 pwl(0 {vdd} {tdn} {vdd} {tdn+0.1n} 0)
 vrs   rsin 0 pwl(0 {vdd} 3.5n {vdd} 3.6n 0)
 
 * ---- pclk line: buffer, wire estimate and thirty flops ---------------------
+* Set and clear are held off; the first pclk edge loads the old state.
 xd_pclk vdd vss pclk_in pclk cavnul_drv
 cw_pclk pclk vss 80f
-xr_a_s1   vdd vss down pclk a_s1_q   cavnul_rt
-xr_b_s2_8 vdd vss down pclk b_s2_8_q cavnul_rt
-xr_b_s2_4 vdd vss down pclk b_s2_4_q cavnul_rt
-xr_b_s2_2 vdd vss down pclk b_s2_2_q cavnul_rt
-xr_b_s2_1 vdd vss down pclk b_s2_1_q cavnul_rt
-xr_d_s3   vdd vss down pclk d_s3_q   cavnul_rt
-xr_a_s2_8 vdd vss up   pclk a_s2_8_q cavnul_rt
-xr_a_s2_4 vdd vss up   pclk a_s2_4_q cavnul_rt
-xr_a_s2_2 vdd vss up   pclk a_s2_2_q cavnul_rt
-xr_a_s2_1 vdd vss up   pclk a_s2_1_q cavnul_rt
-xr_b_s3   vdd vss up   pclk b_s3_q   cavnul_rt
-xr_c_s1   vdd vss up   pclk c_s1_q   cavnul_rt
+xr_a_s1   vdd vss down pclk vss vdd a_s1_q   cavnul_rt
+xr_b_s2_8 vdd vss down pclk vss vdd b_s2_8_q cavnul_rt
+xr_b_s2_4 vdd vss down pclk vss vdd b_s2_4_q cavnul_rt
+xr_b_s2_2 vdd vss down pclk vss vdd b_s2_2_q cavnul_rt
+xr_b_s2_1 vdd vss down pclk vss vdd b_s2_1_q cavnul_rt
+xr_d_s3   vdd vss down pclk vss vdd d_s3_q   cavnul_rt
+xr_a_s2_8 vdd vss up   pclk vss vdd a_s2_8_q cavnul_rt
+xr_a_s2_4 vdd vss up   pclk vss vdd a_s2_4_q cavnul_rt
+xr_a_s2_2 vdd vss up   pclk vss vdd a_s2_2_q cavnul_rt
+xr_a_s2_1 vdd vss up   pclk vss vdd a_s2_1_q cavnul_rt
+xr_b_s3   vdd vss up   pclk vss vdd b_s3_q   cavnul_rt
+xr_c_s1   vdd vss up   pclk vss vdd c_s1_q   cavnul_rt
 * the other eighteen flops hold still and only load pclk
-xr_x0  vdd vss vss pclk x0  cavnul_rt
-xr_x1  vdd vss vss pclk x1  cavnul_rt
-xr_x2  vdd vss vss pclk x2  cavnul_rt
-xr_x3  vdd vss vss pclk x3  cavnul_rt
-xr_x4  vdd vss vss pclk x4  cavnul_rt
-xr_x5  vdd vss vss pclk x5  cavnul_rt
-xr_x6  vdd vss vss pclk x6  cavnul_rt
-xr_x7  vdd vss vss pclk x7  cavnul_rt
-xr_x8  vdd vss vss pclk x8  cavnul_rt
-xr_x9  vdd vss vss pclk x9  cavnul_rt
-xr_x10 vdd vss vss pclk x10 cavnul_rt
-xr_x11 vdd vss vss pclk x11 cavnul_rt
-xr_x12 vdd vss vss pclk x12 cavnul_rt
-xr_x13 vdd vss vss pclk x13 cavnul_rt
-xr_x14 vdd vss vss pclk x14 cavnul_rt
-xr_x15 vdd vss vss pclk x15 cavnul_rt
-xr_x16 vdd vss vss pclk x16 cavnul_rt
-xr_x17 vdd vss vss pclk x17 cavnul_rt
+xr_x0  vdd vss vss pclk vss vdd x0  cavnul_rt
+xr_x1  vdd vss vss pclk vss vdd x1  cavnul_rt
+xr_x2  vdd vss vss pclk vss vdd x2  cavnul_rt
+xr_x3  vdd vss vss pclk vss vdd x3  cavnul_rt
+xr_x4  vdd vss vss pclk vss vdd x4  cavnul_rt
+xr_x5  vdd vss vss pclk vss vdd x5  cavnul_rt
+xr_x6  vdd vss vss pclk vss vdd x6  cavnul_rt
+xr_x7  vdd vss vss pclk vss vdd x7  cavnul_rt
+xr_x8  vdd vss vss pclk vss vdd x8  cavnul_rt
+xr_x9  vdd vss vss pclk vss vdd x9  cavnul_rt
+xr_x10 vdd vss vss pclk vss vdd x10 cavnul_rt
+xr_x11 vdd vss vss pclk vss vdd x11 cavnul_rt
+xr_x12 vdd vss vss pclk vss vdd x12 cavnul_rt
+xr_x13 vdd vss vss pclk vss vdd x13 cavnul_rt
+xr_x14 vdd vss vss pclk vss vdd x14 cavnul_rt
+xr_x15 vdd vss vss pclk vss vdd x15 cavnul_rt
+xr_x16 vdd vss vss pclk vss vdd x16 cavnul_rt
+xr_x17 vdd vss vss pclk vss vdd x17 cavnul_rt
 
 * ---- drivers: six outgoing, six incoming, and the reset lines ----------------
 xd_a_s1   vdd vss a_s1_q   a_s1   cavnul_drv

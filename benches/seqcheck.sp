@@ -17,20 +17,20 @@ vc1 code1 0 {vdd*code1}
 vc0 code0 0 {vdd*code0}
 
 xseq vdd 0 clk rst_n code2 code1 code0
-+ pclk strobe s1_0 s2_8_0 s2_4_0 s2_2_0 s2_1_0 s3_0 rd_0 rs_0 s1_1 s2_8_1 s2_4_1 s2_2_1 s2_1_1
++ flop_set flop_clr_n pclk strobe s1_0 s2_8_0 s2_4_0 s2_2_0 s2_1_0 s3_0 rd_0 rs_0 s1_1 s2_8_1 s2_4_1 s2_2_1 s2_1_1
 + s3_1 rd_1 rs_1 s1_2 s2_8_2 s2_4_2 s2_2_2 s2_1_2 s3_2 rd_2 rs_2 s1_3 s2_8_3 s2_4_3 s2_2_3
 + s2_1_3 s3_3 rd_3 rs_3 s1_4 s2_8_4 s2_4_4 s2_2_4 s2_1_4 s3_4 rd_4 rs_4
 + cavnul_seq_cosim
 
-.save v(vdd) v(clk) v(pclk) v(strobe) v(s1_0) v(s2_8_0) v(s2_4_0) v(s2_2_0) v(s2_1_0) v(s3_0)
+.save v(vdd) v(clk) v(pclk) v(flop_set) v(flop_clr_n) v(strobe) v(s1_0) v(s2_8_0) v(s2_4_0) v(s2_2_0) v(s2_1_0) v(s3_0)
 + v(rd_0) v(rs_0) v(s1_1) v(s2_8_1) v(s2_4_1) v(s2_2_1) v(s2_1_1) v(s3_1) v(rd_1)
 + v(rs_1) v(s1_2) v(s2_8_2) v(s2_4_2) v(s2_2_2) v(s2_1_2) v(s3_2) v(rd_2) v(rs_2)
 + v(s1_3) v(s2_8_3) v(s2_4_3) v(s2_2_3) v(s2_1_3) v(s3_3) v(rd_3) v(rs_3) v(s1_4)
 + v(s2_8_4) v(s2_4_4) v(s2_2_4) v(s2_1_4) v(s3_4) v(rd_4) v(rs_4)
 .tran 10p 190n
 
-* Release at 50 ns: pclk follows clk until 60 ns, a start-up period follows,
-* and period 0 starts at the pclk edge at 82.55 ns. Period 1 starts at
+* Release at 50 ns: a start-up period follows, the flops are let go at its
+* tick 3, and period 0 starts at the pclk edge at 82.55 ns. Period 1 starts at
 * 102.55 ns: bank 0 samples unit 2, bank 1 unit 1, bank 3 is read and bank 2
 * is reset. The sampling lines here are the flops' D inputs, presented on
 * tick 2 of the period before.
@@ -41,21 +41,21 @@ let half = vsup/2
 let low10 = 0.1*vsup
 let high90 = 0.9*vsup
 
-* ---- reset state at 40 ns, pclk running -------------------------------------
+* ---- reset state at 40 ns ---------------------------------------------------
 let wrong = 0
-foreach line s1_0 s1_1 s1_2 s1_3 s1_4 rs_0 rs_1 rs_2 rs_3 rs_4
+foreach line s1_0 s1_1 s1_2 s1_3 s1_4 rs_0 rs_1 rs_2 rs_3 rs_4 flop_set
   meas tran level find v($line) at=40n
   let wrong = wrong + (level lt 0.9*vsup)
 end
-foreach line strobe s2_8_0 s2_4_0 s2_2_0 s2_1_0 s3_0 rd_0 s2_8_1 s2_4_1 s2_2_1 s2_1_1 s3_1 rd_1 s2_8_2 s2_4_2 s2_2_2 s2_1_2 s3_2 rd_2 s2_8_3 s2_4_3 s2_2_3 s2_1_3 s3_3 rd_3 s2_8_4 s2_4_4 s2_2_4 s2_1_4 s3_4 rd_4
+foreach line pclk flop_clr_n strobe s2_8_0 s2_4_0 s2_2_0 s2_1_0 s3_0 rd_0 s2_8_1 s2_4_1 s2_2_1 s2_1_1 s3_1 rd_1 s2_8_2 s2_4_2 s2_2_2 s2_1_2 s3_2 rd_2 s2_8_3 s2_4_3 s2_2_3 s2_1_3 s3_3 rd_3 s2_8_4 s2_4_4 s2_2_4 s2_1_4 s3_4 rd_4
   meas tran level find v($line) at=40n
   let wrong = wrong + (level gt 0.1*vsup)
 end
-meas tran t_pclk_reset when v(pclk)=$&half rise=2
-meas tran t_pclk_reset2 when v(pclk)=$&half rise=3
 
 * ---- release and start-up period --------------------------------------------
-meas tran t_p0 when v(pclk)=$&half rise=1 td=61n
+meas tran t_p0 when v(pclk)=$&half rise=1
+meas tran t_set_fall when v(flop_set)=$&half fall=1
+meas tran t_clr_rise when v(flop_clr_n)=$&half rise=1
 meas tran t_s1_1_d0 when v(s1_1)=$&half fall=1 td=60n
 meas tran t_s2_4_d0 when v(s2_8_4)=$&half rise=1 td=60n
 meas tran t_rs_0_fall when v(rs_0)=$&half fall=1 td=60n
@@ -83,7 +83,8 @@ meas tran v_s2_4 find v(s2_4_0) at=100n
 meas tran v_s2_2 find v(s2_2_0) at=100n
 meas tran v_s2_1 find v(s2_1_0) at=100n
 
-let reset_pclk_ns = (t_pclk_reset2 - t_pclk_reset) * 1e9
+let flop_set_end_ns = (t_p0 - t_set_fall) * 1e9
+let flop_clr_end_ns = (t_p0 - t_clr_rise) * 1e9
 let release_ns = (t_p0 - 50e-9) * 1e9
 let p0_setup_ns = (t_p0 - t_s2_4_d0) * 1e9
 let p0_reset_end_ns = (t_p0 - t_rs_0_fall) * 1e9
@@ -102,7 +103,8 @@ let ring_ns = (t_s1_0_rise - t_s1_1_rise) * 1e9
 let s2_code = (4*v_s2_4 + 2*v_s2_2 + v_s2_1) / vsup
 let s2_8_level = v_s2_8 / vsup
 echo "reset_wrong_lines = $&wrong"
-echo "reset_pclk_period_ns = $&reset_pclk_ns"
+echo "flop_set_end_ns = $&flop_set_end_ns"
+echo "flop_clr_end_ns = $&flop_clr_end_ns"
 echo "release_to_period0_ns = $&release_ns"
 echo "period0_setup_ns = $&p0_setup_ns"
 echo "period0_reset_end_ns = $&p0_reset_end_ns"

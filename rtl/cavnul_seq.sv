@@ -9,7 +9,9 @@ module cavnul_seq (
   input  logic [2:0]  code,
   output logic [39:0] phase,
   output logic        strobe,
-  output logic        pclk
+  output logic        pclk,
+  output logic        flop_set,
+  output logic        flop_clr_n
 );
 
   // line order within a bank
@@ -39,7 +41,8 @@ module cavnul_seq (
   // Reset parks the state in the last tick of period 3. The first running
   // period (ring position 4) is a start-up period without a pclk edge, in
   // which the lines stay in the reset state and period 0's sampling state is
-  // presented from tick 2, so period 0 samples with its own units.
+  // presented from tick 2, so period 0 samples with its own units. The flops
+  // are held in the reset state by flop_set and flop_clr_n until tick 3.
   logic [1:0] tick, tick_next;
   logic [4:0] period, period_next;
   logic [2:0] code_held, code_next;
@@ -72,7 +75,7 @@ module cavnul_seq (
   // pclk, high in ticks 0 and 1, moves it to the switches at the period edge.
   logic [39:0] phase_next;
   logic [4:0]  sampled;
-  logic        strobe_next, pclk_next;
+  logic        strobe_next, pclk_next, flop_set_next;
   logic        read_ticks, reset_ticks;
 
   assign sampled     = (tick_next[1]) ? {period_next[3:0], period_next[4]} : period_next;
@@ -81,6 +84,7 @@ module cavnul_seq (
                                      : (tick_next == 2'd1) || (tick_next == 2'd2);
   assign strobe_next = (tick_next == 2'd2) & ~starting_next;
   assign pclk_next   = ~tick_next[1] & ~starting_next;
+  assign flop_set_next = starting_next & (tick_next != 2'd3);
 
   for (genvar b = 0; b < 5; b++) begin : g_bank
     logic present;
@@ -97,30 +101,19 @@ module cavnul_seq (
   end
 
   // ---- output registers ----------------------------------------------------
-  logic pclk_held;
-
   always_ff @(posedge clk or negedge run_n)
     if (!run_n) begin
-      phase     <= PHASE_RESET;
-      strobe    <= 1'b0;
-      pclk_held <= 1'b0;
+      phase      <= PHASE_RESET;
+      strobe     <= 1'b0;
+      pclk       <= 1'b0;
+      flop_set   <= 1'b1;
+      flop_clr_n <= 1'b0;
     end else begin
-      phase     <= phase_next;
-      strobe    <= strobe_next;
-      pclk_held <= pclk_next;
+      phase      <= phase_next;
+      strobe     <= strobe_next;
+      pclk       <= pclk_next;
+      flop_set   <= flop_set_next;
+      flop_clr_n <= ~flop_set_next;
     end
-
-  // ---- pclk in reset -------------------------------------------------------
-  // In reset pclk follows clk, so the flops take the reset state whatever
-  // they powered up in. The gate opens and closes on clk's falling edge, so
-  // pclk carries no runt pulse; it closes at the first falling edge after
-  // release, 22.5 ns before the period-0 edge.
-  logic reset_clock;
-
-  always_ff @(negedge clk or negedge run_n)
-    if (!run_n) reset_clock <= 1'b1;
-    else        reset_clock <= 1'b0;
-
-  assign pclk = pclk_held | (clk & reset_clock);
 
 endmodule

@@ -2,7 +2,7 @@
 * cavnul_seq.spice : sequencer in ngspice through d_cosim
 * ----------------------------------------------------------------------------
 .subckt cavnul_seq_cosim vdd vss clk rst_n code2 code1 code0
-+ pclk strobe s1_0 s2_8_0 s2_4_0 s2_2_0 s2_1_0 s3_0 rd_0 rs_0 s1_1 s2_8_1 s2_4_1 s2_2_1 s2_1_1
++ flop_set flop_clr_n pclk strobe s1_0 s2_8_0 s2_4_0 s2_2_0 s2_1_0 s3_0 rd_0 rs_0 s1_1 s2_8_1 s2_4_1 s2_2_1 s2_1_1
 + s3_1 rd_1 rs_1 s1_2 s2_8_2 s2_4_2 s2_2_2 s2_1_2 s3_2 rd_2 rs_2 s1_3 s2_8_3 s2_4_3 s2_2_3
 + s2_1_3 s3_3 rd_3 rs_3 s1_4 s2_8_4 s2_4_4 s2_2_4 s2_1_4 s3_4 rd_4 rs_4
 
@@ -14,11 +14,12 @@
 a_in [clk rst_n code2 code1 code0] [d_clk d_rst_n d_code2 d_code1 d_code0] seq_adc
 
 * ---- sequencer -------------------------------------------------------------
-* Ports map MSB first: pclk, strobe, then phase[39] down to phase[0].
+* Ports map MSB first: flop_set, flop_clr_n, pclk, strobe, then phase[39]
+* down to phase[0].
 .model seq_rtl d_cosim (simulation="ivlng" delay=1e-12
 + sim_args=["$ROOT/build/seq/cavnul_seq_cosim.vvp"])
 a_seq [d_clk d_rst_n d_code2 d_code1 d_code0]
-+ [d_pclk d_strobe
++ [d_flop_set d_flop_clr_n d_pclk d_strobe
 + d_rs_4 d_rd_4 d_s3_4 d_s2_1_4 d_s2_2_4 d_s2_4_4 d_s2_8_4 d_s1_4 d_rs_3 d_rd_3 d_s3_3
 + d_s2_1_3 d_s2_2_3 d_s2_4_3 d_s2_8_3 d_s1_3 d_rs_2 d_rd_2 d_s3_2 d_s2_1_2 d_s2_2_2
 + d_s2_4_2 d_s2_8_2 d_s1_2 d_rs_1 d_rd_1 d_s3_1 d_s2_1_1 d_s2_2_1 d_s2_4_1 d_s2_8_1 d_s1_1
@@ -31,12 +32,12 @@ a_seq [d_clk d_rst_n d_code2 d_code1 d_code0]
 .model seq_dac dac_bridge (out_low=0 out_high={vdd} out_undef=0
 + t_rise=100e-12 t_fall=100e-12 input_load=1e-15)
 a_out
-+ [d_pclk d_strobe
++ [d_flop_set d_flop_clr_n d_pclk d_strobe
 + d_s1_0 d_s2_8_0 d_s2_4_0 d_s2_2_0 d_s2_1_0 d_s3_0 d_rd_0 d_rs_0 d_s1_1 d_s2_8_1 d_s2_4_1
 + d_s2_2_1 d_s2_1_1 d_s3_1 d_rd_1 d_rs_1 d_s1_2 d_s2_8_2 d_s2_4_2 d_s2_2_2 d_s2_1_2 d_s3_2
 + d_rd_2 d_rs_2 d_s1_3 d_s2_8_3 d_s2_4_3 d_s2_2_3 d_s2_1_3 d_s3_3 d_rd_3 d_rs_3 d_s1_4
 + d_s2_8_4 d_s2_4_4 d_s2_2_4 d_s2_1_4 d_s3_4 d_rd_4 d_rs_4]
-+ [pclk strobe
++ [flop_set flop_clr_n pclk strobe
 + s1_0 s2_8_0 s2_4_0 s2_2_0 s2_1_0 s3_0 rd_0 rs_0 s1_1 s2_8_1 s2_4_1 s2_2_1 s2_1_1 s3_1
 + rd_1 rs_1 s1_2 s2_8_2 s2_4_2 s2_2_2 s2_1_2 s3_2 rd_2 rs_2 s1_3 s2_8_3 s2_4_3 s2_2_3
 + s2_1_3 s3_3 rd_3 rs_3 s1_4 s2_8_4 s2_4_4 s2_2_4 s2_1_4 s3_4 rd_4 rs_4]
