@@ -78,12 +78,12 @@ module cavnul_seq (
   logic        strobe_next, pclk_next, flop_set_next;
   logic        read_ticks, reset_ticks;
 
-  assign sampled     = (tick_next[1]) ? {period_next[3:0], period_next[4]} : period_next;
-  assign read_ticks  = (tick_next != 2'd0) & ~starting_next;
-  assign reset_ticks = starting_next ? (tick_next != 2'd3)
-                                     : (tick_next == 2'd1) || (tick_next == 2'd2);
-  assign strobe_next = (tick_next == 2'd2) & ~starting_next;
-  assign pclk_next   = ~tick_next[1] & ~starting_next;
+  assign sampled       = tick_next[1] ? {period_next[3:0], period_next[4]} : period_next;
+  assign read_ticks    = (tick_next != 2'd0) & ~starting_next;
+  assign reset_ticks   = starting_next ? (tick_next != 2'd3)
+                                       : (tick_next == 2'd1) || (tick_next == 2'd2);
+  assign strobe_next   = (tick_next == 2'd2) & ~starting_next;
+  assign pclk_next     = ~tick_next[1] & ~starting_next;
   assign flop_set_next = starting_next & (tick_next != 2'd3);
 
   for (genvar b = 0; b < 5; b++) begin : g_bank
