@@ -11,10 +11,12 @@ CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 LEAVES     := cavnul_gm cavnul_sc8 cavnul_drv cavnul_sf cavnul_bias
 NETLISTS   := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 SEQ_VVP    := build/seq/cavnul_seq_cosim.vvp
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+BANK_MAG   := build/layout/cavnul_bank.mag
 
-.PHONY: all netlists seq sim test pytest signoff pending clean
+.PHONY: all netlists seq layout sim test pytest signoff pending clean
 
-all: netlists build/spice/cavnul_bank.spice seq
+all: netlists build/spice/cavnul_bank.spice seq layout
 
 netlists: $(NETLISTS)
 
@@ -30,6 +32,16 @@ build/xschem/%.spice: xschem/%.sch
 build/spice/cavnul_bank.spice: spice/cavnul_bank.spice build/xschem/cavnul_sc8.spice
 	@mkdir -p $(@D)
 	cat $^ > $@
+
+# ---- bank layout ------------------------------------------------------------
+# Magic writes every cell into a fresh folder (it would read stale .mag files
+# back); a Tcl error does not fail Magic, so the script's last line is checked.
+layout: $(BANK_MAG)
+
+$(BANK_MAG): layout/cavnul_bank.tcl
+	rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< </dev/null >magic.log 2>&1
+	@grep -q '^cavnul_bank drawn' $(@D)/magic.log || { tail -20 $(@D)/magic.log; rm -f $@; exit 1; }
 
 # ---- sequencer for co-simulation --------------------------------------------
 seq: $(SEQ_VVP)

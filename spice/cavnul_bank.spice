@@ -92,24 +92,4 @@ xdn_s2_4 vrst s2_4 vrst vss sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=4 ad='int((nf
 xdn_s2_2 vrst s2_2 vrst vss sky130_fd_pr__nfet_01v8 L=0.15 W=18 nf=6 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 xdn_s2_1 vrst s2_1 vrst vss sky130_fd_pr__nfet_01v8 L=0.15 W=21 nf=7 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 
-* ----------------------------------------------------------------------------
-* estimated wire loads, removed when the bank is drawn
-* ----------------------------------------------------------------------------
-* 8 x 8 array of 12 x 14 um cells, about 96 x 112 um; 0.1 fF/um of metal 1-2.
-* sampling gate lines: four cell rows and a spine, 500 um each
-cw_s1   s1   vss 50f
-cw_s2_8 s2_8 vss 50f
-cw_s2_4 s2_4 vss 50f
-cw_s2_2 s2_2 vss 50f
-cw_s2_1 s2_1 vss 50f
-cw_s3   s3   vss 50f
-* read and reset lines: all eight rows and a spine, 880 um each
-cw_rd   rd   vss 88f
-cw_rs   rs   vss 88f
-* sampling and read buses: one half of the array, 500 um each
-cw_samp_p samp_p vss 50f
-cw_samp_n samp_n vss 50f
-cw_rbus_p rbus_p vss 50f
-cw_rbus_n rbus_n vss 50f
-
 .ends cavnul_bank
