@@ -105,6 +105,12 @@ proc gate_jog {cx gt dir} {
     mc [expr {$cx+$dir*0.405}] [expr {$gt+0.35}]
 }
 
+proc ptap {x y} {
+    R psubdiff [expr {$x-0.3}] [expr {$y-0.3}] [expr {$x+0.3}] [expr {$y+0.3}]
+    R psubdiffcont [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
+    R li [expr {$x-0.17}] [expr {$y-0.17}] [expr {$x+0.17}] [expr {$y+0.17}]
+}
+
 # MIM origin in the cell; its top plate (metal4) spans x CMX-4.415 .. CMX+2.955
 set CMX 5.5 ; set CMY 9.2
 
@@ -158,9 +164,7 @@ proc draw_sc8 {} {
     R metal4 [expr {$XS-0.3}] [expr {$XY-0.3}] [expr {$XS+0.3}] [expr {$CMY-2.0}]
     # substrate tap to the vss plane
     set tx 6.5 ; set ty 1.7
-    R psubdiff [expr {$tx-0.3}] [expr {$ty-0.3}] [expr {$tx+0.3}] [expr {$ty+0.3}]
-    R psubdiffcont [expr {$tx-0.085}] [expr {$ty-0.085}] [expr {$tx+0.085}] [expr {$ty+0.085}]
-    R li [expr {$tx-0.17}] [expr {$ty-0.17}] [expr {$tx+0.17}] [expr {$ty+0.17}]
+    ptap $tx $ty
     mc $tx $ty
     v1 $tx $ty
     v2 $tx $ty
@@ -310,6 +314,8 @@ foreach {n nf} {s2_4 4 s2_4 4 s2_2 6 s2_2 6 s2_1 7 s2_1 7} {
     set hw [expr {$nf*0.24 + 0.12}]
     set pxc [expr {$XLEFT - 1.5 - $hw - 0.6}]
     place pad$nf $pxc $pyc
+    # substrate tap within reach (LU.2); the substrate is vss
+    ptap [expr {$pxc+$hw+0.8}] $pyc
     # gate contacts (li, alternately top and bottom) on li bars joined on the left
     R li [expr {$pxc-$hw-0.6}] [expr {$pyc+1.69}] [expr {$pxc+$hw}] [expr {$pyc+1.86}]
     R li [expr {$pxc-$hw-0.6}] [expr {$pyc-1.86}] [expr {$pxc+$hw}] [expr {$pyc-1.69}]
