@@ -5,13 +5,13 @@
 # (cavnul_bank.mag, cavnul_sc8.mag, the device cells).
 #
 # Kit generators place the devices; everything else is straight wires.
-# Units are um. One cell is 12 x 14: switches in a strip at the bottom, the
+# Units are um. One cell is 9.7 x 14: switches in a strip at the bottom, the
 # MIM above. metal3 is one vss plane over the whole array (the MIM bottom
 # plates are part of it), so every x node (metal4 top plate) sees vss below it
 # and samp, rbus and the gate lines run on metal1/2 under that plane.
 
 snap internal
-set PX 12.0
+set PX 9.7    ;# the MIM's own bottom-plate strip reaches 0.6 into the next cell
 set PY 14.0
 
 proc R {layer x1 y1 x2 y2} {
@@ -171,7 +171,7 @@ proc draw_sc8 {} {
     # vss bar on metal4 at the top: the x stub of the cell above faces this
     # cell's top plate across it (0.11 fF without it)
     R metal4 0 13.55 $PX 14.0
-    foreach x {0.6 6.0 11.4} { v3 $x 13.775 }
+    foreach x [list 0.6 [expr {$PX/2}] [expr {$PX-0.6}]] { v3 $x 13.775 }
     # sampling capacitor, C0/8
     place mim $CMX $CMY
     save cavnul_sc8
