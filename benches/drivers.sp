@@ -60,6 +60,7 @@ xrn drn gr sn vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.5
 
 .control
 set num_threads=1
+option klu
 
 * ---- 1 % thresholds ---------------------------------------------------------
 op
