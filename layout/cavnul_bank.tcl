@@ -5,14 +5,14 @@
 # (cavnul_bank.mag, cavnul_sc8.mag, the device cells).
 #
 # Kit generators place the devices; everything else is straight wires.
-# Units are um. One cell is 9.7 x 14: switches in a strip at the bottom, the
+# Units are um. One cell is 9.7 x 15: switches in a strip at the bottom, the
 # MIM above. metal3 is one vss plane over the whole array (the MIM bottom
 # plates are part of it), so every x node (metal4 top plate) sees vss below it
 # and samp, rbus and the gate lines run on metal1/2 under that plane.
 
 snap internal
 set PX 9.7    ;# the MIM's own bottom-plate strip reaches 0.6 into the next cell
-set PY 14.0
+set PY 15.0
 
 proc R {layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
@@ -170,8 +170,8 @@ proc draw_sc8 {} {
     v2 $tx $ty
     # vss bar on metal4 at the top: the x stub of the cell above faces this
     # cell's top plate across it (0.11 fF without it)
-    R metal4 0 13.55 $PX 14.0
-    foreach x [list 0.6 [expr {$PX/2}] [expr {$PX-0.6}]] { v3 $x 13.775 }
+    R metal4 0 [expr {$PY-0.45}] $PX $PY
+    foreach x [list 0.6 [expr {$PX/2}] [expr {$PX-0.6}]] { v3 $x [expr {$PY-0.225}] }
     # sampling capacitor, C0/8
     place mim $CMX $CMY
     save cavnul_sc8
@@ -213,15 +213,18 @@ set MAP {
 
 # Row lines (metal2, under the MIMs), y within the cell, and width. All lie
 # above the switches: a line over a drain diffusion couples to x through it.
-# The lowest is a vss shield between the switches and samp. A gate
+# vss shields (and the quiet vrst) keep samp_p, samp_n, rbus_p and rbus_n
+# apart: side by side they coupled 75 fF a pair, read bus into samp included. A gate
 # line keeps one slot in every row it serves, so its stubs are equal.
 array set LY {
-    shield {6.40 0.30}
-    samp_p {6.95 0.30}  samp_n {7.50 0.30}  rbus_p {8.05 0.30}  rbus_n {8.60 0.30}
-    vrst   {9.15 0.30}  rd     {9.70 0.30}  rs     {10.25 0.30}
-    s1     {11.10 0.90} s2_8   {12.25 0.90} s3     {13.40 0.90}
-    s2_4   {11.10 0.90} s2_2   {12.25 0.90} s2_1   {13.40 0.90}
+    samp_p {6.95 0.30}  samp_n {8.05 0.30}  vrst {8.60 0.30}
+    rbus_p {9.15 0.30}  rbus_n {10.25 0.30}
+    rd     {11.35 0.30} rs     {11.90 0.30}
+    s1     {12.65 0.70} s2_8   {13.60 0.70} s3     {14.55 0.70}
+    s2_4   {12.65 0.70} s2_2   {13.60 0.70} s2_1   {14.55 0.70}
 }
+# vss shields: below samp_p, between the halves, and between samp, rbus and rd
+set SHIELDS {6.40 7.50 9.70 10.80}
 set GATES {s1 s2_8 s2_4 s2_2 s2_1 s3 rd rs}
 
 load cavnul_bank -force
@@ -274,10 +277,11 @@ for {set r 0} {$r < $NR} {incr r} {
     set used {}
     foreach e [lindex $MAP $r] { if {$e ne "dum"} { lappend used [lindex [split $e :] 0] } }
     set used [lsort -unique $used]
-    # vss shield, tied up to the plane in every cell
-    lassign $LY(shield) ly lw
-    R metal2 0 [expr {$y0+$ly-$lw/2}] [expr {$NC*$PX}] [expr {$y0+$ly+$lw/2}]
-    for {set c 0} {$c < $NC} {incr c} { v2 [expr {$c*$PX+0.6}] [expr {$y0+$ly}] }
+    # vss shields, tied up to the plane in every cell
+    foreach ly $SHIELDS {
+        R metal2 0 [expr {$y0+$ly-0.15}] [expr {$NC*$PX}] [expr {$y0+$ly+0.15}]
+        for {set c 0} {$c < $NC} {incr c} { v2 [expr {$c*$PX+0.6}] [expr {$y0+$ly}] }
+    }
     set lines [concat {samp_p samp_n rbus_p rbus_n vrst rd rs} $used]
     foreach n $lines {
         lassign $LY($n) ly lw
