@@ -226,6 +226,7 @@ array set LY {
 # vss shields: below samp_p, between the halves, and between samp, rbus and rd
 set SHIELDS {6.40 7.50 9.70 10.80}
 set GATES {s1 s2_8 s2_4 s2_2 s2_1 s3 rd rs}
+set FILL {0 s2_1 7 s2_1 1 s2_2 6 s2_2 2 s2_4 5 s2_4}
 
 load cavnul_bank -force
 # Array and its ring: grid columns and rows -1 .. 8
@@ -277,6 +278,10 @@ for {set r 0} {$r < $NR} {incr r} {
     set used {}
     foreach e [lindex $MAP $r] { if {$e ne "dum"} { lappend used [lindex [split $e :] 0] } }
     set used [lsort -unique $used]
+    # s2_4, s2_2 and s2_1 serve rows 3 and 4 only; each also runs the free
+    # slot of two more rows, so all six sampling lines have four row lines
+    # and the same wire load
+    if {[dict exists $FILL $r]} { lappend used [dict get $FILL $r] }
     # vss shields, tied up to the plane in every cell
     foreach ly $SHIELDS {
         R metal2 0 [expr {$y0+$ly-0.15}] [expr {$NC*$PX}] [expr {$y0+$ly+0.15}]
