@@ -217,8 +217,8 @@ set MAP {
 # apart: side by side they coupled 75 fF a pair, read bus into samp included. A gate
 # line keeps one slot in every row it serves, so its stubs are equal.
 array set LY {
-    samp_p {6.95 0.30}  samp_n {8.05 0.30}  vrst {8.60 0.30}
-    rbus_p {9.15 0.30}  rbus_n {10.25 0.30}
+    samp_p {6.95 0.20}  samp_n {8.05 0.20}  vrst {8.60 0.30}
+    rbus_p {9.15 0.20}  rbus_n {10.25 0.20}
     rd     {11.35 0.30} rs     {11.90 0.30}
     s1     {12.65 0.70} s2_8   {13.60 0.70} s3     {14.55 0.70}
     s2_4   {12.65 0.70} s2_2   {13.60 0.70} s2_1   {14.55 0.70}
@@ -292,7 +292,14 @@ for {set r 0} {$r < $NR} {incr r} {
         lassign $LY($n) ly lw
         set yc [expr {$y0+$ly}]
         if {[lsearch {samp_p samp_n rbus_p rbus_n} $n] >= 0} {
-            set xa -1.0 ; set xb [expr {[spine_mid $n]+0.3}]
+            # from the row's first cell of this half: samp and rbus wire is
+            # load on the shared nodes
+            set h [string index $n end]
+            for {set c 0} {$c < $NC} {incr c} {
+                if {[string match "*:$h" [lindex [lindex $MAP $r] $c]]} break
+            }
+            set t [expr {[string match samp* $n] ? "in" : "rbus"}]
+            set xa [expr {$c*$PX + $STUBX($t) - 0.3}] ; set xb [expr {[spine_mid $n]+0.3}]
         } else {
             set xa [expr {[spine_mid $n]-0.3}] ; set xb [expr {$NC*$PX + 1.0}]
         }
