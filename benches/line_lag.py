@@ -5,7 +5,8 @@
 # of its eight lines on its own cavnul_drv as in the whole circuit; the six
 # sampling lines rise and fall together. Lag is the time from the line's near
 # end (its port, the driver output) to each piece of the line crossing vdd/2:
-#   line_lag_ps   latest metal node of the line (where the stubs leave it)
+#   line_lag_ps   latest piece that a switch gate hangs from (the end of a
+#                 stub; the line-padding gates' own li is load, not line)
 #   gate_lag_ps   latest switch gate terminal, which adds each switch's own
 #                 gate contact and poly (the same for every switch); the
 #                 line-padding gates are load, not switches, and are left out
@@ -38,14 +39,14 @@ def line_pieces(netlist_text, cell="cavnul_bank"):
     if not body:
         raise ValueError(f"no .subckt {cell} in the netlist")
     nodes, gates = set(), set()
-    nres = 0
+    res = []
     for raw in body.group(1).splitlines():
         tok = raw.split()
         if not tok or tok[0].startswith("*") or tok[0].startswith("+"):
             continue
         kind = tok[0][0].upper()
         if kind == "R" and len(tok) >= 4:
-            nres += 1
+            res.append((tok[1], tok[2]))
             nodes.update(tok[1:3])
         elif kind == "C" and len(tok) >= 4:
             nodes.update(tok[1:3])
@@ -54,15 +55,19 @@ def line_pieces(netlist_text, cell="cavnul_bank"):
             # a switch, not a line-padding gate (source and drain on one net)
             if base(tok[1]) != base(tok[3]):
                 gates.add(tok[2])
-    if nres == 0:
+    if not res:
         raise ValueError("no resistors in the bank's netlist: extract it with parasitics = \"rc\"")
     out = {}
     for line in LINES:
         mine = sorted(n for n in nodes if n == line or n.startswith(line + "__"))
         if line not in mine or len(mine) < 2:
             raise ValueError(f"line {line} has no resistive pieces in the netlist")
-        out[line] = {"metal": [n for n in mine if n not in gates and n != line],
-                     "gate": [n for n in mine if n in gates]}
+        sw = {n for n in mine if n in gates}
+        # the line's far end: the pieces a switch gate hangs from
+        feet = {a for a, b in res if b in sw and a not in sw} | \
+               {b for a, b in res if a in sw and b not in sw}
+        out[line] = {"metal": sorted(n for n in feet if n != line and n in mine),
+                     "gate": sorted(sw)}
         if not out[line]["gate"]:
             raise ValueError(f"line {line} drives no switch gate in the netlist")
     return out

@@ -88,7 +88,8 @@ def test_pieces_split_metal_and_switch_gates():
             f"R{9 + i} {l} {l}__n1 1\nX{9 + i} xa {l}__n1 samp_p vss sky130_fd_pr__nfet_01v8 w=3 l=0.15"
             for i, l in enumerate(["s2_8", "s2_4", "s2_2", "s2_1", "s3"]))))
     assert p["s1"]["gate"] == ["s1__n1t0", "s1__n2t1"]        # not the padding gate
-    assert sorted(p["s1"]["metal"]) == ["s1__n1", "s1__n2", "s1__n2t2"]
+    # the feet of the two switches; not the port, nor the padding gate's piece
+    assert p["s1"]["metal"] == ["s1__n1", "s1__n2"]
 
 
 def test_pieces_need_resistance_and_the_cell():
