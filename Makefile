@@ -92,9 +92,18 @@ test: all pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The drawn bank's configuration runs beside the whole circuit's on two
+# cores; each log is printed whole once both have ended.
 signoff: all
-	@status=0; for c in $(CONFIGS); do \
-	  echo "== signoff run $$c"; signoff run $$c || status=1; \
+	@mkdir -p build/logs; \
+	for c in $(CONFIGS); do name=$$(basename $$c .toml); \
+	  if [ $$name = cavnul ]; then cores=$$(nproc); else cores=2; fi; \
+	  ( signoff run $$c -j $$cores > build/logs/signoff-$$name.log 2>&1; \
+	    echo $$? > build/logs/signoff-$$name.rc ) & \
+	done; wait; \
+	status=0; for c in $(CONFIGS); do name=$$(basename $$c .toml); \
+	  echo "== signoff run $$c"; cat build/logs/signoff-$$name.log; \
+	  test "$$(cat build/logs/signoff-$$name.rc)" = 0 || status=1; \
 	done; exit $$status
 
 pending:
