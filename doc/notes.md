@@ -1,7 +1,9 @@
 # CAVNUL design notes
 
-Each design failure met while building the first whole circuit, with its cause and its fix.
-Figures come from schematic simulations at the corner named.
+Each design failure met while building the circuit, with its cause and its fix. Sections 1 to 5
+come from the first whole circuit and its schematic simulations; sections 6 to 8 from the retimed
+circuit, the drawn bank and the impulse measurement that followed. Each figure names its source
+and corner.
 
 ## 1. Transconductor and bias
 
@@ -46,7 +48,95 @@ Figures come from schematic simulations at the corner named.
 | the first impulse analysis stopped at "period edges must increase" | at power-up all five unit-1 lines rise together into the reset state, which gave five equal edges | edges up to the last such cluster are dropped; a test covers it |
 | a whole-circuit impulse run took 6.7 minutes | with any XSPICE bridge in the circuit ngspice cuts trtol from 7 to 1 for every device, so the time step was several times smaller than needed | the whole-circuit decks `set xtrtol=7`; the run takes 3.8 minutes and moved the null by 1e-5 fs and the attenuation by 0.1 dB |
 
-## 5. Crossings
+## 5. Retiming flops
+
+| failure | cause | fix |
+|---|---|---|
+| the startup run timed out at 10 minutes and the impulse run took three times as long, with a 20-transistor static flop clocked through reset | pclk followed the 200 MHz clock through reset, and each static flop cost more than the bank cells it drives | rst_n sets the s1 flops and clears the rest through a set and a clear line, so pclk stays low until period 0; the flop became a 14-transistor dynamic master-slave without keepers |
+| a slower clock in reset was tried first | under Icarus a divider held by an asynchronous reset stays fixed or unknown | the set and clear lines above |
+| the drivers bench read a gap of 27 ps at ff_hot (schematic) | with a 0.55 um output NMOS the flop's q fell later than it rose, eating the drivers' gap | output NMOS 0.75 um against a 0.84 um PMOS, so q falls first: 43.8 ps at ff_hot |
+| the new leaf netlisted with merged nets | xschem joins pins that sit on the same coordinates | every device on its own grid position |
+| the drivers bench took 2 minutes | 2 ps steps over 8.5 ns | a 6.5 ns window with 10 ps steps; the gap moved by 0.3 ps |
+| a whole-circuit run takes about twice as long (impulse at tt, code 011: 3.0-3.5 min before, 6.0-6.7 min after, schematic) | thirty flops add 420 devices and a third more time steps (12,830 to 17,201 iterations, 54k to 73k matrix entries over the first 300 ns) | not mended; the CI table in the README carries the cost |
+
+The worst bank phase of the 8-sample mismatch run at tt, code 011, fell from 50.8-53.0 dB to
+47.0-50.1 dB with the flops (schematic bank, the first impulse method), because each flop draws
+its own mismatch and adds skew between the lines.
+
+## 6. Drawn bank
+
+| failure | cause | fix |
+|---|---|---|
+| devices drawn on top of each other | the kit's generators always draw at the cell origin | each device is its own cell, placed by its origin |
+| LVS found 138 nets against 76 | erasing metal 3 for the x island also erased its via 2 | the plane and its holes are drawn before the vias |
+| the vss label was not taken as a port | the label sat on subcell metal only | a metal 3 patch in the top cell carries it |
+| old cells came back after edits | Magic's `load -force` reads stale .mag files | the Makefile builds the layout in an empty folder |
+| x to samp coupling 0.16 % | full-width contacts faced each other across the switch gate | contacts cover 30 % with their own mcons; this adds an estimated 3 % of diffusion resistance to each switch, which the C-only extraction does not hold |
+| gate lines coupled 0.03 fF into x | they passed over the drain diffusion | lines run above the switches with a vss shield first |
+| 0.11 fF between stacked x nodes | the x stub of one cell faced the top plate of the cell below | a vss metal 4 bar along the top of each cell |
+| LU.2 in DRC | padding gates more than 15 um from a tap | taps beside them |
+| samp_p to samp_n, rbus_p to rbus_n and rbus to samp_n coupled about 75 fF side by side | the four buses ran in one channel | vss shields and vrst between them: about 14 fF |
+| a_error 1.65 % at code 011 (extracted, tt, first impulse method) | unequal wire on the sampling lines (s2_1 88 fF, s1 168 fF) | s2_4, s2_2 and s2_1 also run a free slot of two more rows: 0.52 % |
+| the locked hold row could not run on the bank alone | benches/hold.sp drives the lines through cavnul_drv | benches/hold_bank.sp drives the lines from the bench through its own ramps |
+| the whole circuit on the extracted bank read 38.2 dB at code 011 and 36.6 dB at code 000 (tt), and the schematic with 200 fF lumped on each bus read the same | the drawn buses carry about 200 fF a bank against the 50 fF estimate, which raises the read-bus pole, and the first impulse method truncated that longer tail | not a circuit fault: the impulse measurement of section 7 reads 53.8 and 53.5 dB on the same circuit |
+
+On the extracted bank the impulse bench reads an error in a that grows with the code (tt, `make
+sim`: -0.04 % at 000, -0.68 % at 011, -1.13 % at 111, against about +0.014 % on the schematic),
+which limits the null to 53 to 54 dB at tt. The extra unit-2 groups carry less weight than their
+capacitance; the extra wire on their lines and the contact resistance above are the suspects, and
+this has not been traced yet.
+
+## 7. Impulse measurement
+
+The first impulse method read its own floor (54.2 dB at tt, code 011, against about 110 dB from a
+direct tone at the null): with pulses 7 periods apart each pulse's window held the previous
+pulse's tail and truncated its own. The post script now fits the whole record in one model:
+input charge, a pole before the FIR, the FIR of each bank phase (taps 0 to 3), a pole after it,
+each pulse's share of charge that arrives a period late, and each phase's offset with a common
+settling decay. It prints both poles, the fit residual and the depth at which the fitted response
+equals its standard error (`atten_floor_db`).
+
+| failure | cause | fix |
+|---|---|---|
+| a tail fit of two poles read complex poles, 0.17 +- 0.08j | about 2.7 % of each pulse's first-period charge reaches the units a period late | that share is fitted for each pulse |
+| a fifth free tap and the charge shift described the same record, and the null moved 4 dB | the pulse collapses into one period | four taps, the shift bounded to +-0.25 |
+| a second pole with no weight landed anywhere | the record does not hold it | a second pole is kept only where it halves the residual of a one-pole fit |
+| Gauss-Newton from one guess read 62.6 dB for 77.6 dB | local minima | several starting pole pairs |
+| fitting the period edges to a regular grid raised the residual eightfold | the simulated charge split follows the measured crossings | measured edges kept |
+| mismatch samples still settled by 10-50 uV a cycle during the baseline | slow offsets after start-up | offsets fitted with a settling decay: residual 2e-4 to 2e-5 of the main tap |
+| a tail recursion per phase was inexact with bank mismatch | the pole before the FIR and the FIR do not commute | the structural model above |
+| an output zero fitted the nominal record five times better but read 5-7 dB off the tone in mismatch | it is no part of the circuit | rejected |
+| the tone post's check of each period failed | crossings move +-25 ps on 0.5 ns steps | only the mean period is checked |
+| ngspice's numparam has no `pi` | | a `twopi` parameter in benches/tone.sp |
+
+The tone bench (`make tone`) drives a 100 mVpp tone at the designed null, then a 1.25 MHz tone,
+and fits each output phase's complex amplitude with the five bank offsets and a slope. Both
+methods were run through `signoff sim` on the schematic circuit before the flops and the drawn
+bank went in, at the seeds 1 and 2 for the samples. Where both lie below 80 dB they agree within
+1.1 dB. The tone's own floor is 81 to 88 dB (the null tone's third harmonic folds near 0.11 fs),
+so at the nominal circuit it only shows that the null is deeper than about 85 dB, and the
+impulse fit's 88 dB there is not confirmed by it.
+
+| code | case | impulse atten_db (floor) | tone atten_db (floor) | first method | image, impulse / tone (dBc) | poles |
+|---|---|---|---|---|---|---|
+| 000 | tt | 88.7 (102) | 101.0 (88) | 51.8 | -92.1 / -78.5 | 0.132, 0.184 |
+| 000 | tt, sample 1 | 68.9 (94) | 70.0 (88) | 51.8 | -71.7 / -73.1 | 0.129, 0.187 |
+| 000 | tt, sample 2 | 73.8 (91) | 73.2 (88) | 52.9 | -70.7 / -71.4 | 0.122, 0.193 |
+| 011 | tt | 88.7 (103) | 103.7 (83) | 54.2 | -91.8 / -75.0 | 0.132, 0.167 |
+| 011 | tt, sample 1 | 69.1 (96) | 69.9 (83) | 53.9 | -70.8 / -73.4 | 0.130, 0.169 |
+| 011 | tt, sample 2 | 76.2 (91) | 75.4 (81) | 55.3 | -70.9 / -69.6 | 0.122, 0.176 |
+| 111 | tt | 88.1 (102) | 97.3 (83) | 60.0 | -91.2 / -75.3 | 0.131, 0.150 |
+| 111 | tt, sample 1 | 71.3 (97) | 72.1 (83) | 62.0 | -72.3 / -72.5 | 0.130, 0.151 |
+| 111 | tt, sample 2 | 82.0 (91) | 82.7 (83) | 61.1 | -74.2 / -69.3 | 0.116, 0.163 |
+| 000 | ff_hot | 88.3 (104) | 103.7 (88) | 49.7 (CI) | -93.3 / -79.2 | 0.145, 0.197 |
+| 111 | ss_cold | 84.9 (96) | 111.5 (83) | | -82.9 / -76.1 | 0.122, 0.139 |
+
+Which pole lies before the FIR and which after cannot be told from the record (swapping them
+changes the residual by 2 to 4 %), so they are printed as `pole_small` and `pole_large`. The larger
+pole moves with the code (0.184, 0.167, 0.150), as a fixed parasitic against 24 + k eighths does.
+On the extracted bank the poles are 0.21-0.24 and 0.29-0.32 (tt, `make sim`).
+
+## 8. Crossings
 
 The shortest benches were run once outside CI at fast, hot and low supply (ff, 1.62 V, 125 C),
 and the impulse bench also at slow, cold and high supply (ss, 1.98 V, -40 C), through
