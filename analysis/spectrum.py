@@ -43,12 +43,8 @@ def sfdr_db(samples, cycles):
     return 10.0 * math.log10(tone / spur), spur_bin
 
 
-def fit_tone(times, samples, frequency):
-    """Least-squares fit of DC, slope and one tone of known frequency.
-
-    Returns (amplitude, phase, dc, slope) for
-    y = dc + slope * t + amplitude * cos(2 pi f t + phase).
-    """
+def _timed_record(times, samples, frequency):
+    """Times and samples of a tone record, checked for length, order and frequency."""
     y = _record(samples, 4)
     t = _record(times, 4)
     if t.size != y.size:
@@ -57,6 +53,16 @@ def fit_tone(times, samples, frequency):
         raise RecordError("sample times do not increase")
     if not frequency > 0.0:
         raise RecordError(f"tone frequency {frequency} is not positive")
+    return t, y
+
+
+def fit_tone(times, samples, frequency):
+    """Least-squares fit of DC, slope and one tone of known frequency.
+
+    Returns (amplitude, phase, dc, slope) for
+    y = dc + slope * t + amplitude * cos(2 pi f t + phase).
+    """
+    t, y = _timed_record(times, samples, frequency)
 
     centre = 0.5 * (t[0] + t[-1])
     w = 2.0 * math.pi * frequency
@@ -80,15 +86,10 @@ def fit_banked_tone(times, samples, frequency, phases, banks, per_phase=True, ph
     banks entries, or one; error is the standard error of their mean, from
     the residual.
     """
-    y = _record(samples, 4)
-    t = _record(times, 4)
+    t, y = _timed_record(times, samples, frequency)
     phases = np.asarray(phases, dtype=int) % banks
-    if t.size != y.size or phases.size != y.size:
-        raise RecordError(f"{t.size} times and {phases.size} phases against {y.size} samples")
-    if not np.all(np.diff(t) > 0):
-        raise RecordError("sample times do not increase")
-    if not frequency > 0.0:
-        raise RecordError(f"tone frequency {frequency} is not positive")
+    if phases.size != y.size:
+        raise RecordError(f"{phases.size} phases against {y.size} samples")
 
     centre = 0.5 * (t[0] + t[-1])
     w = 2.0 * math.pi * frequency
