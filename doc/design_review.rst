@@ -126,15 +126,18 @@ Review of the changed plan
      - the additions (wider impulse spacing, thirty flops, model codes) take CI to about 56
        minutes on 8 cores
      - high
-     - 7-period spacing kept, both memory poles modelled; the flops' cost measured on one
-       impulse run; each addition paid for by a measured saving
+     - 7-period spacing kept, both poles fitted over the whole record; the flops' cost measured on
+       one impulse run (about twice the run time, not 24 %); no saving pays for it yet, so the
+       case still holds for CI time
      - impulse post tests (two poles, overlapping pulses 7 periods apart); the README's CI table
    * - R2
      - gate-line resistance closes the fast-corner gap unseen (500 um of minimum metal 1 lags
        about 40 ps)
      - high
-     - sampling lines drawn wide on a low-resistance metal
-     - drivers bench on the drawn lines with their resistance (bank configuration)
+     - gate lines on metal 2 rows with metal 1 spines, equal wire on the six sampling lines;
+       far end 1.07 ps behind the near end
+     - line_lag row and the drivers bench on the RC-extracted lines (bbm_gap_drawn row), both in
+       the bank's configuration
    * - R3
      - a model driven by the raw states integrates unit 1 for 15 ns: taps 0.75 : 1 : 1, null
        moved 0.016 fs

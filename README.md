@@ -12,7 +12,11 @@ weight 1, a and 1 take the transconductor's current in turn, so the current divi
 capacitance among three fresh units, and a read shares their charge onto the bus. Every unit is
 built from eighth-weight switch-capacitor cells, each with its own sampling, read and reset
 switch, so switch count, junctions and wiring scale with capacitance and every sampler has the
-same RC. Disabled eighths of the weight-a unit never sample and carry no weight.
+same RC. Disabled eighths of the weight-a unit never sample and carry no weight. Each sampling
+line is retimed by its own flop on one pclk line, so every handover is made by one clock edge and
+the drivers' break-before-make gap alone separates the outgoing and incoming units. The bank is
+drawn in common centroid (layout/cavnul_bank.tcl) and simulated in the whole circuit from its
+extraction.
 
 ```
             +--- cavnul_bias (iref 20 uA) --- vcm (CMFB reference), vrst (reset level), biases
@@ -20,65 +24,74 @@ same RC. Disabled eighths of the weight-a unit never sample and carry no weight.
  inp/inn -> cavnul_gm ==samp_p/samp_n==> 5 x cavnul_bank ==rbus_p/rbus_n==> cavnul_sf -> outp/outn
             folded cascode, CT CMFB       31 eighth cells a half          PMOS followers, 0.5 pF
                                               ^ 8 lines a bank
- clk 200 MHz, rst_n, code[2:0] -> cavnul_seq (SystemVerilog) -> 40 phases + strobe -> 40 x cavnul_drv
+ clk 200 MHz, rst_n, code[2:0] -> cavnul_seq (SystemVerilog) -> 30 sampling states -> 30 x cavnul_rt -> 30 x cavnul_drv
+                                                               pclk, set, clear ---^ (one line each)
+                                                               10 rd/rs lines, strobe -> 10 x cavnul_drv
 ```
 
 ## 1. Results
 
-The table below gives every locked row of the specification. Values come from the schematic
-(all blocks as transistors with junction areas and estimated wire loads, the sequencer
-co-simulated). No bank has been drawn yet, so the rows that the specification judges on the
-extracted bank are held to the schematic until then, and the drawn bank stays on the pending
-list. Every value is the worst over the row's corners and samples in one run,
-`signoff run signoff/cavnul.toml` on a clean clone on 2026-12-23, the CI run of this circuit,
-which ended SIGNOFF OPEN with only the rows of parts not built yet open.
+The table below gives every locked row of the specification. Whole-circuit values come from the
+circuit with the drawn bank put back from its extraction (capacitance only) and every other block
+as schematic transistors with junction areas and estimated wire loads, the sequencer co-simulated.
+They come from the clean-clone CI run of these sources started on 2026-12-23 at 12:23 (`.ci/run`,
+which calls `make test`). When this table was written that run had finished the impulse bench at
+every corner and 8 of its 24 mismatch runs, and the drawn bank's configuration up to its faults;
+a row whose runs had not finished is marked so, with the figure of the named earlier run where
+there is one. Values are the worst over the finished corners and samples.
 
-| row | limit | worst value | where | source |
+| row | limit | worst value | where | source and run |
 |---|---|---|---|---|
-| null_000: null frequency, code 000 | 0.3233 to 0.3433 fs | 0.33351 fs (0.33343 to 0.33351) | ff_hot | schematic |
-| null_111: null frequency, code 111 | 0.4334 to 0.4534 fs | 0.44594 fs (0.44459 to 0.44594) | ff_hot | schematic |
-| atten: attenuation at the designed null, codes 000, 011, 111 | >= 40 dB | 49.7 dB (49.7 to 62.7) | ff_hot, code 000 | schematic |
-| atten_mismatch: the same, 8 fixed-seed samples | >= 34 dB | 51.4 dB (51.4 to 63.7) | tt, code 000, sample 5 | schematic |
-| psrr: 20 mV, 1 MHz supply tone, input-referred | >= 40 dB | 214.6 dB | ff_hot | schematic; the nominal circuit is symmetric, so only the mismatch row is a real figure |
-| psrr_mismatch: the same, 8 samples | >= 40 dB | 56.1 dB (56.1 to 81.8) | tt, sample 5 | schematic |
-| sfdr: fs/16 tone, 100 mVpp, code 000 | >= 44 dB | 54.7 dB (54.7 to 62.2) | ss_cold | schematic |
-| power: analog blocks and drivers, bench current included | <= 9 mW | 1.14 mW | tt, code 111 | schematic |
+| null_000: null frequency, code 000 | 0.3233 to 0.3433 fs | 0.33326 fs (0.33326 to 0.33337) | ss_cold | extracted bank, CI run |
+| null_111: null frequency, code 111 | 0.4334 to 0.4534 fs | 0.43816 fs (0.43816 to 0.43937) | ff_hot | extracted bank, CI run |
+| atten: attenuation at the designed null, codes 000, 011, 111 | >= 40 dB | 52.65 dB (52.65 to 54.16) | ff_hot, code 111 | extracted bank, CI run |
+| atten_mismatch: the same, 8 fixed-seed samples | >= 34 dB | 51.81 dB over the 7 finished samples of code 000 | tt, code 000, sample 5 | transistors with the extracted bank, CI run, not finished |
+| psrr: 20 mV, 1 MHz supply tone, input-referred | >= 40 dB | not finished | | extracted bank; the first circuit's symmetric schematic read 214.6 dB |
+| psrr_mismatch: the same, 8 samples | >= 40 dB | not finished; 48.4 dB at ss_cold and 58.7 dB at ff_hot in the crossings run of the first circuit | | schematic, `make crossings-supply` |
+| sfdr: fs/16 tone, 100 mVpp, code 000 | >= 44 dB | not finished | | |
+| power: analog blocks and drivers, bench current included | <= 9 mW | 1.37 mW | tt, code 111 | extracted bank, CI run |
 | model_agreement | <= 0.005 fs | not measured | | the model is not built yet |
-| hold_leakage: tap shift over 45 ns at 125 C | <= 0.2 % | 0.035 % | ff_hot | schematic |
-| function_typical: null error at code 011 | <= 0.01 fs | 0.00011 fs | tt | schematic |
-| function: null error at code 011, every corner | <= 0.01 fs | 0.00014 fs | ff_hot | schematic |
-| cmfb_stability: CM loop phase margin, lightest load | >= 60 deg | 83.8 deg | ss_cold | schematic |
-| startup: sampling CM 100 ns after release | 0.45 to 0.65 V | 0.474 V (0.474 to 0.609) | ss_cold | schematic |
-| bbm_gap: break-before-make gap | 0 to 150 ps | 38.7 ps (38.7 to 91.1) | ff_hot | schematic |
+| hold_leakage: tap shift over 45 ns at 125 C | <= 0.2 % | not finished; 0.024 % at tt in a `signoff sim` run | | extracted bank |
+| bank_hold_leakage: the same, the bank alone | <= 0.2 % | 0.029 % (0.020 to 0.029) | ff_hot | RC-extracted bank, CI run |
+| function_typical: null error at code 011 | <= 0.01 fs | 0.00102 fs | tt | extracted bank, CI run |
+| function: null error at code 011, every corner | <= 0.01 fs | 0.00109 fs | ff_hot | extracted bank, CI run |
+| cmfb_stability: CM loop phase margin, lightest load | >= 60 deg | not finished; 82.2 to 85.4 deg in the crossings run | | schematic |
+| startup: sampling CM 100 ns after release | 0.45 to 0.65 V | not finished; 0.473 to 0.613 V (schematic bank) in the retiming runs, 0.475 to 0.622 V in the crossings run | | |
+| bbm_gap: break-before-make gap | 0 to 150 ps | not finished; 36.2 to 96.1 ps in the crossings run | | extracted bank |
 | seq_bench, seq_reset, seq_route, seq_setup, seq_hold | as locked | not measured | | the sequencer's bench, reset test and flow are not built yet |
-| atten_111_typical (stretch) | >= 55 dB | 60.0 dB | tt | schematic |
-| psrr_10mhz (stretch) | >= 30 dB | 169.5 dB | ff_hot | schematic, symmetric as psrr |
-| a_error (reported) | none | 0.043 to 0.57 % | ss_cold code 011 to ff_hot code 111 | schematic |
-| gm_noise (reported), a .noise estimate | none | 30.2 to 42.9 nV/rtHz | ss_cold to ff_hot | schematic |
-| bank_area (reported) | none | not measured | | the bank is not drawn yet |
+| atten_111_typical (stretch) | >= 55 dB | 52.96 dB, missed | tt | extracted bank, CI run |
+| psrr_10mhz (stretch) | >= 30 dB | not finished | | |
+| a_error (reported) | none | -1.29 to +0.04 % | ff_hot code 111 to ff_hot code 000 | extracted bank, CI run |
+| gm_noise (reported), a .noise estimate | none | 30.2 to 43.1 nV/rtHz in the crossings run | | schematic |
+| bank_area (reported) | none | 19 280 um2 | | drawn bank, from LVS |
 
-The project adds three rows of its own for the second review of the plan; they were met in the
-same run: atten_worst_phase (the worst single bank phase, at least 40 dB) at 48.1 dB (ff_hot,
-code 000), read_settle (readout settled to 0.01 % within 10 ns) at 9.06 ns (ff_hot), and
-strobe_lead (strobe falls one tick before the read ends) at 5.0 ns.
+On the drawn bank the error in a grows with the code (about -0.04, -0.68 and -1.13 % at tt for
+codes 000, 011 and 111, against +0.014 % on the schematic), and with it the null sits 0.004 to
+0.005 fs low at code 111. It limits the null depth to about 53 dB. The cause is not traced yet
+(doc/notes.md, section 6).
 
-The plan's budgets that a bench prints are given below from the same run, at tt and at the
-corner where they are tightest.
+The project adds rows of its own, met where their runs had finished: atten_worst_phase (worst
+single bank phase, at least 40 dB) at 49.59 dB (tt, code 000, sample 1; 52.50 dB over the
+corners, ff_hot, code 111); bbm_gap_skewed (the gap with the flops' D inputs moved by +-1 ns,
+0 to 150 ps) at 36.2 to 96.1 ps in the crossings run; reset_powerup, reset_from_running and
+period0_units (sampling lines out of their required state, at most 0) at 0 in the crossings run;
+read_settle (readout settled to 0.01 % within 10 ns), which misses at the crossing ff, 1.98 V,
+125 C with high R and C (10.62 ns) and is listed in signoff/pending; strobe_lead (5.0 ns). The drawn
+bank's own configuration adds x_coupling (coupling of a held x node into samp or rbus, at most
+0.1 %) at 0.085 %, line_lag (far end of a sampling line after its near end, at most 5 ps) at
+1.07 ps, and bbm_gap_drawn (the handover on four RC-extracted banks) at 57.7 ps (tt) and 95.4 ps
+(ss_cold) in the CI run; its DRC, LVS and extraction passed there.
 
-| budget | plan | tt | worst corner |
-|---|---|---|---|
-| least sampling-switch overdrive (sine, code 000) | about 0.1 V or more | 0.37 V | 0.19 V, ss_cold |
-| top of the sampling node (sine) | <= 0.66 V | 0.60 V | 0.66 V, ff_hot (0.53 V at ss_cold) |
-| least headroom, Vsd - Vdsat of input tail, CMFB tails, follower loads (sine) | >= 50 mV | 411 mV | 72 mV, ss_cold (input tail) |
-| sampling-node common mode (impulse) | vcm, 0.45 to 0.65 V | 0.548 V | 0.475 V, ss_cold |
-| vrst against vcm (impulse) | within 10 mV | 1.3 mV | 1.7 mV, ss_cold |
-| vcm (impulse) | 0.55 V at 1.8 V, 0.50 V at 1.62 V, +-0.03 V | 0.540 V | 0.472 V, ss_cold |
-| power (impulse, code 111) | about 2 mW aimed | 1.14 mW | |
+The worst image of the five-phase filter over the finished mismatch samples is -61.5 dBc (tt,
+code 000, sample 3), against -76.8 to -81.2 dBc at the nominal corners.
 
-The figure below shows the mean of the five phase responses of the same run at tt, with the
-designed nulls dotted.
+The figure below shows the mean of the five phase responses of the first whole circuit at tt
+(schematic, first impulse method), with the designed nulls dotted; it has not been redrawn for
+the drawn bank. The drawn bank is shown after it.
 
 ![Impulse response at tt](doc/response_tt.png)
+
+![Drawn bank](doc/bank_layout.png)
 
 ## 2. Use
 
@@ -86,16 +99,20 @@ The two commands are:
 
 | command | what it does |
 |---|---|
-| `make sim` | builds everything and runs the impulse bench at typical, code 011, printing its figures |
-| `make test` | builds everything, runs the measurement tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
+| `make sim` | builds everything and runs the impulse bench at typical for codes 000, 011 and 111, each row at its own code; exits 0 when the runs meet their rows |
+| `make test` | builds everything, runs the measurement tests, runs `signoff run` on every configuration in signoff/ (the whole circuit and the drawn bank, side by side) and prints signoff/pending |
+| `make tone` | a direct tone at the designed null and a 1.25 MHz tone at typical for codes 000, 011 and 111, the check of the impulse bench's null (outside CI, output in build/tone.txt) |
+| `make crossings` | each block's shortest bench at four crossings of the specification's ranges (outside CI, output in build/crossings/) |
+| `make crossings-supply` | the supply bench's 8-sample mismatch run at ss_cold and ff_hot (outside CI) |
 
-`make` alone netlists the xschem leaves into build/, joins the bank with its leaf and compiles the
-sequencer for co-simulation. CI runs `.ci/run`, which installs what the project uses and calls
+`make` alone netlists the xschem leaves into build/, joins the bank with its leaf, draws the bank
+with Magic into build/layout/ and compiles the sequencer for co-simulation. CI runs `.ci/run`, which installs what the project uses and calls
 `make test`.
 
 ## 3. Ports
 
-The filter's own ports are listed below; the 40 phase inputs come from the sequencer.
+The filter's own ports are listed below; the 30 sampling states, pclk, the flops' set and clear
+lines and the 10 read and reset lines come from the sequencer.
 
 | port | direction | description |
 |---|---|---|
@@ -107,7 +124,10 @@ The filter's own ports are listed below; the 40 phase inputs come from the seque
 | strobe | output | sequencer: the output is valid at its falling edge |
 
 Hold rst_n low for at least 1 us after vdd is up, so that vcm and vrst settle before the banks
-start; outputs are valid from the fifth read after release. A code change takes effect at the
+start. In reset the retiming flops are set to the reset state (every s1 and rs on) through their
+set and clear lines and pclk stays low; period 0 begins 32.5 ns after release, its state presented
+10 ns before its first pclk edge, so it samples with its own units and outputs are valid from the
+fifth read after release. A code change takes effect at the
 next period edge, and the three outputs after it mix the two codes.
 
 ## 4. Tools
@@ -120,36 +140,45 @@ The project needs these tools, which the machine image provides:
 | ngspice 45 with XSPICE and d_cosim | every bench |
 | Icarus Verilog 13 | the sequencer in co-simulation |
 | xschem 3.4 | netlists of the leaf cells |
+| Magic 8.3, Netgen 1.5, KLayout 0.30 | the drawn bank, its DRC, LVS and extraction (run by signoff) |
 | sky130A under PDK_ROOT | nfet_01v8, pfet_01v8 and cap_mim_m3_1 models |
 | Python 3 with NumPy and pytest | the measurements in analysis/ and their tests |
 
 ## 5. CI time
 
-The times below are those of the CI run named above, taken from each run's log files, with
-eight simulations sharing the 8 cores. The plan's budget is given for comparison.
+The times below come from the CI run named above, from each run's files in its run folder, with
+the whole circuit's configuration on eight cores and the drawn bank's on two beside it (about ten
+simulations on the 8 cores). The first whole circuit's CI run and the plan's budget are given for
+comparison. Thirty retiming flops made every whole-circuit run about twice as long (impulse at tt,
+code 011, alone: 3.0 to 3.5 minutes before them, 6.0 to 6.7 after), against the 24 % that the plan
+expected, and no saving has yet paid for them.
 
-| bench | runs | minutes a run | CPU-minutes | plan: runs, minutes a run, CPU-minutes |
-|---|---|---|---|---|
-| impulse | 9 corner + 24 mismatch | 4.1 | 135 | 33, 4, 132 |
-| supply | 3 corner + 8 mismatch | 8.5 | 94 | 11, 8, 88 |
-| sine | 3 | 6.2 | 19 | 3, 6, 18 |
-| startup | 3 | 1.8 | 5 | part of the small benches |
-| drivers, hold, cmfb, noise, sfcheck, seqcheck | 16 | 0.7 at most | 3 | about 30, 1, 40 |
-| model | not built | | | 8, 3, 24 |
+| bench | runs | minutes a run | CPU-minutes | first circuit: minutes a run, CPU-minutes | plan: runs, minutes a run, CPU-minutes |
+|---|---|---|---|---|---|
+| impulse | 9 corner + 24 mismatch | 8.5 (24 runs measured) | about 280 | 4.1, 135 | 33, 4, 132 |
+| supply | 3 corner + 8 mismatch | not finished | | 8.5, 94 | 11, 8, 88 |
+| sine | 3 | not finished | | 6.2, 19 | 3, 6, 18 |
+| startup | 3 | not finished | | 1.8, 5 | part of the small benches |
+| drivers, hold, cmfb, noise, sfcheck, seqcheck | 16 | not finished | | 0.7 at most, 3 | about 30, 1, 40 |
+| bank configuration: hold, drivers on RC lines, lines, coupling | 10 | 8.5 (drivers), 7.5 (hold) | about 50 | | DRC, LVS, extraction and one row |
+| model | not built | | | | 8, 3, 24 |
 
-The whole `.ci/run` took 33.5 minutes on 8 cores (254 CPU-minutes), and 38.0 minutes in a
-second clean-clone run of the final sources, which gave the same figures. On a 2-core machine
-the same run would take over two hours, past CI's limit.
+The first whole circuit's `.ci/run` took 33.5 and 38.0 minutes on 8 cores (254 CPU-minutes). This
+circuit's run had taken 34 minutes by the time the impulse bench's first 24 runs were done, and at
+that rate the whole run needs about 90 minutes on 8 cores, over the 45 minutes allowed; the
+supply bench's eleven runs, each about two and a half impulse runs long, and the impulse
+bench's 24 mismatch runs cost most. On a 2-core machine it would not finish within CI's limit.
 
 ## 6. Files
 
 | folder | contents |
 |---|---|
-| xschem/ | leaf cells: cavnul_gm, cavnul_sc8, cavnul_drv, cavnul_sf, cavnul_bias |
+| xschem/ | leaf cells: cavnul_gm, cavnul_sc8, cavnul_drv, cavnul_rt, cavnul_sf, cavnul_bias |
+| layout/ | the bank's Magic Tcl script and its plot script |
 | spice/ | cavnul_bank, cavnul_top and the co-simulated sequencer cavnul_seq_cosim |
 | rtl/ | cavnul_seq and its co-simulation wrapper |
-| benches/ | ngspice decks, one for each bench of signoff/cavnul.toml |
+| benches/ | ngspice decks for the benches of signoff/cavnul.toml and signoff/bank.toml, and the bank's coupling and line-lag scripts |
 | analysis/ | null finder, spectrum and tone fit, and the bench post scripts |
-| tests/ | pytest tests of the measurements; tests/cases holds their own inputs |
-| signoff/ | configuration, the locked limits and signoff/pending |
+| tests/ | pytest tests of the measurements; tests/cases holds their own inputs, tests/faults the planted faults |
+| signoff/ | the whole circuit's and the drawn bank's configurations, their locked limits, signoff/pending, and the crossings' configuration outside CI |
 | doc/ | design notes, the design review record and plots |

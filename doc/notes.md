@@ -1,8 +1,8 @@
 # CAVNUL design notes
 
-Each design failure met while building the circuit, with its cause and its fix. Sections 1 to 5
-come from the first whole circuit and its schematic simulations; sections 6 to 8 from the retimed
-circuit, the drawn bank and the impulse measurement that followed. Each figure names its source
+Each design failure met while building the circuit, with its cause and its fix. Sections 1 to 4
+come from the first whole circuit and its schematic simulations; sections 5 to 7 from the retimed
+circuit, the drawn bank and the impulse measurement that followed; section 8 holds the crossings. Each figure names its source
 and corner.
 
 ## 1. Transconductor and bias
@@ -138,9 +138,9 @@ On the extracted bank the poles are 0.21-0.24 and 0.29-0.32 (tt, `make sim`).
 
 ## 8. Crossings
 
-The shortest benches were run once outside CI at fast, hot and low supply (ff, 1.62 V, 125 C),
-and the impulse bench also at slow, cold and high supply (ss, 1.98 V, -40 C), through
-`signoff sim` on the schematic. Every row held there.
+The first whole circuit's shortest benches were run once outside CI at fast, hot and low supply
+(ff, 1.62 V, 125 C), and its impulse bench at slow, cold and high supply (ss, 1.98 V, -40 C),
+through `signoff sim` on the schematic. Every row held there.
 
 | bench | ff, 1.62 V, 125 C | ss, 1.98 V, -40 C |
 |---|---|---|
@@ -149,10 +149,38 @@ and the impulse bench also at slow, cold and high supply (ss, 1.98 V, -40 C), th
 | hold tap_shift_pct | 0.029 | not run |
 | sfcheck settle_ns | 9.09 | not run |
 | startup cm_v | 0.475 V | not run |
-| impulse, code 111: null_error_fs, atten_db | 0.0025, 57.5 dB | not run |
-| impulse, code 000: null_error_fs, atten_db | not run | 0.00007, 54.5 dB |
+| impulse, code 111: null_error_fs, atten_db (first method) | 0.0025, 57.5 dB | not run |
+| impulse, code 000: null_error_fs, atten_db (first method) | not run | 0.00007, 54.5 dB |
 | sine sfdr_db, min_headroom_v | 61.6 dB, 0.46 V | not run |
 
+The retimed circuit on the extracted bank was then run at four crossings by `make crossings`
+(signoff/crossings/cavnul_crossings.toml, output in build/crossings/): passives against
+transistors (ss, 1.62 V, -40 C with low R and C; ff, 1.98 V, 125 C with high R and C), fast and
+hot at low supply (ff, 1.62 V, 125 C, low R and C) and slow and cold at high supply (ss, 1.98 V,
+-40 C, high R and C). The short benches ran at all four, the impulse bench at the first three for
+codes 000, 011 and 111. One row missed, read_settle at ff, 1.98 V, 125 C with high R and C, by
+0.62 ns; the follower has not been mended for it, and the case stands in signoff/pending.
+
+| bench, figure | ss, 1.62 V, -40 C, low RC | ff, 1.98 V, 125 C, high RC | ff, 1.62 V, 125 C | ss, 1.98 V, -40 C |
+|---|---|---|---|---|
+| cmfb pm_deg | 82.2 | 85.4 | 84.4 | 83.9 |
+| noise vin_nv_rthz | 30.2 | 42.9 | 43.1 | 30.2 |
+| startup cm_v | 0.475 V | 0.609 V | 0.478 V | 0.622 V |
+| startup wrong lines: power-up, from running, period 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| drivers gap_ps, gap_skewed_ps | 96.1, 96.1 | 36.2, 36.2 | 45.3, 45.2 | 64.3, 64.3 |
+| hold tap_shift_pct (125 C) | 0.026 | 0.018 | 0.023 | 0.022 |
+| sfcheck settle_ns (limit 10) | 6.52 | **10.62, missed** | 9.09 | 7.54 |
+| seqcheck strobe_to_rd_end_ns | 5 | 5 | 5 | 5 |
+| impulse atten_db, codes 000 / 011 / 111 | 53.5 / 54.0 / 53.7 | 53.9 / 54.0 / 52.7 | 53.4 / 53.9 / 53.1 | not run |
+| impulse null_error_fs, code 111 | 0.0048 | 0.0044 | 0.0051 | not run |
+| impulse a_error_pct, codes 000 / 011 / 111 | -0.01 / -0.66 / -1.16 | -0.07 / -0.66 / -1.07 | 0.03 / -0.70 / -1.24 | not run |
+| impulse power_mw, code 111 | 1.11 | 1.98 | 1.32 | not run |
+
+The supply bench's 8-sample mismatch run was run at ss_cold and ff_hot by `make crossings-supply`
+on the first whole circuit (schematic bank, no flops), because the corner psrr rows see only the
+drawn bank's asymmetry. psrr_db was 48.4 to 83.1 dB at ss_cold (worst sample 8) and 58.7 to
+79.5 dB at ff_hot, psrr10_db 46.3 to 80.0 dB and 53.1 to 81.6 dB; every row held. It has not
+been rerun on the retimed circuit with the drawn bank.
+
 vcm at ff, 1.62 V, 125 C is 0.466 V, 0.034 V below the plan's 0.50 V at 1.62 V and so 4 mV
-outside its +-0.03 V budget, though inside the 0.45-0.65 V range. The crossing of passives
-against transistors (slow transistors with low capacitors, fast with high) was not run.
+outside its +-0.03 V budget, though inside the 0.45-0.65 V range.
