@@ -37,7 +37,7 @@ xrep_n rep_dn vdd rep_sn 0 sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1
 + ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0
 
 .options klu
-.tran 0.5n 1605n
+.tran 0.5n 1665n
 .save v(outp) v(outn) v(strobe) v(xtop.samp_p) v(xtop.samp_n) v(vdd)
 + @m.xrep_p.msky130_fd_pr__nfet_01v8[vth] @m.xrep_n.msky130_fd_pr__nfet_01v8[vth]
 + v(xtop.g_s1_0) v(xtop.g_s1_1) v(xtop.g_s1_2) v(xtop.g_s1_3) v(xtop.g_s1_4)
