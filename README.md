@@ -67,8 +67,8 @@ over the row's corners and samples in that run.
 | bank_area (reported) | none | 19 280 um2 | | drawn bank |
 
 SFDR was not measured in that run. The first whole circuit read 54.7 dB at worst (schematic, its
-CI run); the sine bench with the lengthened record was rerun at tt only (`signoff sim`), and its
-figure is given in doc/notes.md if that run finished.
+CI run); the sine bench with the lengthened record, rerun at tt only (`signoff sim`, extracted
+bank), read 59.7 dB with a least switch overdrive of 0.38 V and a least headroom of 0.41 V.
 
 On the drawn bank the error in a grows with the code (about -0.04, -0.68 and -1.13 % at tt for
 codes 000, 011 and 111, against +0.014 % on the schematic), and with it the null sits 0.004 to

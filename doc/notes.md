@@ -57,6 +57,7 @@ and corner.
 | the drivers bench read a gap of 27 ps at ff_hot (schematic) | with a 0.55 um output NMOS the flop's q fell later than it rose, eating the drivers' gap | output NMOS 0.75 um against a 0.84 um PMOS, so q falls first: 43.8 ps at ff_hot |
 | the new leaf netlisted with merged nets | xschem joins pins that sit on the same coordinates | every device on its own grid position |
 | the drivers bench took 2 minutes | 2 ps steps over 8.5 ns | a 6.5 ns window with 10 ps steps; the gap moved by 0.3 ps |
+| the CI run's sine bench gave no value ("fewer than 64 outputs from period 12 on") | period 0 now starts a period later after release, so the record ended one period short | the record lengthened by 60 ns; sfdr 59.7 dB at tt on the extracted bank (`signoff sim`), not yet rerun at the other corners |
 | a whole-circuit run takes about twice as long (impulse at tt, code 011: 3.0-3.5 min before, 6.0-6.7 min after, schematic) | thirty flops add 420 devices and a third more time steps (12,830 to 17,201 iterations, 54k to 73k matrix entries over the first 300 ns) | not mended; the CI table in the README carries the cost |
 
 The worst bank phase of the 8-sample mismatch run at tt, code 011, fell from 50.8-53.0 dB to
