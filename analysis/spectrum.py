@@ -117,10 +117,10 @@ def fit_banked_tone(times, samples, frequency, phases, banks, per_phase=True, ph
     if dof < 1:
         raise RecordError("the record has no more samples than the fit has unknowns")
     covariance = (residual @ residual / dof) * np.linalg.pinv(basis.T @ basis)
-    groups = len(amplitudes)
+    count = len(amplitudes)
     real = np.zeros(basis.shape[1])
-    real[banks + slopes::2] = 1.0 / groups
+    real[banks + slopes::2] = 1.0 / count
     imag = np.zeros(basis.shape[1])
-    imag[banks + slopes + 1::2] = 1.0 / groups
+    imag[banks + slopes + 1::2] = 1.0 / count
     error = math.sqrt(max(real @ covariance @ real + imag @ covariance @ imag, 0.0))
     return amplitudes, offsets, slope, math.sqrt(np.mean(residual ** 2)), error
