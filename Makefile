@@ -5,6 +5,13 @@ SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON     ?= python3
+
+# The simulators' heaps on transparent huge pages (where the kernel offers them
+# on request): results are bit for bit the same, and a whole-circuit run among
+# others is 6 to 31 % faster (doc/notes.md section 13).
+ifeq ($(findstring glibc.malloc.hugetlb,$(GLIBC_TUNABLES)),)
+export GLIBC_TUNABLES := $(if $(GLIBC_TUNABLES),$(GLIBC_TUNABLES):)glibc.malloc.hugetlb=1
+endif
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -14,7 +21,8 @@ SEQ_VVP    := build/seq/cavnul_seq_cosim.vvp
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BANK_MAG   := build/layout/cavnul_bank.mag
 
-.PHONY: all netlists seq layout sim tone test pytest signoff pending crossings crossings-supply clean
+.PHONY: all netlists seq seqreset flow rtwindow layout sim tone test pytest signoff pending \
+        crossings crossings-supply reference seqbench model-sweep clean
 
 all: netlists build/spice/cavnul_bank.spice seq layout
 
@@ -33,15 +41,22 @@ build/spice/cavnul_bank.spice: spice/cavnul_bank.spice build/xschem/cavnul_sc8.s
 	@mkdir -p $(@D)
 	cat $^ > $@
 
-# ---- bank layout ------------------------------------------------------------
+# ---- layout -----------------------------------------------------------------
 # Magic writes every cell into a fresh folder (it would read stale .mag files
-# back); a Tcl error does not fail Magic, so the script's last line is checked.
+# back); a Tcl error does not fail Magic, so each script's last line is
+# checked. The bank, the driver and the flop share build/layout (their device
+# cells have distinct names), so one rule draws all three.
+LAYOUT_CELLS := cavnul_bank cavnul_drv cavnul_rt
+
 layout: $(BANK_MAG)
 
-$(BANK_MAG): layout/cavnul_bank.tcl
+$(BANK_MAG): $(patsubst %,layout/%.tcl,$(LAYOUT_CELLS)) layout/cell_rows.tcl
 	rm -rf $(@D) && mkdir -p $(@D)
-	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< </dev/null >magic.log 2>&1
-	@grep -q '^cavnul_bank drawn' $(@D)/magic.log || { tail -20 $(@D)/magic.log; rm -f $@; exit 1; }
+	@cd $(@D) && for cell in $(LAYOUT_CELLS); do \
+	  echo "magic ../../layout/$$cell.tcl"; \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$$cell.tcl </dev/null >$$cell.log 2>&1; \
+	  grep -q "^$$cell drawn" $$cell.log || { tail -20 $$cell.log; rm -f cavnul_bank.mag; exit 1; }; \
+	done
 
 # ---- sequencer for co-simulation --------------------------------------------
 seq: $(SEQ_VVP)
@@ -49,6 +64,21 @@ seq: $(SEQ_VVP)
 $(SEQ_VVP): rtl/cavnul_seq.sv rtl/cavnul_seq_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
+
+# ---- sequencer reset test and flow -----------------------------------------
+seqreset:
+	tb/seqreset.sh
+
+flow:
+	@mkdir -p build
+	set -o pipefail; flow/run.sh | tee build/flow.txt
+
+# The flow's constraints take the flops' window from this bench; no row names
+# it, so CI's run leaves it out.
+rtwindow: netlists
+	@mkdir -p build
+	set -o pipefail; signoff sim signoff/cavnul.toml rtwindow --corner ss_cold,tt,ff_hot -j 2 \
+	  --out build/signoff/rtwindow | tee build/rtwindow.txt
 
 # ---- simulation -------------------------------------------------------------
 # Each impulse row runs at its own code (000, 011, 111); mismatch rows are left
@@ -79,6 +109,20 @@ crossings-supply: all
 	set -o pipefail; signoff sim signoff/cavnul.toml supply --corner ss_cold,ff_hot --samples 8 \
 	  --out build/crossings/supply_mismatch | tee build/crossings/supply_mismatch.log
 
+# ---- tight reference of CI's settings, outside CI ---------------------------
+# The impulse bench at codes 011 and 111 and the supply bench at typical with
+# reltol thirty times below CI's; CI's figures must agree with it.
+REFERENCE := signoff/reference/cavnul_reference.toml
+
+reference: all
+	@mkdir -p build
+	@set -o pipefail; status=0; \
+	signoff sim $(REFERENCE) impulse --corner tt --at code=3,7 --samples 0 -j 2 \
+	  --out build/signoff/reference/impulse | tee build/reference.txt || status=1; \
+	signoff sim $(REFERENCE) supply --corner tt --samples 0 \
+	  --out build/signoff/reference/supply | tee -a build/reference.txt || status=1; \
+	exit $$status
+
 # ---- direct-tone check of the impulse bench's null, outside CI -------------
 # No row names the tone bench, so signoff run leaves it out. About 9 minutes.
 tone: all
@@ -86,8 +130,29 @@ tone: all
 	set -o pipefail; signoff sim signoff/cavnul.toml tone --corner tt --at code=0,3,7 \
 	  --samples 0 -j 3 --out build/signoff/tone | tee build/tone.txt
 
+# ---- sequencer bench and model, outside CI -------------------------------------
+# The sequencer's self-checking bench with the model, as the sign-off runs it.
+seqbench:
+	@mkdir -p build/seqbench
+	SIGNOFF_DIR=build/seqbench bash benches/seqbench.sh
+
+# The model alone at every code: |H(f)|, null and attenuation at the designed
+# null, from a params file: make model-sweep PARAMS=FILE (output in build/model/).
+model-sweep:
+	@test -n "$(PARAMS)" || { echo "model-sweep: give PARAMS=FILE"; exit 1; }
+	@mkdir -p build/model
+	iverilog -g2012 -o build/model/sweep.vvp rtl/cavnul_seq.sv model/cavnul_model.sv \
+	  tb/cavnul_model_sweep_tb.sv
+	vvp -n build/model/sweep.vvp +params=$(PARAMS) > build/model/sweep.log \
+	  || { tail -3 build/model/sweep.log; exit 1; }
+	$(PYTHON) analysis/model_sweep.py build/model/sweep.log --out build/model
+
 # ---- tests and sign-off ----------------------------------------------------
-test: all pytest signoff pending
+# The measurement tests (about 4 minutes on one core) run beside the
+# sign-off rather than before it; both must pass.
+test: all
+	@$(MAKE) --no-print-directory -j2 pytest signoff; status=$$?; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -10,6 +10,8 @@ import numpy as np
 
 BANKS = 5
 BASELINE = 10
+PERIOD = 20e-9          # a sampling period at fs = 50 MHz
+PERIOD_SLACK = 1e-9     # a missed or extra clock tick moves an edge by 5 ns
 
 
 class RunError(ValueError):
@@ -185,7 +187,7 @@ def period_edges(vectors, level):
     """Rising edges of the five unit-1 sampling lines, one a period.
 
     The lines come up together at power-up into the reset state; edges up to
-    the last such cluster are no period edges.
+    the last such cluster are no period edges. Every period must last 20 ns.
     """
     edges = np.sort(np.concatenate([
         crossings(vectors["time"], need(vectors, f"s1_{bank}"), level, rising=True)
@@ -195,6 +197,11 @@ def period_edges(vectors, level):
         edges = edges[together[-1] + 2:]
     if edges.size < 2:
         raise RunError("no sampling edges in the record")
+    odd = np.nonzero(np.abs(np.diff(edges) - PERIOD) > PERIOD_SLACK)[0]
+    if odd.size:
+        k = odd[0]
+        raise RunError(f"a period of {1e9 * (edges[k + 1] - edges[k]):.2f} ns from "
+                       f"{1e9 * edges[k]:.2f} ns: the sequencer missed or added a clock tick")
     return edges
 
 

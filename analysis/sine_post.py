@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # sine_post.py : SFDR of the sine bench's output record
 # ----------------------------------------------------------------------------
-"""SFDR of 64 outputs of a coherent fs/16 tone, read from SIGNOFF_DIR/sine.dat."""
+"""SFDR of 32 outputs (two cycles) of a coherent fs/16 tone, read from SIGNOFF_DIR/sine.dat."""
 
 import sys
 
@@ -12,8 +12,8 @@ from sampled import (RunError, crossings, env_float, outputs_by_period, period_e
 from spectrum import RecordError, sfdr_db
 
 FIRST = 12
-RECORD = 64
-CYCLES = 4
+RECORD = 32
+CYCLES = 2
 
 
 def main():

@@ -62,17 +62,32 @@ def fit_tone(times, samples, frequency):
     Returns (amplitude, phase, dc, slope) for
     y = dc + slope * t + amplitude * cos(2 pi f t + phase).
     """
-    t, y = _timed_record(times, samples, frequency)
+    tones, dc, slope = fit_tones(times, samples, [frequency])
+    amplitude, phase = tones[0]
+    return amplitude, phase, dc, slope
+
+
+def fit_tones(times, samples, frequencies):
+    """Least-squares fit of DC, slope and tones of known, distinct frequencies at once.
+
+    Returns (amplitude, phase) of each tone in order, then dc and slope, for
+    y = dc + slope * t + sum of amplitude * cos(2 pi f t + phase).
+    """
+    if len(frequencies) == 0 or len(set(frequencies)) != len(frequencies):
+        raise RecordError(f"tone frequencies {list(frequencies)} are not distinct")
+    t, y = _timed_record(times, samples, min(frequencies))
 
     centre = 0.5 * (t[0] + t[-1])
-    w = 2.0 * math.pi * frequency
-    basis = np.column_stack([np.ones_like(t), t - centre, np.cos(w * t), np.sin(w * t)])
-    if np.linalg.matrix_rank(basis) < 4:
-        raise RecordError("the record is too short to tell the tone from DC and slope")
-    (dc, slope, c, s), *_ = np.linalg.lstsq(basis, y, rcond=None)
-    amplitude = math.hypot(c, s)
-    phase = math.atan2(-s, c)
-    return amplitude, phase, dc - slope * centre, slope
+    columns = [np.ones_like(t), t - centre]
+    for frequency in frequencies:
+        w = 2.0 * math.pi * frequency
+        columns += [np.cos(w * t), np.sin(w * t)]
+    basis = np.column_stack(columns)
+    if np.linalg.matrix_rank(basis) < basis.shape[1]:
+        raise RecordError("the record is too short to tell the tones from DC and slope")
+    (dc, slope, *pairs), *_ = np.linalg.lstsq(basis, y, rcond=None)
+    tones = [(math.hypot(c, s), math.atan2(-s, c)) for c, s in zip(pairs[0::2], pairs[1::2])]
+    return tones, dc - slope * centre, slope
 
 
 def fit_banked_tone(times, samples, frequency, phases, banks, per_phase=True, phase_slopes=False):

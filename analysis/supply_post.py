@@ -3,8 +3,9 @@
 # ----------------------------------------------------------------------------
 """Supply rejection of the supply bench's two tones, read from SIGNOFF_DIR.
 
-The differential output tone is fitted by least squares with DC and slope
-over whole tone cycles after the tone has settled, once the bank-by-bank
+Both tones start together. The differential output is fitted by least
+squares with DC, slope and both tones over one cycle of the lower tone
+after they have settled, once the bank-by-bank
 offset pattern, taken before the input pulse, is subtracted. It is referred to the input by
 the gain that the same run's pulse measured at the tone's frequency. The same
 fit on the positive output alone shows that the tone reached the circuit,
@@ -18,30 +19,32 @@ import numpy as np
 
 import nulls
 from sampled import BANKS, RunError, env_float, periods, read_wrdata, run_file, single_response
-from spectrum import RecordError, fit_tone
+from spectrum import RecordError, fit_tones
 
 TS = 20e-9
 TONE = 20e-3
+TONE_START = 7      # periods after the pulse
 SETTLE = 7
-# figure, frequency, tone start (periods after the pulse), periods fitted
-TONES = (("psrr_db", 1e6, 37, 50), ("psrr10_db", 10e6, 7, 20))
+FIT = 50            # one cycle of the 1 MHz tone
+TONES = (("psrr_db", 1e6), ("psrr10_db", 10e6))
 
 
-def rejection_db(edges, samples, pulse, base, taps, frequency, begin, fit):
-    # gain for a sine of unit amplitude: charge of a period times |H|
-    x = frequency * TS
-    gain = abs(nulls.response(taps, x)[0]) * TS * abs(math.sin(math.pi * x) / (math.pi * x))
+def rejections_db(edges, samples, pulse, base, taps):
+    """Rejection of each tone: its input-referred level against the output tone."""
+    start = pulse + TONE_START + SETTLE
+    record = samples[start:start + FIT]
+    if record.size != FIT or np.any(np.isnan(record)):
+        raise RunError(f"fewer than {FIT} outputs after the tones settled")
+    record = record - np.array([base[k % BANKS] for k in range(start, start + FIT)])
+    tones, _, _ = fit_tones(edges[start:start + FIT], record, [f for _, f in TONES])
 
-    start = pulse + begin + SETTLE
-    record = samples[start:start + fit]
-    if record.size != fit or np.any(np.isnan(record)):
-        raise RunError(f"fewer than {fit} outputs after the tone settled")
-    record = record - np.array([base[k % BANKS] for k in range(start, start + fit)])
-    times = edges[start:start + fit]
-    amplitude, _, _, _ = fit_tone(times, record, frequency)
-    if amplitude == 0.0:
-        return math.inf
-    return 20.0 * math.log10(TONE * gain / amplitude)
+    values = []
+    for (_, frequency), (amplitude, _) in zip(TONES, tones):
+        # gain for a sine of unit amplitude: charge of a period times |H|
+        x = frequency * TS
+        gain = abs(nulls.response(taps, x)[0]) * TS * abs(math.sin(math.pi * x) / (math.pi * x))
+        values.append(math.inf if amplitude == 0.0 else 20.0 * math.log10(TONE * gain / amplitude))
+    return values
 
 
 def main():
@@ -49,15 +52,13 @@ def main():
     vectors = read_wrdata(run_file("supply.dat"))
     edges, charge, samples = periods(vectors, vdd)
     pulse, base, taps = single_response(samples, charge)
-    for name, frequency, begin, fit in TONES:
-        value = rejection_db(edges, samples, pulse, base, taps, frequency, begin, fit)
+    for (name, _), value in zip(TONES, rejections_db(edges, samples, pulse, base, taps)):
         print(f"{name} = {value:.6g}")
 
     edges, charge, samples = periods(vectors, vdd, output="voutp")
     pulse, base, taps = single_response(samples, charge)
-    name, frequency, begin, fit = TONES[0]
-    value = rejection_db(edges, samples, pulse, base, taps, frequency, begin, fit)
-    print(f"outp_{name} = {value:.6g}")
+    value = rejections_db(edges, samples, pulse, base, taps)[0]
+    print(f"outp_{TONES[0][0]} = {value:.6g}")
     return 0
 
 

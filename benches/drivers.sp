@@ -165,20 +165,20 @@ foreach skew 0 1
   end
   let gapp = (onp - offp)*1e12
   let gapn = (onn - offn)*1e12
-  let gap = gapp
-  if gapn < gapp
-    let gap = gapn
-  end
   let spread = (last - first)*1e12
   let delay = (first - tck)*1e12
+* Each half's gap is printed under the row's name, so both are held to
+* both bounds: the samp_p half has the later incoming threshold.
   if $skew eq 0
     echo "gap_p_ps = $&gapp"
     echo "gap_n_ps = $&gapn"
-    echo "gap_ps = $&gap"
+    echo "gap_ps = $&gapp"
+    echo "gap_ps = $&gapn"
     echo "edge_spread_ps = $&spread"
     echo "pclk_to_line_ps = $&delay"
   else
-    echo "gap_skewed_ps = $&gap"
+    echo "gap_skewed_ps = $&gapp"
+    echo "gap_skewed_ps = $&gapn"
     echo "edge_spread_skewed_ps = $&spread"
   end
 end

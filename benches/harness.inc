@@ -6,10 +6,7 @@
 .include ../spice/cavnul_seq.spice
 
 * ---- clock and code ------------------------------------------------------------
-* 200 MHz, rising at 2.5 ns + k 5 ns. After rst_n rises at 50 ns the two-stage
-* release and a start-up period start period 0 at 82.5 ns, so period edges
-* fall at 62.5 ns + k 20 ns.
-vclk  clk 0 pulse(0 {vdd} 2.5n 100p 100p 2.4n 5n)
+.include clock.inc
 vc2   code2 0 {vdd*floor(code/4)}
 vc1   code1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
 vc0   code0 0 {vdd*(code - 2*floor(code/2))}

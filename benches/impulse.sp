@@ -27,7 +27,7 @@ vrst  rst_n 0 pwl(0 0 50n 0 50.1n {vdd})
 .include pulses.inc
 
 .options klu
-.tran 0.5n 1125n
+.tran 1n 1125n
 .save v(outp) v(outn) v(strobe) v(inp) v(inn) v(vsup) i(vsup) i(viref)
 + v(xtop.g_s1_0) v(xtop.g_s1_1) v(xtop.g_s1_2) v(xtop.g_s1_3) v(xtop.g_s1_4)
 + v(xtop.samp_p) v(xtop.samp_n) v(xtop.vrst) v(xtop.vcm)

@@ -10,7 +10,7 @@
 
 * ---- supply, clock, reset, code ---------------------------------------------
 vdd vdd 0 {vdd}
-vclk clk 0 pulse(0 {vdd} 2.5n 100p 100p 2.4n 5n)
+.include clock.inc
 vrst rst_n 0 pwl(0 0 50n 0 50.1n {vdd})
 vc2 code2 0 {vdd*code2}
 vc1 code1 0 {vdd*code1}
@@ -30,8 +30,8 @@ xseq vdd 0 clk rst_n code2 code1 code0
 .tran 10p 190n
 
 * Release at 50 ns: a start-up period follows, the flops are let go at its
-* tick 3, and period 0 starts at the pclk edge at 82.55 ns. Period 1 starts at
-* 102.55 ns: bank 0 samples unit 2, bank 1 unit 1, bank 3 is read and bank 2
+* tick 3, and period 0 starts at the pclk edge at 82.6 ns. Period 1 starts at
+* 102.6 ns: bank 0 samples unit 2, bank 1 unit 1, bank 3 is read and bank 2
 * is reset. The sampling lines here are the flops' D inputs, presented on
 * tick 2 of the period before.
 .control

@@ -37,7 +37,7 @@ xrep_n rep_dn vdd rep_sn 0 sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1
 + ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0
 
 .options klu
-.tran 0.5n 1665n
+.tran 1n 1025n
 .save v(outp) v(outn) v(strobe) v(xtop.samp_p) v(xtop.samp_n) v(vdd)
 + @m.xrep_p.msky130_fd_pr__nfet_01v8[vth] @m.xrep_n.msky130_fd_pr__nfet_01v8[vth]
 + v(xtop.g_s1_0) v(xtop.g_s1_1) v(xtop.g_s1_2) v(xtop.g_s1_3) v(xtop.g_s1_4)
@@ -67,16 +67,16 @@ wrdata sine.dat vout strobe s1_0 s1_1 s1_2 s1_3 s1_4
 * least switch overdrive over the record, both halves
 let ovp = v(vdd) - v(xtop.samp_p) - @m.xrep_p.msky130_fd_pr__nfet_01v8[vth]
 let ovn = v(vdd) - v(xtop.samp_n) - @m.xrep_n.msky130_fd_pr__nfet_01v8[vth]
-meas tran ov_p min ovp from=300n to=1600n
-meas tran ov_n min ovn from=300n to=1600n
+meas tran ov_p min ovp from=300n to=960n
+meas tran ov_n min ovn from=300n to=960n
 let overdrive = ov_p
 if ov_n < ov_p
   let overdrive = ov_n
 end
 let sampp = v(xtop.samp_p)
 let sampn = v(xtop.samp_n)
-meas tran top_p max sampp from=300n to=1600n
-meas tran top_n max sampn from=300n to=1600n
+meas tran top_p max sampp from=300n to=960n
+meas tran top_n max sampn from=300n to=960n
 let top = top_p
 if top_n > top_p
   let top = top_n
@@ -90,11 +90,11 @@ let hd_senp = v(vdd) - v(xtop.xgm.sense_p) - abs(@m.xtop.xgm.xm14.msky130_fd_pr_
 let hd_senn = v(vdd) - v(xtop.xgm.sense_n) - abs(@m.xtop.xgm.xm15.msky130_fd_pr__pfet_01v8[vdsat])
 let hd_sfp = v(vdd) - v(outp) - abs(@m.xtop.xsf.xm1.msky130_fd_pr__pfet_01v8[vdsat])
 let hd_sfn = v(vdd) - v(outn) - abs(@m.xtop.xsf.xm3.msky130_fd_pr__pfet_01v8[vdsat])
-meas tran h_tail min hd_tail from=300n to=1600n
-meas tran h_senp min hd_senp from=300n to=1600n
-meas tran h_senn min hd_senn from=300n to=1600n
-meas tran h_sfp min hd_sfp from=300n to=1600n
-meas tran h_sfn min hd_sfn from=300n to=1600n
+meas tran h_tail min hd_tail from=300n to=960n
+meas tran h_senp min hd_senp from=300n to=960n
+meas tran h_senn min hd_senn from=300n to=960n
+meas tran h_sfp min hd_sfp from=300n to=960n
+meas tran h_sfn min hd_sfn from=300n to=960n
 let headroom = h_tail
 if h_senp < headroom
   let headroom = h_senp

@@ -27,7 +27,7 @@ rinp  inp_s inp 500
 rinn  inn_s inn 500
 
 .options klu
-.tran 0.5n 1150n
+.tran 1n 1150n
 .save v(xtop.samp_p) v(xtop.samp_n) v(xtop.vrst) v(xtop.vcm) v(vdd)
 + v(xtop.g_s1_0) v(xtop.g_s2_8_0) v(xtop.g_s2_4_0) v(xtop.g_s2_2_0) v(xtop.g_s2_1_0) v(xtop.g_s3_0)
 + v(xtop.g_s1_1) v(xtop.g_s2_8_1) v(xtop.g_s2_4_1) v(xtop.g_s2_2_1) v(xtop.g_s2_1_1) v(xtop.g_s3_1)

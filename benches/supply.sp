@@ -4,9 +4,9 @@ CAVNUL supply bench
 * ----------------------------------------------------------------------------
 .include harness.inc
 
-* One input pulse (period 18) measures the gain first. The supply then carries
-* a 10 MHz tone for six cycles from period 25 and a 1 MHz tone from period 55,
-* never both at once. Both tones start and the first ends at a zero crossing.
+* One input pulse (period 18) measures the gain first. From period 25 the
+* supply carries a 10 MHz and a 1 MHz tone together, both starting at a zero
+* crossing; they are fitted together over one cycle of the 1 MHz tone.
 * The two tones share one transient, because a second analysis in the deck
 * would restart the co-simulated sequencer empty.
 .param code = 3
@@ -15,13 +15,12 @@ CAVNUL supply bench
 .param vid = 60m
 .param vicm = 0.45
 .param atone = 20m
-.param t10 = {tedge + 25*ts}
-.param t1 = {tedge + 55*ts}
+.param ttone = {tedge + 25*ts}
 
 * ---- supply with its tone, bias current, reset -----------------------------
 bsup  vsup 0 v = {vdd}
-+ + u(time - {t10}) * u({t1} - time) * {atone} * sin(2 * pi * 10e6 * (time - {t10}))
-+ + u(time - {t1}) * {atone} * sin(2 * pi * 1e6 * (time - {t1}))
++ + u(time - {ttone}) * {atone} * (sin(2 * pi * 10e6 * (time - {ttone}))
++                                 + sin(2 * pi * 1e6 * (time - {ttone})))
 rsup  vsup vdd 0.2
 iref  vdd iref 20u
 riref vdd iref 10meg
@@ -39,7 +38,7 @@ rinp  inp_s inp 500
 rinn  inn_s inn 500
 
 .options klu
-.tran 0.5n 2305n
+.tran 1n 1705n
 .save v(outp) v(outn) v(strobe) v(inp) v(inn)
 + v(xtop.g_s1_0) v(xtop.g_s1_1) v(xtop.g_s1_2) v(xtop.g_s1_3) v(xtop.g_s1_4)
 

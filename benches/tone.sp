@@ -39,7 +39,7 @@ rinp  inp_s inp 500
 rinn  inn_s inn 500
 
 .options klu
-.tran 0.5n 2685n
+.tran 1n 2685n
 .save v(outp) v(outn) v(strobe) v(inp) v(inn)
 + v(xtop.g_s1_0) v(xtop.g_s1_1) v(xtop.g_s1_2) v(xtop.g_s1_3) v(xtop.g_s1_4)
 

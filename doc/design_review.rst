@@ -143,12 +143,18 @@ Review of the changed plan
        moved 0.016 fs
      - high
      - the model holds the thirty pclk registers
-     - none yet: the model and its row model_agreement are not built (pending)
+     - the model's bench (tests/test_model.py) puts charge in ticks 2-3 of a period and a DC
+       input at every code; with the flops removed the same bench fails (DC reads 0.75 of the
+       gain); seqbench checks the retimed states against the timing table; the model bench
+       compares the model's null with the whole circuit's at tt for every code
+       (model_agreement row)
    * - R4
      - the first reads after release are not valid
      - medium
      - period 0's state presented before the first pclk edge after release
-     - startup bench; every bench discards the reads before the fifth
+     - startup bench (period0_units, reset_powerup and reset_from_running rows); seqbench checks
+       that the first valid output is the fifth read after release; every bench discards the
+       reads before the fifth
    * - R5
      - a one-cell group cannot share the array's centroid
      - low

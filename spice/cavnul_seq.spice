@@ -11,7 +11,14 @@
 * (an x on clk would give Icarus two rising edges).
 .model seq_adc adc_bridge (in_low={vdd/2} in_high={vdd/2}
 + rise_delay=1e-12 fall_delay=1e-12)
-a_in [clk rst_n code2 code1 code0] [d_clk d_rst_n d_code2 d_code1 d_code0] seq_adc
+a_in [rst_n code2 code1 code0] [d_rst_n d_code2 d_code1 d_code0] seq_adc
+* The clock is read near the top of its 100 ps rise, so its edge is seen at the
+* rise's end, a time point ngspice takes anyway, rather than at one of its own
+* halfway up (11 % fewer Newton iterations on a 300 ns impulse record). At
+* 0.999 vdd a tick was missed once, where that corner's point was not taken.
+.model seq_adc_clk adc_bridge (in_low={0.9*vdd} in_high={0.9*vdd}
++ rise_delay=1e-12 fall_delay=1e-12)
+a_clk [clk] [d_clk] seq_adc_clk
 
 * ---- sequencer -------------------------------------------------------------
 * Ports map MSB first: flop_set, flop_clr_n, pclk, strobe, then phase[39]

@@ -6,11 +6,12 @@ import pathlib
 
 import numpy as np
 import pytest
-from synthetic import IBENCH, VDD, run_post, synthetic_run, true_responses
+from synthetic import (IBENCH, PERIODS, VDD, control_lines, run_post, synthetic_run, timebase,
+                       true_responses)
 
 import impulse_post
 import nulls
-from sampled import baseline_before, periods, read_wrdata
+from sampled import RunError, baseline_before, period_edges, periods, read_wrdata
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "analysis" / "impulse_post.py"
@@ -33,6 +34,17 @@ def test_designed_filter_gives_designed_null(tmp_path):
     assert fig["power_mw"] == pytest.approx(1.8, rel=1e-6)
     assert fig["power_iref_mw"] == pytest.approx(1e3 * VDD * IBENCH, rel=1e-6)
     assert abs(fig["a_error_pct"]) < 0.01
+
+
+@pytest.mark.parametrize("shift", [5e-9, -5e-9])
+def test_a_missed_or_added_clock_tick_fails(shift):
+    t, edges = timebase(PERIODS)
+    edges = edges.copy()
+    edges[20:] += shift
+    vectors = {"time": t}
+    vectors.update(control_lines(t, edges, PERIODS))
+    with pytest.raises(RunError, match="clock tick"):
+        period_edges(vectors, VDD / 2)
 
 
 def test_lines_rising_together_at_power_up_are_no_period_edges(tmp_path):

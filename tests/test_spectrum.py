@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from spectrum import RecordError, fit_tone, sfdr_db
+from spectrum import RecordError, fit_tone, fit_tones, sfdr_db
 
 N = 64
 CYCLES = 4
@@ -88,3 +88,21 @@ def test_fit_of_garbled_record_fails():
     y[7] = float("inf")
     with pytest.raises(RecordError):
         fit_tone(t, y, 1e6)
+
+
+@pytest.mark.parametrize("low, high", [(0.02, 0.005), (0.005, 0.02)])
+def test_two_tones_at_once(low, high):
+    t, _ = ramp_record()
+    y = (0.31 + 2.0e4 * t + low * np.cos(2 * math.pi * 1e6 * t + 0.4)
+         + high * np.cos(2 * math.pi * 10e6 * t - 1.1))
+    tones, dc, slope = fit_tones(t, y, [1e6, 10e6])
+    assert tones[0][0] == pytest.approx(low, rel=1e-9)
+    assert tones[1][0] == pytest.approx(high, rel=1e-9)
+    assert tones[1][1] == pytest.approx(-1.1, abs=1e-9)
+    assert slope == pytest.approx(2.0e4, rel=1e-6)
+
+
+def test_same_tone_twice_fails():
+    t, y = ramp_record()
+    with pytest.raises(RecordError):
+        fit_tones(t, y, [1e6, 1e6])

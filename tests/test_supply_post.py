@@ -20,12 +20,12 @@ def input_gain(frequency, gain):
     return gain * fir * TS * math.sin(math.pi * x) / (math.pi * x)
 
 
-def write_run(folder, rejection_1, rejection_10, periods=114):
+def write_run(folder, rejection_1, rejection_10, periods=84):
     gain = 5e6
     tones = []
-    for frequency, rejection, first, end in ((10e6, rejection_10, 25, 55), (1e6, rejection_1, 55, 200)):
+    for frequency, rejection in ((10e6, rejection_10), (1e6, rejection_1)):
         out = 0.02 * input_gain(frequency, gain) / 10 ** (rejection / 20)
-        tones.append((frequency, out, first, end))
+        tones.append((frequency, out, 25, 200))
     synthetic_run(folder, a=A, pole=0.0, name="supply.dat", periods=periods, pulses=1, tone=tones)
 
 
@@ -51,7 +51,7 @@ def test_rejections_in_the_other_order(tmp_path):
 
 
 def test_record_cut_short_fails(tmp_path):
-    write_run(tmp_path, 40.0, 30.0, periods=100)
+    write_run(tmp_path, 40.0, 30.0, periods=75)
     result, _ = run(tmp_path)
     assert result.returncode != 0
     assert "fewer than 50 outputs" in result.stderr

@@ -101,12 +101,13 @@ C {lab_pin.sym} 600 620 0 0 {name=l153 lab=vbp}
 C {lab_pin.sym} 640 590 0 1 {name=l154 lab=vdd}
 C {lab_pin.sym} 640 620 0 1 {name=l155 lab=vdd}
 T {2 uA} 560 670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 620 0 0 {name=M15 L=1 W=12 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 620 0 0 {name=M15 L=1 W=9 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 590 0 1 {name=l156 lab=vx}
 C {lab_pin.sym} 1020 620 0 0 {name=l157 lab=vx}
 C {lab_pin.sym} 1060 650 0 1 {name=l158 lab=vcm0}
 C {lab_pin.sym} 1060 620 0 1 {name=l159 lab=vss}
-T {low density: shifts vcm down} 980 670 0 0 0.2 0.2 {}
+T {low density: shifts vcm down;
+W=9 puts vcm at 0.55 V at tt} 980 670 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 620 0 0 {name=M16 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 590 0 1 {name=l160 lab=vcm0}
 C {lab_pin.sym} 1440 620 0 0 {name=l161 lab=iref}

@@ -16,7 +16,9 @@ same RC. Disabled eighths of the weight-a unit never sample and carry no weight.
 line is retimed by its own flop on one pclk line, so every handover is made by one clock edge and
 the drivers' break-before-make gap alone separates the outgoing and incoming units. The bank is
 drawn in common centroid (layout/cavnul_bank.tcl) and simulated in the whole circuit from its
-extraction.
+extraction. The line driver and the retiming flop are drawn too (layout/cavnul_drv.tcl,
+layout/cavnul_rt.tcl); the drawn bank's configuration judges the handover gap on their
+extraction, and the whole circuit keeps their schematics.
 
 ```
             +--- cavnul_bias (iref 20 uA) --- vcm (CMFB reference), vrst (reset level), biases
@@ -31,66 +33,24 @@ extraction.
 
 ## 1. Results
 
-The table below gives every locked row of the specification. Whole-circuit values come from the
-circuit with the drawn bank put back from its extraction (capacitance only) and every other block
-as schematic transistors with junction areas and estimated wire loads, the sequencer co-simulated.
-They come from the clean-clone CI run started on 2026-12-23 at 12:23 (`.ci/run`, which calls
-`make test`), which ended in SIGNOFF FAIL for two reasons that the last commits address: the sine
-bench's record was one period too short after the retimed start (sfdr gave no value; the record
-was lengthened, rerun only at tt since), and the drawn bank's bbm_gap_drawn row is judged on the
-drivers' and flops' schematics, which are not drawn (now in signoff/pending). Values are the worst
-over the row's corners and samples in that run.
-
-| row | limit | worst value | where | source |
-|---|---|---|---|---|
-| null_000: null frequency, code 000 | 0.3233 to 0.3433 fs | 0.33337 fs (0.33326 to 0.33337) | ff_hot | extracted bank |
-| null_111: null frequency, code 111 | 0.4334 to 0.4534 fs | 0.43816 fs (0.43816 to 0.43937) | ff_hot | extracted bank |
-| atten: attenuation at the designed null, codes 000, 011, 111 | >= 40 dB | 52.66 dB (52.66 to 54.16) | ff_hot, code 111 | extracted bank |
-| atten_mismatch: the same, 8 fixed-seed samples | >= 34 dB | 51.36 dB (51.36 to 54.71) | tt, code 111, sample 5 | transistors, extracted bank |
-| psrr: 20 mV, 1 MHz supply tone, input-referred | >= 40 dB | 55.6 dB (55.6 to 58.7) | ff_hot | extracted bank; its asymmetry is all that the nominal circuit sees |
-| psrr_mismatch: the same, 8 samples | >= 40 dB | 50.9 dB (50.9 to 61.1) | tt, sample 5 | transistors, extracted bank |
-| sfdr: fs/16 tone, 100 mVpp, code 000 | >= 44 dB | no value in the CI run (record too short) | | see the note below the table |
-| power: analog blocks and drivers, bench current included | <= 9 mW | 1.37 mW | tt, code 111 | extracted bank |
-| model_agreement | <= 0.005 fs | not measured | | the model is not built yet |
-| hold_leakage: tap shift over 45 ns at 125 C | <= 0.2 % | 0.026 % (0.018 to 0.026) | ff_hot | extracted bank |
-| bank_hold_leakage: the same, the bank alone | <= 0.2 % | 0.029 % (0.020 to 0.029) | ff_hot | RC-extracted bank |
-| function_typical: null error at code 011 | <= 0.01 fs | 0.00102 fs | tt | extracted bank |
-| function: null error at code 011, every corner | <= 0.01 fs | 0.00109 fs | ff_hot | extracted bank |
-| cmfb_stability: CM loop phase margin, lightest load | >= 60 deg | 83.8 deg (83.8 to 84.1) | ss_cold | schematic |
-| startup: sampling CM 100 ns after release | 0.45 to 0.65 V | 0.473 V (0.473 to 0.612) | ss_cold | extracted bank |
-| bbm_gap: break-before-make gap | 0 to 150 ps | 36.2 ps (36.2 to 96.1) | ff_hot | extracted bank |
-| seq_bench, seq_reset, seq_route, seq_setup, seq_hold | as locked | not measured | | the sequencer's bench, reset test and flow are not built yet |
-| atten_111_typical (stretch) | >= 55 dB | 52.96 dB, missed | tt | extracted bank |
-| psrr_10mhz (stretch) | >= 30 dB | 35.0 dB (35.0 to 60.6) | ff_hot | extracted bank |
-| a_error (reported) | none | -1.29 to +0.04 % | ff_hot code 111 to ff_hot code 000 | extracted bank |
-| gm_noise (reported), a .noise estimate | none | 30.2 to 42.9 nV/rtHz | ss_cold to ff_hot | schematic |
-| bank_area (reported) | none | 19 280 um2 | | drawn bank |
-
-SFDR was not measured in that run. The first whole circuit read 54.7 dB at worst (schematic, its
-CI run); the sine bench with the lengthened record, rerun at tt only (`signoff sim`, extracted
-bank), read 59.7 dB with a least switch overdrive of 0.38 V and a least headroom of 0.41 V.
-
-On the drawn bank the error in a grows with the code (about -0.04, -0.68 and -1.13 % at tt for
-codes 000, 011 and 111, against +0.014 % on the schematic), and with it the null sits 0.004 to
-0.005 fs low at code 111. It limits the null depth to about 53 dB. The cause is not traced yet
-(doc/notes.md, section 6).
-
-The project's own rows were met in the same run: atten_worst_phase (worst single bank phase, at
-least 40 dB) at 52.50 dB (ff_hot, code 111), read_settle (readout settled to 0.01 % in 10 ns) at
-9.06 ns (ff_hot), strobe_lead at 5.0 ns, bbm_gap_skewed (the gap with the flops' D inputs moved by
-+-1 ns) at 36.2 ps (ff_hot), and reset_powerup, reset_from_running and period0_units at 0. The drawn
-bank's configuration passed DRC, LVS and extraction, and its rows x_coupling (0.085 %, at most
-0.1 %), line_lag (1.07 ps, at most 5 ps) and bank_hold_leakage; bbm_gap_drawn read 36.3 to 95.4 ps
-on the RC-extracted bank. The planted fault (a driver's stages swapped) was caught. At the
-crossing ff, 1.98 V, 125 C with high R and C read_settle misses (10.62 ns); it is listed in
-signoff/pending.
-
-The worst image of the five-phase filter over the mismatch run is -61.0 dBc (tt, code 011,
-sample 3), against -76.8 to -81.2 dBc at the nominal corners.
+doc/datasheet.md holds the table of every row of the specification with its limit, worst value,
+corner, source (model, schematic or extracted layout) and the run that made it, the typical
+curves, the model's parameters and the open rows. In short, from the clean-clone CI run of
+2026-12-24 started at 07:21 (commit c7ced15, section 6), on the circuit with the drawn bank put
+back from its extraction: the null lies within 0.005 fs of design at every corner (0.33325 to
+0.33340 fs at code 000, 0.43855 to 0.43946 fs at code 111), the attenuation at the designed null
+is 52.93 to 54.11 dB at the three corners and at least 51.35 dB over the mismatch samples, supply
+rejection at 1 MHz is at least 51.1 dB, SFDR at least 56.7 dB, power is 1.51 mW at tt, the readout
+settles in at most 7.21 ns, the handover gap lies within 38.7 to 102.5 ps (118.0 ps at most on the
+drawn driver and flop with the RC-extracted lines), and the real-number model's null agrees with
+the whole circuit's within 0.0021 fs at every code. Both configurations ended SIGNOFF PASS in
+that run, every binding row met and all four faults caught. signoff/pending holds only the 55 dB
+stretch row at code 111, which is missed (52.93 dB), and the run takes 114 minutes against the 45
+allowed (section 6).
 
 The figure below shows the mean of the five phase responses of the first whole circuit at tt
-(schematic, first impulse method), with the designed nulls dotted; it has not been redrawn for
-the drawn bank. The drawn bank is shown after it.
+(schematic, first impulse method), with the designed nulls dotted; doc/datasheet.md has the
+drawn bank's curves at every code.
 
 ![Impulse response at tt](doc/response_tt.png)
 
@@ -107,9 +67,14 @@ The two commands are:
 | `make tone` | a direct tone at the designed null and a 1.25 MHz tone at typical for codes 000, 011 and 111, the check of the impulse bench's null (outside CI, output in build/tone.txt) |
 | `make crossings` | each block's shortest bench at four crossings of the specification's ranges (outside CI, output in build/crossings/) |
 | `make crossings-supply` | the supply bench's 8-sample mismatch run at ss_cold and ff_hot (outside CI) |
+| `make seqbench` | the sequencer's self-checking bench with the model (output in build/seqbench/) |
+| `make model-sweep PARAMS=FILE` | the model alone at every code from a params file: null, attenuation at the designed null and \|H(f)\| (outside CI, output in build/model/) |
+| `make seqreset` | the sequencer's Icarus reset test, which counts unknown outputs (output in build/seqreset/) |
+| `make flow` | the sequencer through the stock OpenROAD flow on sky130hd, timed at the slow and fast corners with a 5 % derate; prints violations, slacks and the sampling outputs' spread (output in build/flow/) |
+| `make rtwindow` | the retiming flops' setup and hold at the sequencer's pclk pin, at ss_cold, tt and ff_hot, for flow/constraint.sdc (outside CI) |
 
-`make` alone netlists the xschem leaves into build/, joins the bank with its leaf, draws the bank
-with Magic into build/layout/ and compiles the sequencer for co-simulation. CI runs `.ci/run`, which installs what the project uses and calls
+`make` alone netlists the xschem leaves into build/, joins the bank with its leaf, draws the bank,
+the driver and the flop with Magic into build/layout/ and compiles the sequencer for co-simulation. CI runs `.ci/run`, which installs what the project uses and calls
 `make test`.
 
 ## 3. Ports
@@ -133,7 +98,64 @@ set and clear lines and pclk stays low; period 0 begins 32.5 ns after release, i
 fifth read after release. A code change takes effect at the
 next period edge, and the three outputs after it mix the two codes.
 
-## 4. Tools
+## 4. Real-number model
+
+model/cavnul_model.sv (module `cavnul_model`, Icarus, also Verilator) is a charge model driven by
+the sequencer's raw lines (phase[39:0], pclk, flop_set, flop_clr_n, strobe) with a real input
+vin and output vout, the output sample being vout at strobe's falling edge. It holds the thirty
+retiming flops, so its units see the retimed sampling states. Between events the charge v dt / Ts
+of a piecewise-constant input divides by capacitance among the units that are on (1, a, 1) and
+samp's parasitic; a read shares a bank's charge onto the bus; rs ties a bank to vrst. For the
+period means x[n] of the input and one code:
+
+    u[n] = (1 - pole_pre) x[n] + pole_pre u[n-1]              samp memory
+    f[n] = gain (u[n-3] + a u[n-2] + u[n-1]) / (2 + a)        read in period n
+    y[n] = (1 - pole_post) f[n] + pole_post y[n-1]            read-bus memory
+
+so gain is vout / vin for a DC input at every code. Its parameters come from a text file named
+by `+params=FILE`, one `name value` pair a line, `#` starting a comment: a_0 .. a_7, pole_pre,
+pole_post and gain; a missing plusarg, file or name, a name given twice or unknown, or a value
+that is not a plain number stops the simulation with an error. tb/cavnul_model_tb.sv checks the
+taps, both poles, the retiming and DC to 1e-12 (tests/test_model.py); tb/cavnul_seq_tb.sv is the
+seqbench.
+
+The `model` bench (benches/model.py) takes the parameters from block runs at the run's corner,
+through the netlists that signoff gives it (extracted bank). benches/model_blocks.sp holds the
+transconductor, its bias, five banks with a driver on every line, the follower and its load. One
+period samples an input pulse into unit 1, unit 2 and unit 3 of three banks; a fourth bank then
+samples with no input; the three units are read in the circuit's order, and a reset bank is read
+last. a is the ratio of unit 2's read to unit 1's, pole_pre the fall of samp at the handover, and
+pole_post what an empty read keeps of the bus. The deck runs twice, with pulses of opposite sign,
+because the read lines put 2 to 4 mV of offset on the bus. The params file holds a of the run's
+code and the design value at the other codes. The model then runs in Icarus on the impulse bench's
+five pulses (benches/model_pulses.sv), and benches/model_circuit.sp applies one pulse to the whole
+circuit. Both nulls are found as in the impulse bench (analysis/model_measures.py). At tt the
+block runs read the following, with the null of the whole circuit (CI run of 07:21, section 6).
+
+| code | a (blocks) | unit 3 / unit 1 | pole_pre | pole_post | gain | model null (fs) | circuit null (fs) | difference (fs) |
+|---|---|---|---|---|---|---|---|---|
+| 000 | 1.0001 | 0.9995 | 0.312 | 0.251 | 1.496 | 0.33335 | 0.33348 | 0.00013 |
+| 001 | 1.1235 | 0.9985 | 0.303 | 0.250 | 1.496 | 0.34494 | 0.34480 | 0.00014 |
+| 010 | 1.2488 | 0.9984 | 0.295 | 0.250 | 1.496 | 0.35733 | 0.35697 | 0.00036 |
+| 011 | 1.3718 | 0.9983 | 0.287 | 0.250 | 1.497 | 0.37029 | 0.36961 | 0.00068 |
+| 100 | 1.4965 | 0.9983 | 0.279 | 0.250 | 1.497 | 0.38455 | 0.38365 | 0.00090 |
+| 101 | 1.6181 | 0.9968 | 0.272 | 0.250 | 1.497 | 0.40001 | 0.39889 | 0.00112 |
+| 110 | 1.7421 | 0.9966 | 0.266 | 0.250 | 1.497 | 0.41828 | 0.41681 | 0.00147 |
+| 111 | 1.8641 | 0.9963 | 0.259 | 0.250 | 1.498 | 0.44100 | 0.43887 | 0.00212 |
+
+The whole circuit's null lies below the model's at every code but 000: the a that its null
+implies is up to 0.6 % below the block runs' charge ratio (0.45 % at code 011, 0.56 % at code
+111). Of the drawn bank's error in a at code 111 (-1.14 % at tt) the block runs hold -0.58 %, and
+the rest appears only in the whole
+circuit; it is not traced (doc/notes.md, section 10). The one-pulse circuit run read the null at
+code 011 within 2e-5 fs of the impulse bench.
+The planted fault unit2_cell_dropped drops one s2_8 cell from each half of the bank in its SPICE
+and its layout script; LVS still matches, the impulse bench's null at code 011 fell from 0.36962
+to 0.35667 fs (function_typical missed, 0.0140 fs), and the model bench on the patched bank read a
+= 1.2471 at code 011, where the clean bank read 1.3730 with that version of the block deck (units
+read in the order 1, 2, 3).
+
+## 5. Tools
 
 The project needs these tools, which the machine image provides:
 
@@ -141,45 +163,69 @@ The project needs these tools, which the machine image provides:
 |---|---|
 | `signoff` | the project's sign-off: `signoff run signoff/cavnul.toml`; only its last line SIGNOFF PASS is signed off |
 | ngspice 45 with XSPICE and d_cosim | every bench |
-| Icarus Verilog 13 | the sequencer in co-simulation |
+| Icarus Verilog 13 | the sequencer in co-simulation, the model, seqbench and seqreset |
+| Yosys, OpenROAD and OpenROAD-flow-scripts (FLOW_HOME) with sky130_fd_sc_hd | the sequencer's flow (seqflow) |
 | xschem 3.4 | netlists of the leaf cells |
-| Magic 8.3, Netgen 1.5, KLayout 0.30 | the drawn bank, its DRC, LVS and extraction (run by signoff) |
+| Magic 8.3, Netgen 1.5, KLayout 0.30 | the drawn bank, driver and flop, their DRC, LVS and extraction (run by signoff) |
 | sky130A under PDK_ROOT | nfet_01v8, pfet_01v8 and cap_mim_m3_1 models |
 | Python 3 with NumPy and pytest | the measurements in analysis/ and their tests |
+| matplotlib (PyPI), outside CI | the datasheet's curves (analysis/plot_datasheet.py) |
 
-## 5. CI time
+## 6. CI time
 
-The times below come from the CI run named above, from each run's files in its run folder, with
-the whole circuit's configuration on eight cores and the drawn bank's on two beside it (about ten
-simulations on the 8 cores). The first whole circuit's CI run and the plan's budget are given for
-comparison. Thirty retiming flops made every whole-circuit run about twice as long (impulse at tt,
-code 011, alone: 3.0 to 3.5 minutes before them, 6.0 to 6.7 after), against the 24 % that the plan
-expected, and no saving has yet paid for them.
+The times below come from the clean-clone CI run of commit c7ced15 started on 2026-12-24 at 07:21
+(`.ci/run` with an empty HOME, 8 cores: the whole circuit's configuration with 8 workers and the
+drawn bank's with 2 beside it, and the measurement tests beside both), read from each run's files
+in its run folder. It took 114 minutes (6858 s) and ended SIGNOFF PASS for both configurations:
+the bank configuration after 69 minutes, the whole circuit's runs after 105 minutes and its three
+faults 9 minutes after them. The CI run of b2c7221 started at 01:20 on the same day (the former
+trapezoid clock, a 64-output sine record, no huge pages) took 135 minutes and is given for
+comparison.
 
-| bench | runs | minutes a run | CPU-minutes | first circuit: minutes a run, CPU-minutes | plan: runs, minutes a run, CPU-minutes |
-|---|---|---|---|---|---|
-| impulse | 9 corner + 24 mismatch | 11.5 | 380 | 4.1, 135 | 33, 4, 132 |
-| supply | 3 corner + 8 mismatch | 17.9 | 197 | 8.5, 94 | 11, 8, 88 |
-| sine | 3 | 12.2 | 37 | 6.2, 19 | 3, 6, 18 |
-| startup | 3 | 3.5 | 10 | 1.8, 5 | part of the small benches |
-| drivers, hold, cmfb, noise, sfcheck, seqcheck | 16 | 1.2 at most | 5 | 0.7 at most, 3 | about 30, 1, 40 |
-| bank configuration: hold, drivers on RC lines, lines, coupling, DRC, LVS, fault | 12 | 10.7 (drivers), 7.5 (hold) | 55 | | DRC, LVS, extraction and one row |
-| model | not built | | | | 8, 3, 24 |
+| bench | runs | minutes a run, 07:21 run | run-minutes | 01:20 run: minutes a run (run-minutes) |
+|---|---|---|---|---|
+| impulse | 9 corner + 24 mismatch | 13.1 to 19.3 | 524 | 15.7 to 20.9 (581) |
+| supply (both tones at once, 1705 ns) | 3 corner + 8 mismatch | 17.5 to 19.6 | 204 | 21.4 to 24.3 (252) |
+| sine (32 outputs, 1025 ns) | 3 | 9.8 to 11.3 | 32 | 20.5 to 22.8 (64) |
+| model (block runs, Icarus, one-pulse whole circuit) | 8 codes | 4.6 to 5.5 | 40 | 6 to 7 (about 54) |
+| startup | 3 | 4.6 to 4.7 | 14 | 5.7 to 6.2 (18) |
+| drivers, hold, cmfb, noise, sfcheck, seqcheck | 16 | under 2.9 | 11 | under 3.4 (13) |
+| seqbench, seqreset, seqflow | 3 | seqflow 3.5, the others under 0.2 | 4 | seqflow stopped at once |
+| faults: driver stage, logic slip, unit-2 cell (one impulse run) | 3 | 9.2 in all | 9 | 11 in all |
+| bank configuration: drivers on the RC lines, hold, lines, coupling; DRC, LVS, extraction, fault | 12 | drivers 19.5 to 21.8, hold 14.6 to 16.2, lines 3.9 to 4.3 | 120 | drivers 19.3 to 20.1, hold 11.9 to 15.3 (116) |
+| measurement tests (pytest, beside the sign-off) | 1 | 6.4 | 6 | 5.9 |
 
-The whole `.ci/run` took 83.9 minutes on 8 cores (about 685 CPU-minutes, 630 of them in the whole
-circuit's benches), far over the 45 minutes allowed; the impulse bench's 24 mismatch runs and the
-supply bench's eleven runs cost most. On a 2-core machine it would not finish within CI's limit.
+The run is two and a half times the 45 minutes allowed (30 aimed at). What costs is the whole
+circuit itself: 1909 BSIM4 transistors with their body resistors (10342 equations), each with its
+own copy of the kit's model card (the kit's subcircuits hold their models), about 3.7 Newton
+iterations a time point and about 175 accepted time points a 20 ns period (300 ns impulse record
+at tt), most of them within 1 ns of a clock tick. One impulse run at tt took 12.3 minutes with six
+other runs beside it (`signoff sim`, this commit's benches); eight side by side take 1.48 times as
+long each as one alone (a 150 ns record, doc/notes.md section 13), so this machine gives about 5.4
+runs' worth of throughput on its 8 cores, which share one 8 MB cache. The rows fix 62 whole-circuit runs (codes, corners, 8 mismatch samples
+for two rows, eight model codes), about 67 us of circuit time, and the impulse fit has 38
+unknowns against its 45 outputs. The savings kept (doc/notes.md, section 13) are reltol 3e-4, a
+1 ns step limit, a sawtooth clock read near the top of its rise, the simulators' heaps on huge
+pages and the sine bench's two-cycle record; together with the earlier ones they hold a within
+about 0.03 % of the reltol 1e-5 reference. Looser settings (reltol 1e-3, xtrtol 14, device
+bypass) moved a by 0.05 to 0.13 % and were not kept. The candidates not yet tried are a joint
+fit of the supply bench's pulse and tones (about 18 % of its record), a denser pulse train with
+a fit of fewer unknowns in the impulse bench and an earlier release from reset in every
+whole-circuit bench; coarser steps in the bank's hold and drivers benches moved their figures
+and were not kept. 45 minutes stays open.
 
-## 6. Files
+## 7. Files
 
 | folder | contents |
 |---|---|
 | xschem/ | leaf cells: cavnul_gm, cavnul_sc8, cavnul_drv, cavnul_rt, cavnul_sf, cavnul_bias |
-| layout/ | the bank's Magic Tcl script and its plot script |
+| layout/ | the Magic Tcl scripts of the bank, the driver and the flop, the row procedures that the last two share, and the plot script |
 | spice/ | cavnul_bank, cavnul_top and the co-simulated sequencer cavnul_seq_cosim |
 | rtl/ | cavnul_seq and its co-simulation wrapper |
-| benches/ | ngspice decks for the benches of signoff/cavnul.toml and signoff/bank.toml, and the bank's coupling and line-lag scripts |
-| analysis/ | null finder, spectrum and tone fit, and the bench post scripts |
+| model/ | the real-number model cavnul_model |
+| tb/ | the model's known-answer bench, the sequencer's self-checking bench with its params file, the model sweep bench |
+| benches/ | ngspice decks for the benches of signoff/cavnul.toml and signoff/bank.toml, the bank's coupling and line-lag scripts, and the model bench (model.py with its decks and its Icarus bench) |
+| analysis/ | null finder, spectrum and tone fit, the bench post scripts, and the model bench's measurements |
 | tests/ | pytest tests of the measurements; tests/cases holds their own inputs, tests/faults the planted faults |
 | signoff/ | the whole circuit's and the drawn bank's configurations, their locked limits, signoff/pending, and the crossings' configuration outside CI |
 | doc/ | design notes, the design review record and plots |

@@ -2,7 +2,7 @@
 
 Each design failure met while building the circuit, with its cause and its fix. Sections 1 to 4
 come from the first whole circuit and its schematic simulations; sections 5 to 7 from the retimed
-circuit, the drawn bank and the impulse measurement that followed; section 8 holds the crossings. Each figure names its source
+circuit, the drawn bank and the impulse measurement that followed; section 8 holds the crossings and section 9 the sequencer's reset test and flow. Each figure names its source
 and corner.
 
 ## 1. Transconductor and bias
@@ -160,7 +160,9 @@ transistors (ss, 1.62 V, -40 C with low R and C; ff, 1.98 V, 125 C with high R a
 hot at low supply (ff, 1.62 V, 125 C, low R and C) and slow and cold at high supply (ss, 1.98 V,
 -40 C, high R and C). The short benches ran at all four, the impulse bench at the first three for
 codes 000, 011 and 111. One row missed, read_settle at ff, 1.98 V, 125 C with high R and C, by
-0.62 ns; the follower has not been mended for it, and the case stands in signoff/pending.
+0.62 ns; the follower was mended for it in section 16. The table gives the circuit as it was
+then: the drivers' output stage (section 15) and the followers (section 16) have changed since,
+and those sections give the crossings' drivers and sfcheck figures of the present circuit.
 
 | bench, figure | ss, 1.62 V, -40 C, low RC | ff, 1.98 V, 125 C, high RC | ff, 1.62 V, 125 C | ss, 1.98 V, -40 C |
 |---|---|---|---|---|
@@ -183,5 +185,284 @@ drawn bank's asymmetry. psrr_db was 48.4 to 83.1 dB at ss_cold (worst sample 8) 
 79.5 dB at ff_hot, psrr10_db 46.3 to 80.0 dB and 53.1 to 81.6 dB; every row held. It has not
 been rerun on the retimed circuit with the drawn bank.
 
-vcm at ff, 1.62 V, 125 C is 0.466 V, 0.034 V below the plan's 0.50 V at 1.62 V and so 4 mV
-outside its +-0.03 V budget, though inside the 0.45-0.65 V range.
+vcm at ff, 1.62 V, 125 C was 0.466 V, 0.034 V below the plan's 0.50 V at 1.62 V and so 4 mV
+outside its +-0.03 V budget, though inside the 0.45-0.65 V range; section 16 raised it.
+
+## 9. Model and sequencer bench
+
+| failure | cause | fix |
+|---|---|---|
+| the sequencer bench passed a sequencer whose period 0 was not presented before its first pclk edge, where the model's retimed lines should have shown every s1 on | in a zero-delay simulation the sequencer moves its lines and pclk on the same clock edge, and the model's flops read D after it had moved | the model's flops read D 1 ps late (`flop_d`), as a flop takes D from before its edge; the slip now fails on the retimed lines and the outputs |
+| the model read no parameter under Verilator ("gives no a_0") | Verilator's `$sscanf` returns -1 when a line has fewer words than conversions | lines split into words by a task |
+| under Icarus `pole_pre 0` was "not a name value pair" | Icarus reads the string literal "\r" as the letter r, so the word split at its r | white space tested by byte codes |
+| the sequencer bench's outputs missed by about 1e-4 of their size in some runs | the bench rounded times to picoseconds by adding 0.5 before a cast that already rounds, so some input intervals moved by 1 ps | the cast alone |
+
+Open: the timing table keeps rd high through tick 3, so rd falls on the next sampling edge, not a
+tick from it as the plan says of rd, rs and strobe; rd's rise, rs and strobe keep a tick from it.
+The bench checks rd's fall where the table puts it. It is left so, because rd's fall touches
+none of the sampling units' nodes: the bank being read holds no unit that samples in that period,
+its output was taken at strobe's fall 5 ns earlier, and the charge that its read switches inject
+into the bus at that edge is the same every period, an offset that the bank-by-bank baseline
+removes. A routed skew on rd therefore moves no null. Under Verilator 5.046 the model's bench passes,
+but the sequencer bench reports thousands of failures (its edges read 0.5 ns early), not traced; it
+runs under Icarus only.
+
+## 10. Sequencer reset test and flow
+
+The reset test (tb/cavnul_seq_reset_tb.sv) runs 33 sequencers side by side, each from unknown
+flip-flops. The RTL resets asynchronously, so its outputs are known from the falling edge of
+rst_n. Where rst_n is low from time zero and never falls, the first rising clk edge takes the
+synchroniser into reset and the outputs are known from then on. The test checks from those
+instants on, through reset and every cycle after release. The flow (flow/run.sh) times the
+routed block in one OpenROAD session a corner, with parasitics extracted by the kit's max and min
+rules, because pclk is a generated clock whose latency would mix corners in one session.
+
+| failure | cause | fix |
+|---|---|---|
+| Icarus refused the test ("unpacked array parameters are not supported yet") | Icarus 13 has no constant unpacked arrays | the four rst_n offsets come from a function |
+| detailed placement failed (DPL-0036) on a 50 x 50 um core | the 190 cells take about 2,400 um2 | the core is sized from 35 % utilization |
+| every port buffer was a delay cell (clkdlybuf4s15_1, 0.66 ns at ss) | the flow's own choice of buffer for buffer_ports | one sky130_fd_sc_hd__buf_4 on every port |
+| an output delay on pclk timed no path | pclk is the generated clock's own pin, so it is no data endpoint | pclk is timed only as the clock that captures the sampling outputs; its own edge is not bounded to its tick |
+| the flops' window bench stopped at "Timestep too small" at its end time | 2 ps steps ending on 5.5 ns | 5 ps steps to 6 ns |
+| in the CI run of 2026-12-24 (01:20) the flow stopped at "No rule to make target ... 2_1_floorplan.sdc", though it ran by hand | `make -j2 test` passes its job server to signoff's command, and the flow's make joined it and ran its steps out of order | flow/run.sh unsets MAKEFLAGS, MFLAGS and MAKELEVEL; under a `make -j2` it then ran to its figures (setup 0.467 ns, hold 0.064 ns), and failed as before without the change |
+
+In the first full flow run (`signoff sim signoff/cavnul.toml seqflow`, routed and extracted) the
+worst setup slack was 0.467 ns at the slow corner, on the decode into the phase registers, and
+the worst hold slack 0.064 ns at the fast corner, a removal check of run_n, which drives about fifty
+reset pins from one flop. The sampling outputs' own windows kept about 9.2 ns on each side. Their
+arrival spread was 453 ps at the slow corner. The five s1 outputs come from set-type flops
+(sky130_fd_sc_hd__dfstp), about 0.4 ns slower than the reset-type flops of the other 25, which lie
+within 84 ps of each other. The retiming flops' 10 ns window absorbs this, so it is not mended.
+
+## 11. Drawn driver and retiming flop
+
+layout/cavnul_drv.tcl and layout/cavnul_rt.tcl draw the two cells with the kit's MOS generators
+and straight wires (procedures shared in layout/cell_rows.tcl): one row of columns, NMOS below,
+PMOS above in one n-well, the vss rail and substrate tap at the bottom, the n-well tap and the
+vdd rail at the top, gates meeting in a channel between the rows. The transistors are those of
+the schematics. The driver is 7.6 x 14.9 um (113.2 um2; 11.9 um high before section 15): four
+inverter columns, 1 to 4 fingers, each stage's drains on one metal1 track that runs on to the
+next gate. The flop is 10.1 x 5.6 um (59.5 um2): seven columns (clock inverters, master gate,
+master inverter, slave gate, set and clear, output inverter); the channel holds three tracks
+(NMOS-only gates, data path, PMOS-only gates) and ckb and ckp run on metal2 over the NMOS and
+the PMOS.
+
+`signoff run signoff/bank.toml --only drc,lvs,pex -j 2`: DRC clean in KLayout's deck and Magic's
+rules, LVS matched (8 devices and 4 ports; 14 devices and 7 ports), 21.4 fF and 14.2 fF of wiring
+(parasitics "c"). The drivers bench at tt on the extracted cells and the RC-extracted bank
+(`signoff sim signoff/bank.toml drivers --corner tt`): gap_ps 66.07 ps, gap_skewed_ps 66.09 ps,
+edge spread 46.8 ps and pclk to line 523 ps, against 57.7, 57.7, 52.2 and 421 ps with the
+schematic cells; ss_cold and ff_hot were not rerun on the drawn cells.
+
+| failure | cause | fix |
+|---|---|---|
+| Magic flagged n-well spacing (nwell.2a) and hvi.5 in slivers under the 2- and 4-finger PMOS | for two fingers or more the generator puts gate heads on alternate fingers at both ends even with topc 0 and botc 0, and its own n-well reaches 0.5 um below the diffusion round them, under the row's well | the row's well reaches 0.55 um below the PMOS; a poly plate over the channel covers the heads |
+| port labels at the middle of the rails were moved from metal1 to the tap's mcon | the label point fell on a tap contact | labels placed off the contacts |
+
+## 12. Model bench
+
+The model bench (benches/model.py) was built at tt against the extracted bank, through `signoff
+sim`. Its block runs and its one-pulse whole-circuit run met these failures.
+
+| failure | cause | fix |
+|---|---|---|
+| a single block run read a = 1.283 at code 011, against 1.373 | each falling read line puts 2 to 4 mV of differential offset on the bus, where a read brings 8 to 11 mV | two runs with pulses of opposite sign; half their difference is the signal |
+| the bus was still 2.5 mV off after a 10 ns clear before each read | the same offset, from the clearing bank's own read line | no clears: each read is taken less the read-bus memory of the value before it, and an empty read gives that memory |
+| the one-pulse circuit fit moved by up to 0.004 fs with its window | the output offset settles from start-up by 0.6 to 0.75 a period, and not as one exponential in the first two outputs | fit from the third output after reset, with six outputs before the pulse and seven after it (2e-6 fs from a record seven periods longer at code 011) |
+| reltol 1e-3 in the circuit run cut its CPU time by roughly a third but moved the null by +1.9e-4 fs at code 011 and +1.2e-3 fs at code 111 | numerical error | the project's reltol 1e-4 kept |
+| the co-simulated sequencer was not found from a command bench (ngspice passed `$root/build/...` to Icarus) | signoff resolves $ROOT in deck benches only | model.py inlines the deck's includes and links the compiled sequencer into its run folder |
+
+Open: the whole circuit's null lies 0.0002 to 0.0026 fs below the model's at codes 001 to 111
+(tt), so the a that the circuit shows is 0.2 to 0.65 % below the block runs' ratio of unit 2's
+read to unit 1's. At code 011 the block deck with the units read in the order 1, 2, 3 gave a =
+1.3730, and 1.3728 and 1.3725 with the pulse moved across the opening and the closing edge; read in
+the circuit's order 3, 2, 1 it gives 1.3718. So neither current at the handover nor the hold time
+at a quiet samp explains the difference. The fit of the circuit's pulse puts unit 1 about 1.3 % below unit 3 and a tap of
+-0.7 % in the pulse's own period, while the block runs give unit 3 within 0.15 % of unit 1. What
+differs in the whole circuit (the flops, or samp and the bus moving while units hold) has not been
+run apart.
+
+## 13. Simulation cost and its reference
+
+Every whole-circuit run spends most of its time at the tick edges: with a 400 ns impulse record
+at tt (code 011, one ngspice each, run side by side), about 215 of the 250 time points of a
+period lie within 1 ns of an edge, and device evaluation takes three quarters of the CPU time.
+The attempts to cut it are listed below; CI keeps the analog clock (now a sawtooth read at the
+top of its rise), no device bypass, xtrtol 7, reltol 3e-4, a 1 ns step limit and the
+simulators' heaps on transparent huge pages.
+
+| attempt | result | kept |
+|---|---|---|
+| the sequencer's clock from a digital d_osc source, no analog breakpoints | 21 % less time on the 400 ns record (5693 time points against 7202); a in the full impulse run at code 011 moved from -0.682 % to -0.646 %; at ss_cold, code 000, the run stopped at "time reversal in Icarus Shim VPI" (an analog step rejected after the co-simulated sequencer had moved on) | no, reverted |
+| an analog sawtooth clock with a single fast edge | 7399 time points against 7202, slower | no |
+| device bypass (.options bypass=1) | 7 % less time; a moved by 0.01 to 0.05 % | no |
+| xtrtol 14 | a further 15 %; a at code 111 moved by 0.07 %, the image by 3 dB | no |
+| supply bench with both tones at once, fitted together over one 1 MHz cycle | record 2305 to 1705 ns; at tt psrr 56.82 dB against 56.28 dB and psrr10 35.48 dB against 35.48 dB with the tones one after the other | yes |
+| the measurement tests beside the sign-off | about 4 minutes of wall time | yes |
+| ngspice's gear integration in place of trapezoids (300 ns impulse record, one ngspice alone) | 5107 time points against 4222, 18 % slower | no |
+| 2 fF on each internal node of the thirty flops (diagnostic only) | 4328 time points against 4222, slower | no |
+| the thirty flops replaced by wires (diagnostic only) | analysis 19 % shorter, time points 5 % fewer: the flops cost about their share of the devices, not a doubling | (diagnostic) |
+| the clock's falling edge moved to just before its rising edge (the sequencer acts on rising edges) | 3888 time points against 4222 on the 300 ns record, 8 % fewer | yes |
+| step limit 1 ns in place of 0.5 ns (.tran 1n) | 4091 against 4222, 3 % fewer | yes |
+| reltol 1e-3 (full impulse run, code 011, tt) | 11321 time points against 17652; a -0.547 % against -0.671 % in the reference, atten 54.17 against 53.83 dB | no |
+| reltol 3e-4 (full impulse run, code 011, tt) | 14014 time points, 21 % fewer; a -0.675 %, atten 53.83 dB, null 0.36963 fs against the reference's -0.671 %, 53.83 dB and 0.36964 fs | yes |
+| reltol 3e-4 with the clock and step changes, code 111, tt | 12699 time points against 17657 (28 % fewer); a -1.153 %, atten 52.84 dB, null 0.43868 fs against the reference's -1.142 %, 52.91 dB and 0.43872 fs (CI's former settings: -1.128 %, 52.96 dB) | yes |
+| the same with xtrtol 14 | code 011: 10889 time points, a -0.699 %, 53.76 dB; code 111: a -1.255 %, atten 52.22 dB, 0.11 % and 0.7 dB off the reference | no |
+| supply and sine benches with reltol 3e-4 and the clock and step changes, tt | psrr 56.81 dB and psrr10 35.50 dB against 56.82 and 35.48 with CI's former settings; sfdr 60.04 dB against 59.7 | yes |
+| device bypass again, on the circuit with the drawn driver and 90 uA followers (300 ns record; full runs at tt) | 17 % less time; a at codes 011 and 111 moved by 0.05 %, atten by -0.3 and -0.6 dB, worst phase by -0.6 dB, psrr by -0.9 dB, sfdr by +1 dB | no |
+| the simulators' heaps on transparent huge pages (GLIBC_TUNABLES=glibc.malloc.hugetlb=1, set by the Makefile; 300 ns record) | records identical to the last byte; 180 s against 191 s with six runs side by side, 163 s against 235 s with nine | yes |
+| the clock made inside the co-simulated Verilog (no analog clock) | 2152 accepted time points against 3014 and 9944 Newton iterations against 12756 on the 300 ns record; a at code 111 (full run) -1.115 % against -1.121 %; one "time reversal in Icarus Shim VPI" in the 300 ns record, as with d_osc above | no |
+| a sawtooth clock (100 ps rise, 4.9 ns fall, two corners a tick) read by its bridge at 0.999 vdd, so the edge is seen at the rise's end | 2607 accepted time points against 3014, 11384 iterations against 12756 (11 % fewer); in a sine run one tick was missed (a 25 ns period), since the corner's time point is not always taken | no |
+| the same sawtooth read at 0.9 vdd | at code 111 the same figures as at 0.999 vdd; full runs at tt against the CI run of 2026-12-24 01:20: code 011 a -0.663 % against -0.661 %, atten 53.84 against 53.86 dB; code 111 a -1.142 % against -1.121 %, atten 52.93 against 53.08 dB; sfdr 59.98 dB (32 outputs) against 60.08 dB (64); psrr 57.03 and psrr10 35.41 dB against 57.05 and 35.43 dB; model null_diff 0.00068 fs against 0.00067; startup cm_v 0.5572 V against 0.5572; seqcheck timing unchanged. The post scripts now refuse a record in which any period differs from 20 ns by more than 1 ns | yes |
+| the sine bench's record 64 to 32 outputs (two cycles of fs/16), .tran 1665 to 1025 ns | from the CI run of 01:20, sfdr of the first 32 outputs 60.10, 56.70 and 65.02 dB at tt, ss_cold and ff_hot against 60.08, 56.69 and 64.98 dB from 64 | yes |
+| the bank's hold bench (hold_bank.sp) with a 100 ps step limit in place of 10 ps, ff_hot | 1.35 min against 8.9 min alone; tap shift 0.0277 % against 0.0288 % | no |
+| the same at 30 ps, ff_hot (`signoff sim signoff/bank.toml hold`, alone but for one other run) | 4.1 min; tap shift 0.0299 % against 0.0288 %: the figure moves by about 4 % either way with the step, so it holds about 0.001 % of noise at its 0.2 % limit | no |
+| the bank's drivers bench with a 50 ps step limit on its transients (10 ps step kept), tt | 9.2 min alone against 19.5 to 21.8 in CI among others; gaps 92.2 and 67.6 ps against 79.1 and 58.0 ps: the gap needs the 10 ps limit | no |
+
+The clean-clone CI run of commit c7ced15 (2026-12-24, 07:21, huge pages, the sawtooth clock
+and the 32-output sine record) took 114 minutes against 135 for b2c7221 at 01:20: impulse 524
+run-minutes against 581 (10 % less), supply 204 against 252 (19 %), sine 32 against 64. The
+huge-page test above promised more than CI gave: it ran beside runs without huge pages, and in CI,
+with every run on them, the impulse runs gained about 10 % with the clock change together; which
+share each change holds there was not measured.
+
+`make reference` runs the impulse bench at codes 011 and 111 and the supply bench at tt with
+reltol 1e-5 (signoff/reference/cavnul_reference.toml). Its impulse run at code 011 (29 minutes,
+extracted bank) read a_error -0.671 %, atten 53.83 dB, null 0.36964 fs, image -78.8 dBc, against
+-0.682 %, 53.82 dB, 0.36962 fs and -78.4 dBc with CI's reltol 1e-4. So CI's settings hold a to
+about 0.01 %, and the extracted bank's error in a is the circuit's, not the simulator's. The
+code 111 run of the reference (signoff sim, 2026-12-24) read a_error -1.142 %, atten 52.91 dB,
+null 0.43872 fs and image -79.9 dBc. The supply run of the reference has not been made yet.
+
+Each row above comes from `signoff sim` runs of the impulse, supply or sine bench at tt, several
+side by side, on this project's 8-core machine; the 300 ns records are the impulse deck cut short
+and run by ngspice alone with `rusage all`. One whole-circuit impulse run alone takes about 16
+minutes there (0.8 s of CPU a simulated ns, 10 s of it reading the deck); eight side by side take
+1.48 times as long each (a 150 ns record: 91 s alone, 115 to 150 s among eight), so the machine
+gives about 5.4 runs' worth of throughput on its 8 cores. The whole-circuit runs of the sign-off
+(33 impulse, 11 supply, 3 sine, 3 start-up, 8 model, 1 fault) simulate about 69 us of circuit
+time. Neither the bench lengths nor the run counts can shrink: the rows fix codes, corners and
+samples, and the impulse fit has 38 unknowns against its 45 outputs.
+
+## 14. Handover gap of both halves
+
+| failure | cause | fix |
+|---|---|---|
+| the drivers bench held only the lesser of the two halves' gaps to the 150 ps bound, so bbm_gap and bbm_gap_drawn could pass with the other half over it | the bench printed gap_ps as the minimum of the samp_p and samp_n gaps, a worst for the lower bound only | both halves are printed under gap_ps (and gap_skewed_ps), so signoff holds each to both bounds |
+
+With both halves judged, `signoff sim signoff/cavnul.toml drivers --corner ss_cold` (schematic
+driver and flop, extracted bank with C only) reads 139.9 ps on the samp_p half and 96.1 ps on the
+samp_n half, within 0 to 150 ps. On the drawn driver and flop with the RC-extracted lines (the CI
+run of 2026-12-23 started at 19:46, bank configuration) the samp_p half reads 151.8 ps at ss_cold,
+1.8 ps over the bound, and 92.3 ps at tt; bbm_gap_drawn is listed in signoff/pending. The samp_p
+half's switches see samp 0.1 V higher, so their 1 % threshold lies higher on the slow rising
+edge at ss_cold.
+
+## 15. Handover gap at the slow corner
+
+On the drawn cells the samp_p half's gap was 151.8 ps at ss_cold. Its 1 % threshold lies at 0.84
+of vdd there (1.357 V of 1.62 V) against 0.66 at ff_hot (1.308 V of 1.98 V), so the rising line
+spent its slow tail below the threshold while the falling line crossed it at once; the output
+stage's 20 um PMOS set that tail. A stronger pull-up shortens the gap most where the threshold
+is highest, at ss_cold. A stronger pull-down lengthens it most at ff_hot, where the falling line
+must cover more of its swing before the threshold, so the two together move the slow and fast
+corners toward each other. The output stage went from 20 / 12 um to 28 / 16 um (P / N, four
+fingers); the drawn cell grew from 11.9 to 14.9 um high for the wider fingers, its width kept.
+
+The sizes were chosen on the schematic cells first, with the drivers deck and the driver's
+widths as parameters, aligned D pass only (samp_p / samp_n half, ps):
+
+| output stage P / N | ss_cold | ff_hot |
+|---|---|---|
+| 20 / 12 um (before) | 139.9 / 96.1 | 56.7 / 36.2 |
+| 24 / 12 um | not run | 47.2 / 27.1 |
+| 28 / 12 um | 93.1 / 54.3 | 40.4 / 20.5 |
+| 28 / 16 um | 102.6 / 66.8 | 55.0 / 38.3 |
+
+A stronger pull-up alone cut the fast corner toward 20 ps; the pull-down of 16 um restored it.
+
+Attempts on the drawn cells (layout/cavnul_drv.tcl, RC-extracted bank; `signoff sim
+signoff/bank.toml drivers --corner C`) and on the schematic cells (`signoff sim
+signoff/cavnul.toml drivers --corner ss_cold,tt,ff_hot`), samp_p / samp_n half, aligned D, ps:
+
+| attempt | change | drawn tt | drawn ss_cold | drawn ff_hot | schematic tt | schematic ss_cold | schematic ff_hot | kept |
+|---|---|---|---|---|---|---|---|---|
+| before | output stage 20 / 12 um | 92.3 / 66.1 | 151.8 / 110.3 | not run | not run (57.7 lesser half, section 11) | 139.9 / 96.1 | 56.7 / 36.2 | no |
+| 1 | output stage 28 / 16 um | 79.1 / 58.0 | 118.0 / 83.7 | 63.8 / 47.5 | 70.5 / 48.5 | 102.4 / 66.6 | 55.6 / 38.9 | yes |
+
+The "before" drawn figures are those of the CI run of 2026-12-23 started at 19:46; the
+schematic ss_cold and ff_hot ones are a `signoff sim` run on the unchanged cells. The skewed D
+pass (gap_skewed_ps) reads within 0.4 ps of the aligned one in every run of attempt 1. On the
+schematic at ss_cold the edge spread fell from 91.6 to 64.9 ps and pclk to line from 655 to
+623 ps; on the drawn cells at tt pclk to line fell from 523 to 510 ps.
+
+At the four crossings (`signoff sim signoff/crossings/cavnul_crossings.toml drivers`, schematic
+driver and flop) attempt 1 reads 102.4 / 66.6 ps (ss, 1.62 V, -40 C, low RC), 55.6 / 38.9 ps
+(ff, 1.98 V, 125 C, high RC), 70.1 / 45.6 ps (ff, 1.62 V, 125 C) and 70.5 / 50.6 ps (ss,
+1.98 V, -40 C); the skewed pass the same within 0.1 ps. The smallest, 38.8 ps, was 36.2 ps
+before. DRC and LVS of the resized cell: `signoff run signoff/bank.toml --only drc,lvs` passed
+(area 115.4 um2 as signoff measures it). The planted fault driver_stage_swapped still reads an
+overlap with the new output stage: -43.5 / -61.4 ps at ff_hot in the parameterised sizing deck
+(schematic cells, aligned D); its fault run in signoff was not made. bbm_gap_drawn is met and
+has left signoff/pending. The line_lag bench reads 1.05 ps at tt with the new driver (`signoff
+sim signoff/bank.toml lines --corner tt`; 1.07 ps before). The whole-circuit benches (impulse,
+sine, supply and the others) were not rerun with it.
+
+| failure | cause | fix |
+|---|---|---|
+| the first sizing runs read 7 ps below `signoff sim` on the same unchanged circuit (132.7 against 139.9 ps at ss_cold) | they ran ngspice without the sign-off's .spiceinit (ngbehavior=hsa and the other settings) | reruns with that .spiceinit, which matched to 0.01 ps; the first runs were discarded |
+
+## 16. Readout settling at the fast crossing
+
+read_settle missed at ff, 1.98 V, 125 C with high R and C (10.62 ns against 10 ns, section 8).
+On that corner's sfcheck deck the read bus settles with the output, its error about 1/28 of the
+output's at every instant, so the bus's charge sharing is not the cause; the differential output
+settles as one pole of about 1.15 ns after the rising side's slew. The follower at L = 0.15 um
+reads gm 0.70 mS and gds 0.13 mS at 60 uA there, gm/Id only 11.6 /V in weak inversion at 125 C,
+into about 0.95 pF: the 0.5 pF load at its high corner, and the follower's own gate and junction
+capacitance, which the bootstrap does not remove because the body sits on the output. Both the
+slew and the pole scale with that capacitance over the current, and the high-C corner adds about
+17 % to both.
+
+| attempt | change | tt | ss_cold | ff_hot | ss_cold_lowrc | ff_hot_highrc | ff_hot_lowv | ss_cold_highv | headroom at ss_cold, ss_cold_lowrc | follower current a side (tt) | kept |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| before | loads W = 120 um (6 x the bias diode), followers W = 320 um | 8.22 | 7.64 | 9.06 | 6.52 | **10.62** | 9.09 | 7.54 | 56.8 mV, 56.8 mV | 59 uA | |
+| 1 | loads W = 180 um (9 x the bias diode), followers W = 480 um: 1.5 x the current at the same current densities, so Vsg and the loads' Vdsat stay | 6.41 | 5.82 | 7.21 | 5.10 | 8.23 | 7.19 | 5.79 | 56.8 mV, 56.8 mV | 89 uA | yes |
+
+settle_ns in ns; every figure from the sfcheck bench on the schematic follower (`signoff sim
+signoff/cavnul.toml sfcheck --corner tt,ss_cold,ff_hot -j 2` and `signoff sim
+signoff/crossings/cavnul_crossings.toml sfcheck --corner
+ss_cold_lowrc,ff_hot_highrc,ff_hot_lowv,ss_cold_highv -j 2`), before and after the change. The
+worst case now settles in 8.23 ns, 1.8 ns inside the strobe. The gain stays 0.84 to 0.92 and the
+bench's headroom at ss_cold is unchanged because the densities are. The cost is power: the
+followers take 0.320 mW at tt against 0.213 mW before (sfcheck power_mw), 0.12 mW over their
+0.2 mW share of the plan's budget; the whole circuit's power row (1.37 mW at tt) has not been
+rerun and should read about 0.11 mW more. The loads' gates on vbsf grew by half; their kick is
+common mode and slows only the single-ended settling (settle_side_ns 16 to 24 ns), which no
+row judges.
+
+vcm sat low at 1.62 V: 0.471 V at ss_cold and 0.466 V at ff, 1.62 V, 125 C (0.50 V +- 0.03 V
+planned), 0.540 V at tt (0.55 V planned), from a DC operating point of the bias block alone with
+an ideal 20 uA iref. vcm is vcm0 plus the Vgs of the low-density replica M15 less the Vgs of the
+follower M17, twelve times denser before the change; in weak inversion that difference grows with temperature, so
+the fast, hot corner at low supply sat lowest. M15 went from W = 12 um to 9 um (nf = 3), which
+raises vx, and so vcm and vrst alike, by 7 mV at ss_cold, 10 mV at tt and 15 mV at ff and 125 C
+(more where hot, where it was needed). The cmfb bench then reads vcm_v 0.548, 0.478 and
+0.611 V at tt, ss_cold and ff_hot, and 0.478, 0.611, 0.479 and 0.623 V at ss_cold_lowrc,
+ff_hot_highrc, ff_hot_lowv and ss_cold_highv, with pm_deg 82.2 to 85.4; the startup bench at
+ff, 1.62 V, 125 C reads vcm_v 0.480 V, vrst 0.482 V and cm_v 0.492 V (`signoff sim
+signoff/crossings/cavnul_crossings.toml startup --corner ff_hot_lowv`), every row met. vcm is
+now inside the plan's budget at every corner.
+
+The sine bench at tt (`signoff sim signoff/cavnul.toml sine --corner tt`, extracted bank) reads
+sfdr_db 59.72 dB and min_headroom_v 0.411 V (the input tail) after both changes, against
+59.69 dB and 0.411 V on the commit before them; the raised vcm takes 8 mV from the CMFB sense
+tails (0.421 V), 9 mV from the followers' loads (0.525 V) and 10 mV from the sampling switches'
+overdrive (0.367 V). At ss_cold a DC operating point of the transconductor and bias (the cmfb
+bench's circuit, scratch deck) puts the CMFB sense tails 140 mV above Vdsat against 147 mV
+before; the input tail, at 67 mV the least, does not move. The startup bench reads cm_v 0.480 V
+at ss_cold and 0.627 V at ff_hot (0.473 and 0.612 V before), inside 0.45 to 0.65 V.
+The sine bench at ss_cold after the change (`signoff sim signoff/cavnul.toml sine --corner
+ss_cold`) reads sfdr_db 56.48 dB and min_headroom_v 0.071 V (the input tail; CMFB sense tails
+0.120 V, followers' loads 0.192 V, switch overdrive 0.186 V), all inside the plan's 50 mV; it was
+not run on the commit before.
