@@ -128,6 +128,15 @@ def block_figures(positive, negative, vdd):
             "pole_pre": pole_pre, "pole_post": pole_post, "gain": gain}
 
 
+def a_error_pct(a, code):
+    """Error of a measured a against the design value 1 + k/8, in per cent (signed)."""
+    if not (isinstance(code, int) and 0 <= code <= 7):
+        raise RunError(f"code {code!r} is not a code 0..7")
+    if not math.isfinite(a) or a <= 0.0:
+        raise RunError(f"a reads {a!r}")
+    return 100.0 * (a / nulls.design_a(code) - 1.0)
+
+
 # ---- params file -------------------------------------------------------------
 def params_text(code, a, pole_pre, pole_post, gain, corner):
     """The model's params file: the run's code measured, the others at design."""

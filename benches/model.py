@@ -161,6 +161,7 @@ def main():
         ("model_null_fs", model_null_fs),
         ("circuit_null_fs", circuit_null_fs),
         ("a_model", figures["a"]),
+        ("a_blocks_error_pct", model_measures.a_error_pct(figures["a"], code)),
         ("a_circuit", nulls.a_from_null(circuit_null_fs)),
         ("unit3_ratio", figures["unit3_ratio"]),
         ("pole_pre", figures["pole_pre"]),

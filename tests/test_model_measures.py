@@ -233,3 +233,22 @@ def test_circuit_deck_is_expanded_with_its_header_first(tmp_path):
     assert not any("$ROOT" in line for line in lines)
     assert any("./cavnul_seq_cosim.vvp" in line for line in lines)
     assert any(line.startswith(".subckt cavnul_top") for line in lines)
+
+
+# ---- error of the block runs' a ----------------------------------------------------
+def test_a_error_of_known_values():
+    # a of code 011 is 1.375: 1.37 is 0.3636 % low, 1.38 as much high
+    assert model_measures.a_error_pct(1.37, 3) == pytest.approx(-0.36364, abs=1e-4)
+    assert model_measures.a_error_pct(1.38, 3) == pytest.approx(0.36364, abs=1e-4)
+    # one eighth of unit 2 dropped at code 011: 10/8 against 11/8
+    assert model_measures.a_error_pct(1.25, 3) == pytest.approx(-100 / 11, abs=1e-9)
+    # the same a is an error at another code
+    assert model_measures.a_error_pct(1.0, 0) == 0.0
+    assert model_measures.a_error_pct(1.0, 7) == pytest.approx(-46.6667, abs=1e-3)
+
+
+@pytest.mark.parametrize("a, code", [(float("nan"), 3), (-1.37, 3), (0.0, 3), (1.37, 8),
+                                     (1.37, -1), (1.37, 3.0)])
+def test_a_error_refuses_a_bad_reading(a, code):
+    with pytest.raises(RunError):
+        model_measures.a_error_pct(a, code)
