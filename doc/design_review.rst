@@ -2,8 +2,9 @@ CAVNUL design review record
 ===========================
 
 The plan was reviewed before design by reviewers who had the requirements and the plan alone.
-A second review later checked three cases against the first whole circuit, and a third read the
-changed plan (retiming, impulse method, layout, CI budget) with the specification. Each row gives
+A second review later checked three cases against the first whole circuit, a third read the
+changed plan (retiming, impulse method, layout, CI budget) with the specification, and a fourth
+measured the drawn-bank circuit and read the changed verification plan. Each row gives
 the failing case, its severity, the fix (or the reason for none) and the bench, test or run that
 covers it, or says that none does yet.
 
@@ -161,3 +162,64 @@ Review of the changed plan
      - the two u2_1 cells on the centre cells of one diagonal, the dummies on the other; each
        half's u2_1 half a pitch off
      - the layout script's map and the layout plot
+
+Review of the drawn-bank circuit and the changed verification plan
+------------------------------------------------------------------
+
+The review measured the landed drawn-bank circuit at tt (code 111 unless said) through
+`signoff sim`, with the extracted bank edited in copies of the run folder. A direct tone at the
+null read 52.5 dB at code 011 where the impulse bench read 53.8 dB (about 89 dB on the
+schematic): the null of the drawn bank was real. Its fitted taps: tap 0 -0.58 % of the main tap,
+unit 1 1.69 % heavier than unit 3, a -1.13 % (the schematic: all within 0.03 %). With every
+coupling capacitor of the extracted bank moved to ground the run read a +0.02 % and 88.8 dB; the
+four samp-rbus capacitors (12.2, 2.7 and 2.2 fF a bank) and the 28 line-to-line capacitors were
+the main paths, the held x nodes' coupling to samp and rbus (0.085 % at the worst node) the rest.
+Line loads, bus capacitance and vrst's couplings were not the cause. One whole-circuit run cost
+75-100 s of set-up and 0.3-0.56 s a simulated ns, and the thirty flops about a third of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 27 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason
+     - covered by
+   * - R6
+     - one pole before the FIR fitted across three codes, though it moves with the code
+       (C_p / (C_p + (24 + k) C0/8)): 0.6-1 % of each pulse misplaced onto an outer tap, the
+       reading capped near 60 dB
+     - high
+     - the impulse fit takes each period's code from the run and the pole before the FIR as
+       C_p / (C_p + (24 + k) C0/8) with one fitted C_p, indexed by the code of the period that
+       leaves the charge; offsets per code; outputs that mix codes left out of the taps
+     - tests/test_impulse_post.py: a synthetic three-segment record (poles 0.184, 0.167, 0.150
+       and 0.13; a = 1, 1.375, 1.875) returns each code's a and outer taps within 0.01 %; the
+       shared-pole fit on the same record is kept as a listed miss; one three-code run at tt
+       against three one-code runs and `make tone` (doc/notes.md, section 17)
+   * - R7
+     - the CI budget did not close on the cost model: 640-770 CPU-minutes, 78-110 minutes on
+       8 cores
+     - high
+     - a retiming flop cheaper to simulate, measured on one run; three codes in one impulse run;
+       no `at = {code}` on an impulse row; the model's fault judged on a row of its block runs
+       (model_blocks_a); minutes a bench from measured runs
+     - the README's CI table, from the clean-clone CI run's own logs (section 6); the levers'
+       measurements in doc/notes.md, sections 13 and 18
+   * - R8
+     - shields beside some sampling lines and not others: line loads that depend on the code
+     - medium
+     - every sampling line between identical vss shields, each line's extracted capacitance
+       within 5 fF of the others
+     - the bank configuration's coupling bench prints each line's capacitance and their spread
+       (line_spread row)
+   * - R9
+     - the layout budget named a alone, but unequal outer taps and a direct path set the drawn
+       bank's null (53.5 dB at code 000 with a within 0.04 %)
+     - high
+     - budgets beside a: outer taps within 0.1 %, tap 0 below 0.01 % of the main tap; samp and
+       rbus separated by vss (at most 1 fF a bank); p and n halves with the same neighbours
+     - the impulse bench prints each code's outer-tap difference and tap 0 beside a_error; the
+       bank configuration's samp_rbus, pn_balance and x_coupling rows; `make sim` and
+       `make tone` at 000, 011 and 111 on the redrawn bank (doc/notes.md, section 6)

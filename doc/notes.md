@@ -318,6 +318,7 @@ simulators' heaps on transparent huge pages.
 | the bank's hold bench (hold_bank.sp) with a 100 ps step limit in place of 10 ps, ff_hot | 1.35 min against 8.9 min alone; tap shift 0.0277 % against 0.0288 % | no |
 | the same at 30 ps, ff_hot (`signoff sim signoff/bank.toml hold`, alone but for one other run) | 4.1 min; tap shift 0.0299 % against 0.0288 %: the figure moves by about 4 % either way with the step, so it holds about 0.001 % of noise at its 0.2 % limit | no |
 | the bank's drivers bench with a 50 ps step limit on its transients (10 ps step kept), tt | 9.2 min alone against 19.5 to 21.8 in CI among others; gaps 92.2 and 67.6 ps against 79.1 and 58.0 ps: the gap needs the 10 ps limit | no |
+| the supply bench's fit started sooner after the tones begin, to shorten its 1705 ns record (one run at tt, `signoff sim signoff/cavnul.toml supply --corner tt`, 12.1 minutes beside others, psrr 57.03 dB, psrr10 35.41 dB as before; the post script refitted on that record with the fit starting 0 to 7 periods after the tones) | psrr 49.8, 54.6, 55.9, 55.2, 56.5, 56.4, 56.8 and 57.0 dB for 0 to 7 periods: the tones' start-up transient has not died within 7 periods, so a shorter settling would read the rejection up to 2.5 dB low; psrr10 within 0.1 dB from 1 period on | no |
 
 The clean-clone CI run of commit c7ced15 (2026-12-24, 07:21, huge pages, the sawtooth clock
 and the 32-output sine record) took 114 minutes against 135 for b2c7221 at 01:20: impulse 524
