@@ -15,7 +15,7 @@ endif
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-LEAVES     := cavnul_gm cavnul_sc8 cavnul_drv cavnul_rt cavnul_sf cavnul_bias
+LEAVES     := cavnul_gm cavnul_sc8 cavnul_drv cavnul_rt cavnul_pg cavnul_sf cavnul_bias
 NETLISTS   := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 SEQ_VVP    := build/seq/cavnul_seq_cosim.vvp
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

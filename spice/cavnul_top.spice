@@ -19,41 +19,43 @@ xbank2 vss samp_p samp_n rbus_p rbus_n vrst g_s1_2 g_s2_8_2 g_s2_4_2 g_s2_2_2 g_
 xbank3 vss samp_p samp_n rbus_p rbus_n vrst g_s1_3 g_s2_8_3 g_s2_4_3 g_s2_2_3 g_s2_1_3 g_s3_3 g_rd_3 g_rs_3 cavnul_bank
 xbank4 vss samp_p samp_n rbus_p rbus_n vrst g_s1_4 g_s2_8_4 g_s2_4_4 g_s2_2_4 g_s2_1_4 g_s3_4 g_rd_4 g_rs_4 cavnul_bank
 
-* ---- pclk buffer and retiming flops -----------------------------------------
-* In reset the s1 flops are set and the rest cleared.
-xd_pclk vdd vss pclk pclk_l cavnul_drv
-xd_set  vdd vss flop_set set_l cavnul_drv
-xd_clr  vdd vss flop_clr_n clr_l cavnul_drv
-xr_s1_0 vdd vss s1_0 pclk_l set_l vdd q_s1_0 cavnul_rt
-xr_s2_8_0 vdd vss s2_8_0 pclk_l vss clr_l q_s2_8_0 cavnul_rt
-xr_s2_4_0 vdd vss s2_4_0 pclk_l vss clr_l q_s2_4_0 cavnul_rt
-xr_s2_2_0 vdd vss s2_2_0 pclk_l vss clr_l q_s2_2_0 cavnul_rt
-xr_s2_1_0 vdd vss s2_1_0 pclk_l vss clr_l q_s2_1_0 cavnul_rt
-xr_s3_0 vdd vss s3_0 pclk_l vss clr_l q_s3_0 cavnul_rt
-xr_s1_1 vdd vss s1_1 pclk_l set_l vdd q_s1_1 cavnul_rt
-xr_s2_8_1 vdd vss s2_8_1 pclk_l vss clr_l q_s2_8_1 cavnul_rt
-xr_s2_4_1 vdd vss s2_4_1 pclk_l vss clr_l q_s2_4_1 cavnul_rt
-xr_s2_2_1 vdd vss s2_2_1 pclk_l vss clr_l q_s2_2_1 cavnul_rt
-xr_s2_1_1 vdd vss s2_1_1 pclk_l vss clr_l q_s2_1_1 cavnul_rt
-xr_s3_1 vdd vss s3_1 pclk_l vss clr_l q_s3_1 cavnul_rt
-xr_s1_2 vdd vss s1_2 pclk_l set_l vdd q_s1_2 cavnul_rt
-xr_s2_8_2 vdd vss s2_8_2 pclk_l vss clr_l q_s2_8_2 cavnul_rt
-xr_s2_4_2 vdd vss s2_4_2 pclk_l vss clr_l q_s2_4_2 cavnul_rt
-xr_s2_2_2 vdd vss s2_2_2 pclk_l vss clr_l q_s2_2_2 cavnul_rt
-xr_s2_1_2 vdd vss s2_1_2 pclk_l vss clr_l q_s2_1_2 cavnul_rt
-xr_s3_2 vdd vss s3_2 pclk_l vss clr_l q_s3_2 cavnul_rt
-xr_s1_3 vdd vss s1_3 pclk_l set_l vdd q_s1_3 cavnul_rt
-xr_s2_8_3 vdd vss s2_8_3 pclk_l vss clr_l q_s2_8_3 cavnul_rt
-xr_s2_4_3 vdd vss s2_4_3 pclk_l vss clr_l q_s2_4_3 cavnul_rt
-xr_s2_2_3 vdd vss s2_2_3 pclk_l vss clr_l q_s2_2_3 cavnul_rt
-xr_s2_1_3 vdd vss s2_1_3 pclk_l vss clr_l q_s2_1_3 cavnul_rt
-xr_s3_3 vdd vss s3_3 pclk_l vss clr_l q_s3_3 cavnul_rt
-xr_s1_4 vdd vss s1_4 pclk_l set_l vdd q_s1_4 cavnul_rt
-xr_s2_8_4 vdd vss s2_8_4 pclk_l vss clr_l q_s2_8_4 cavnul_rt
-xr_s2_4_4 vdd vss s2_4_4 pclk_l vss clr_l q_s2_4_4 cavnul_rt
-xr_s2_2_4 vdd vss s2_2_4 pclk_l vss clr_l q_s2_2_4 cavnul_rt
-xr_s2_1_4 vdd vss s2_1_4 pclk_l vss clr_l q_s2_1_4 cavnul_rt
-xr_s3_4 vdd vss s3_4 pclk_l vss clr_l q_s3_4 cavnul_rt
+* ---- pclk pulse and retiming latches ----------------------------------------
+* One pulse generator opens all thirty latches after each pclk rise. In reset
+* the s1 latches are set (set_n from flop_clr_n) and the rest cleared (clr
+* from flop_set).
+xpg     vdd vss pclk ck_l ckb_l cavnul_pg
+xd_set  vdd vss flop_set rst_l cavnul_drv
+xd_clr  vdd vss flop_clr_n rst_n_l cavnul_drv
+xr_s1_0 vdd vss s1_0 ck_l ckb_l rst_n_l vss q_s1_0 cavnul_rt
+xr_s2_8_0 vdd vss s2_8_0 ck_l ckb_l vdd rst_l q_s2_8_0 cavnul_rt
+xr_s2_4_0 vdd vss s2_4_0 ck_l ckb_l vdd rst_l q_s2_4_0 cavnul_rt
+xr_s2_2_0 vdd vss s2_2_0 ck_l ckb_l vdd rst_l q_s2_2_0 cavnul_rt
+xr_s2_1_0 vdd vss s2_1_0 ck_l ckb_l vdd rst_l q_s2_1_0 cavnul_rt
+xr_s3_0 vdd vss s3_0 ck_l ckb_l vdd rst_l q_s3_0 cavnul_rt
+xr_s1_1 vdd vss s1_1 ck_l ckb_l rst_n_l vss q_s1_1 cavnul_rt
+xr_s2_8_1 vdd vss s2_8_1 ck_l ckb_l vdd rst_l q_s2_8_1 cavnul_rt
+xr_s2_4_1 vdd vss s2_4_1 ck_l ckb_l vdd rst_l q_s2_4_1 cavnul_rt
+xr_s2_2_1 vdd vss s2_2_1 ck_l ckb_l vdd rst_l q_s2_2_1 cavnul_rt
+xr_s2_1_1 vdd vss s2_1_1 ck_l ckb_l vdd rst_l q_s2_1_1 cavnul_rt
+xr_s3_1 vdd vss s3_1 ck_l ckb_l vdd rst_l q_s3_1 cavnul_rt
+xr_s1_2 vdd vss s1_2 ck_l ckb_l rst_n_l vss q_s1_2 cavnul_rt
+xr_s2_8_2 vdd vss s2_8_2 ck_l ckb_l vdd rst_l q_s2_8_2 cavnul_rt
+xr_s2_4_2 vdd vss s2_4_2 ck_l ckb_l vdd rst_l q_s2_4_2 cavnul_rt
+xr_s2_2_2 vdd vss s2_2_2 ck_l ckb_l vdd rst_l q_s2_2_2 cavnul_rt
+xr_s2_1_2 vdd vss s2_1_2 ck_l ckb_l vdd rst_l q_s2_1_2 cavnul_rt
+xr_s3_2 vdd vss s3_2 ck_l ckb_l vdd rst_l q_s3_2 cavnul_rt
+xr_s1_3 vdd vss s1_3 ck_l ckb_l rst_n_l vss q_s1_3 cavnul_rt
+xr_s2_8_3 vdd vss s2_8_3 ck_l ckb_l vdd rst_l q_s2_8_3 cavnul_rt
+xr_s2_4_3 vdd vss s2_4_3 ck_l ckb_l vdd rst_l q_s2_4_3 cavnul_rt
+xr_s2_2_3 vdd vss s2_2_3 ck_l ckb_l vdd rst_l q_s2_2_3 cavnul_rt
+xr_s2_1_3 vdd vss s2_1_3 ck_l ckb_l vdd rst_l q_s2_1_3 cavnul_rt
+xr_s3_3 vdd vss s3_3 ck_l ckb_l vdd rst_l q_s3_3 cavnul_rt
+xr_s1_4 vdd vss s1_4 ck_l ckb_l rst_n_l vss q_s1_4 cavnul_rt
+xr_s2_8_4 vdd vss s2_8_4 ck_l ckb_l vdd rst_l q_s2_8_4 cavnul_rt
+xr_s2_4_4 vdd vss s2_4_4 ck_l ckb_l vdd rst_l q_s2_4_4 cavnul_rt
+xr_s2_2_4 vdd vss s2_2_4 ck_l ckb_l vdd rst_l q_s2_2_4 cavnul_rt
+xr_s2_1_4 vdd vss s2_1_4 ck_l ckb_l vdd rst_l q_s2_1_4 cavnul_rt
+xr_s3_4 vdd vss s3_4 ck_l ckb_l vdd rst_l q_s3_4 cavnul_rt
 
 * ---- switch drivers, one a line --------------------------------------------
 xd_s1_0 vdd vss q_s1_0 g_s1_0 cavnul_drv
@@ -117,10 +119,11 @@ cw_vbpc    vbpc    vss 25f
 cw_vbnc    vbnc    vss 25f
 cw_vbn     vbn     vss 25f
 cw_vbsf    vbsf    vss 25f
-* pclk past the thirty flops, about 600 um, and the two reset lines
-cw_pclk    pclk_l  vss 80f
-cw_set     set_l   vss 80f
-cw_clr     clr_l   vss 80f
+* ck and ckb past the thirty latches, about 600 um each, and the two reset lines
+cw_ck      ck_l    vss 80f
+cw_ckb     ckb_l   vss 80f
+cw_rst     rst_l   vss 80f
+cw_rst_n   rst_n_l vss 80f
 * driver to bank, about 40 um a line
 * bank 0
 cw_s1_0 g_s1_0 vss 5f
