@@ -67,19 +67,22 @@ proc rails {width top p_bottom} {
 }
 
 # ---- devices and strips -----------------------------------------------------
-# A device of nf fingers of width w, strip 0 at s0. NMOS hang from n_top,
-# PMOS stand on p_bottom. Gate contacts are left to the channel. It draws the
-# device's cell, which becomes the edit cell: call it before loading the top.
-proc device {type name w nf s0} {
+# A device of nf fingers of width w (and length l, 0.15 unless given), strip 0
+# at s0. NMOS hang from n_top, PMOS stand on p_bottom. Gate contacts are left
+# to the channel. It draws the device's cell, which becomes the edit cell: call
+# it before loading the top.
+proc device {type name w nf s0 {l 0.15}} {
     global PITCH n_top p_bottom
     if {$type eq "n"} {
         set gen sky130_fd_pr__nfet_01v8 ; set yc [expr {$n_top-$w/2.0}]
     } else {
         set gen sky130_fd_pr__pfet_01v8 ; set yc [expr {$p_bottom+$w/2.0}]
     }
-    devcell $name $gen [list w $w l 0.15 nf $nf guard 0 topc 0 botc 0 viagate 0 viasrc 100 viadrn 100]
-    return [list $name [expr {$s0+$nf*$PITCH/2.0}] $yc]
+    devcell $name $gen [list w $w l $l nf $nf guard 0 topc 0 botc 0 viagate 0 viasrc 100 viadrn 100]
+    return [list $name [expr {$s0+$nf*[pitch $l]/2.0}] $yc]
 }
+# strip pitch of a device of length l: a longer gate widens it by the difference
+proc pitch {l} { global PITCH ; return [expr {$PITCH-0.15+$l}] }
 proc strip {s0 k} { global PITCH ; return [expr {$s0+$k*$PITCH}] }
 proc finger {s0 j} { global PITCH ; return [expr {$s0+($j+0.5)*$PITCH}] }
 # source strip to its rail
