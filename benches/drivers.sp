@@ -16,51 +16,57 @@ vrbp  rbus_p 0 {vcm}
 vrbn  rbus_n 0 {vcm}
 
 * ---- bridge ramps, 100 ps ----------------------------------------------------
-* pclk loads the old state at 0.2 ns and makes the handover at 4.5 ns. The D
-* inputs change at 2.5 ns, later by dskew ns on the outgoing lines and earlier
-* on the incoming ones, still 1 ns clear of both edges at dskew = 1.
-.param tdn = {2.5n + dskew*1n}
-.param tup = {2.5n - dskew*1n}
-vck   pclk_in 0 pwl(0 0 0.2n 0 0.3n {vdd} 2n {vdd} 2.1n 0 4.5n 0 4.6n {vdd})
+* Set and clear load the old state and let go at 0.2 ns (the latches' own
+* reset devices, in place of a first pclk edge and its pulse); pclk makes the
+* handover at 3.4 ns. The D inputs change at 1.4 ns, later by dskew ns on the
+* outgoing lines and earlier on the incoming ones, still 1 ns clear of the
+* release and of the edge at dskew = 1.
+.param tdn = {1.4n + dskew*1n}
+.param tup = {1.4n - dskew*1n}
+vck   pclk_in 0 pwl(0 0 3.4n 0 3.5n {vdd})
 vup   up 0 pwl(0 0 {tup} 0 {tup+0.1n} {vdd})
 vdown down 0 pwl(0 {vdd} {tdn} {vdd} {tdn+0.1n} 0)
-vrs   rsin 0 pwl(0 {vdd} 3.5n {vdd} 3.6n 0)
+vrs   rsin 0 pwl(0 {vdd} 2.4n {vdd} 2.5n 0)
+vset  set_n 0 pwl(0 0 0.2n 0 0.3n {vdd})
+vclr  clr 0 pwl(0 {vdd} 0.2n {vdd} 0.3n 0)
 
-* ---- pclk line: buffer, wire estimate and thirty flops ---------------------
-* Set and clear are held off; the first pclk edge loads the old state.
-xd_pclk vdd vss pclk_in pclk cavnul_drv
-cw_pclk pclk vss 80f
-xr_a_s1   vdd vss down pclk vss vdd a_s1_q   cavnul_rt
-xr_b_s2_8 vdd vss down pclk vss vdd b_s2_8_q cavnul_rt
-xr_b_s2_4 vdd vss down pclk vss vdd b_s2_4_q cavnul_rt
-xr_b_s2_2 vdd vss down pclk vss vdd b_s2_2_q cavnul_rt
-xr_b_s2_1 vdd vss down pclk vss vdd b_s2_1_q cavnul_rt
-xr_d_s3   vdd vss down pclk vss vdd d_s3_q   cavnul_rt
-xr_a_s2_8 vdd vss up   pclk vss vdd a_s2_8_q cavnul_rt
-xr_a_s2_4 vdd vss up   pclk vss vdd a_s2_4_q cavnul_rt
-xr_a_s2_2 vdd vss up   pclk vss vdd a_s2_2_q cavnul_rt
-xr_a_s2_1 vdd vss up   pclk vss vdd a_s2_1_q cavnul_rt
-xr_b_s3   vdd vss up   pclk vss vdd b_s3_q   cavnul_rt
-xr_c_s1   vdd vss up   pclk vss vdd c_s1_q   cavnul_rt
-* the other eighteen flops hold still and only load pclk
-xr_x0  vdd vss vss pclk vss vdd x0  cavnul_rt
-xr_x1  vdd vss vss pclk vss vdd x1  cavnul_rt
-xr_x2  vdd vss vss pclk vss vdd x2  cavnul_rt
-xr_x3  vdd vss vss pclk vss vdd x3  cavnul_rt
-xr_x4  vdd vss vss pclk vss vdd x4  cavnul_rt
-xr_x5  vdd vss vss pclk vss vdd x5  cavnul_rt
-xr_x6  vdd vss vss pclk vss vdd x6  cavnul_rt
-xr_x7  vdd vss vss pclk vss vdd x7  cavnul_rt
-xr_x8  vdd vss vss pclk vss vdd x8  cavnul_rt
-xr_x9  vdd vss vss pclk vss vdd x9  cavnul_rt
-xr_x10 vdd vss vss pclk vss vdd x10 cavnul_rt
-xr_x11 vdd vss vss pclk vss vdd x11 cavnul_rt
-xr_x12 vdd vss vss pclk vss vdd x12 cavnul_rt
-xr_x13 vdd vss vss pclk vss vdd x13 cavnul_rt
-xr_x14 vdd vss vss pclk vss vdd x14 cavnul_rt
-xr_x15 vdd vss vss pclk vss vdd x15 cavnul_rt
-xr_x16 vdd vss vss pclk vss vdd x16 cavnul_rt
-xr_x17 vdd vss vss pclk vss vdd x17 cavnul_rt
+* ---- pulse lines: generator, wire estimates and thirty latches --------------
+xpg vdd vss pclk_in ck ckb cavnul_pg
+cw_ck  ck  vss 80f
+cw_ckb ckb vss 80f
+* outgoing lines start set, incoming ones cleared
+xr_a_s1   vdd vss down ck ckb set_n vss a_s1_q   cavnul_rt
+xr_b_s2_8 vdd vss down ck ckb set_n vss b_s2_8_q cavnul_rt
+xr_b_s2_4 vdd vss down ck ckb set_n vss b_s2_4_q cavnul_rt
+xr_b_s2_2 vdd vss down ck ckb set_n vss b_s2_2_q cavnul_rt
+xr_b_s2_1 vdd vss down ck ckb set_n vss b_s2_1_q cavnul_rt
+xr_d_s3   vdd vss down ck ckb set_n vss d_s3_q   cavnul_rt
+xr_a_s2_8 vdd vss up   ck ckb vdd   clr a_s2_8_q cavnul_rt
+xr_a_s2_4 vdd vss up   ck ckb vdd   clr a_s2_4_q cavnul_rt
+xr_a_s2_2 vdd vss up   ck ckb vdd   clr a_s2_2_q cavnul_rt
+xr_a_s2_1 vdd vss up   ck ckb vdd   clr a_s2_1_q cavnul_rt
+xr_b_s3   vdd vss up   ck ckb vdd   clr b_s3_q   cavnul_rt
+xr_c_s1   vdd vss up   ck ckb vdd   clr c_s1_q   cavnul_rt
+* the other eighteen latches hold D low, cleared at the start, and only load
+* ck and ckb
+xr_x0  vdd vss vss ck ckb vdd   clr x0  cavnul_rt
+xr_x1  vdd vss vss ck ckb vdd   clr x1  cavnul_rt
+xr_x2  vdd vss vss ck ckb vdd   clr x2  cavnul_rt
+xr_x3  vdd vss vss ck ckb vdd   clr x3  cavnul_rt
+xr_x4  vdd vss vss ck ckb vdd   clr x4  cavnul_rt
+xr_x5  vdd vss vss ck ckb vdd   clr x5  cavnul_rt
+xr_x6  vdd vss vss ck ckb vdd   clr x6  cavnul_rt
+xr_x7  vdd vss vss ck ckb vdd   clr x7  cavnul_rt
+xr_x8  vdd vss vss ck ckb vdd   clr x8  cavnul_rt
+xr_x9  vdd vss vss ck ckb vdd   clr x9  cavnul_rt
+xr_x10 vdd vss vss ck ckb vdd   clr x10 cavnul_rt
+xr_x11 vdd vss vss ck ckb vdd   clr x11 cavnul_rt
+xr_x12 vdd vss vss ck ckb vdd   clr x12 cavnul_rt
+xr_x13 vdd vss vss ck ckb vdd   clr x13 cavnul_rt
+xr_x14 vdd vss vss ck ckb vdd   clr x14 cavnul_rt
+xr_x15 vdd vss vss ck ckb vdd   clr x15 cavnul_rt
+xr_x16 vdd vss vss ck ckb vdd   clr x16 cavnul_rt
+xr_x17 vdd vss vss ck ckb vdd   clr x17 cavnul_rt
 
 * ---- drivers: six outgoing, six incoming, and the reset lines ----------------
 xd_a_s1   vdd vss a_s1_q   a_s1   cavnul_drv
@@ -98,26 +104,49 @@ xrp drp gr sp vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.5
 xrn drn gr sn vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0
 
 .save v(a_s1) v(b_s2_8) v(b_s2_4) v(b_s2_2) v(b_s2_1) v(d_s3)
-+ v(a_s2_8) v(a_s2_4) v(a_s2_2) v(a_s2_1) v(b_s3) v(c_s1) v(pclk) v(vdd) v(gr) i(vdrp) i(vdrn)
++ v(a_s2_8) v(a_s2_4) v(a_s2_2) v(a_s2_1) v(b_s3) v(c_s1) v(ck) v(vdd) v(gr) i(vdrp) i(vdrn)
 
 .control
 set num_threads=1
 option klu
 
 * ---- 1 % thresholds ---------------------------------------------------------
+* Every point of a sweep solves the whole circuit (about 1 s on the four
+* extracted banks), so a 25 mV sweep that ends at the supply gives the on
+* currents and brackets each threshold, and a 2.5 mV sweep 25 mV either side
+* of it finds the threshold: 91 points in place of 221 at 5 mV.
 op
 let vsup = v(vdd)
 set vsup = "$&vsup"
-dc vgr 0.7 $vsup 5m
+let vstart = vsup - 1.2
+set vstart = "$&vstart"
+dc vgr $vstart $vsup 25m
 let ip = -i(vdrp)
 let in = -i(vdrn)
 let ionp = ip[length(ip)-1]
 let ionn = in[length(in)-1]
 let thp = 0.01*ionp
 let thn = 0.01*ionn
-meas dc v1p find v(gr) when ip=$&thp
-meas dc v1n find v(gr) when in=$&thn
+meas dc c1p find v(gr) when ip=$&thp
+meas dc c1n find v(gr) when in=$&thn
+* a new sweep is a new plot: values go on as strings
+set thp = "$&thp"
+set thn = "$&thn"
+let lo = c1p - 25m
+let hi = c1p + 25m
+set lo_p = "$&lo"
+set hi_p = "$&hi"
+let lo = c1n - 25m
+let hi = c1n + 25m
+set lo_n = "$&lo"
+set hi_n = "$&hi"
+dc vgr $lo_p $hi_p 2.5m
+let ip = -i(vdrp)
+meas dc v1p find v(gr) when ip=$thp
 set v1p = "$&v1p"
+dc vgr $lo_n $hi_n 2.5m
+let in = -i(vdrn)
+meas dc v1n find v(gr) when in=$thn
 set v1n = "$&v1n"
 echo "v1p_v = $v1p"
 echo "v1n_v = $v1n"
@@ -128,16 +157,16 @@ echo "v1n_v = $v1n"
 foreach skew 0 1
   alterparam dskew = $skew
   reset
-  tran 10p 6.5n
+  tran 10p 5.4n
   let half = $vsup/2
-  meas tran tck when v(pclk)=$&half rise=2
+  meas tran tck when v(ck)=$&half rise=1
   let offp = 0
   let offn = 0
   let onp = 1
   let onn = 1
   foreach line a_s1 b_s2_8 b_s2_4 b_s2_2 b_s2_1 d_s3
-    meas tran tp when v($line)=$v1p fall=1 td=4n
-    meas tran tn when v($line)=$v1n fall=1 td=4n
+    meas tran tp when v($line)=$v1p fall=1 td=3n
+    meas tran tn when v($line)=$v1n fall=1 td=3n
     if tp > offp
       let offp = tp
     end
@@ -148,8 +177,8 @@ foreach skew 0 1
   let first = 1
   let last = 0
   foreach line a_s2_8 a_s2_4 a_s2_2 a_s2_1 b_s3 c_s1
-    meas tran tp when v($line)=$v1p rise=1 td=4n
-    meas tran tn when v($line)=$v1n rise=1 td=4n
+    meas tran tp when v($line)=$v1p rise=1 td=3n
+    meas tran tn when v($line)=$v1n rise=1 td=3n
     if tp < onp
       let onp = tp
     end
