@@ -13,10 +13,11 @@ capacitance among three fresh units, and a read shares their charge onto the bus
 built from eighth-weight switch-capacitor cells, each with its own sampling, read and reset
 switch, so switch count, junctions and wiring scale with capacitance and every sampler has the
 same RC. Disabled eighths of the weight-a unit never sample and carry no weight. Each sampling
-line is retimed by its own flop on one pclk line, so every handover is made by one clock edge and
+line is retimed by its own static latch, opened by one pulse after each pclk rise (design notes,
+section 17), so every handover is made by one clock edge and
 the drivers' break-before-make gap alone separates the outgoing and incoming units. The bank is
 drawn in common centroid (layout/cavnul_bank.tcl) and simulated in the whole circuit from its
-extraction. The line driver and the retiming flop are drawn too (layout/cavnul_drv.tcl,
+extraction. The line driver and the retiming latch are drawn too (layout/cavnul_drv.tcl,
 layout/cavnul_rt.tcl); the drawn bank's configuration judges the handover gap on their
 extraction, and the whole circuit keeps their schematics.
 

@@ -23,7 +23,8 @@ shares its three units onto the read bus, which two PMOS followers buffer into t
 No trim is used.
 
 A SystemVerilog sequencer makes the phases from a 200 MHz clock. The thirty sampling lines are
-retimed by one flop each on one pclk line, so a handover is made by one clock edge, and the
+retimed by one static latch each, opened by one pulse after each pclk rise, so a handover is
+made by one clock edge, and the
 drivers' break-before-make gap alone separates the outgoing and the incoming units.
 
 ## 2. Block diagram
@@ -46,7 +47,8 @@ The blocks are listed below.
 | cavnul_gm | xschem leaf | transconductor, 0.4 mS a side, CT CMFB to vcm |
 | cavnul_sc8 | xschem leaf | one eighth-weight cell: MIM 125 fF with sampling, read and reset switch |
 | cavnul_bank | SPICE, drawn | 31 cells a half (units 8, 8 + k, 8 eighths), 8 gate lines |
-| cavnul_rt | xschem leaf, drawn | dynamic master-slave flop with set and clear, one a sampling line |
+| cavnul_rt | xschem leaf, drawn | pulsed static latch with set and clear, one a sampling line |
+| cavnul_pg | xschem leaf | pulse generator: opens the thirty latches for 0.6 to 1.1 ns after each pclk rise |
 | cavnul_drv | xschem leaf, drawn | four-stage inverter chain, one a line; falls faster than it rises |
 | cavnul_sf | xschem leaf | PMOS source followers, 90 uA a side |
 | cavnul_bias | xschem leaf | mirrors of iref; vcm and the stiff reset level vrst |
@@ -163,6 +165,12 @@ The project's own rows are listed next, from the same runs.
 | bbm_gap_drawn: the gap on the drawn driver, flop and RC lines, both halves | 0 to 150 ps | 118.0 ps (47.5 to 118.0) | ss_cold | drawn cells and RC-extracted bank, A |
 | seq_spread (reported): spread of the routed sampling outputs | none | 453 ps | slow | sky130_fd_sc_hd flow, A |
 
+The retiming latch (design notes, section 17) replaced the dynamic flop after run A. Rows rerun
+on it (single runs, `signoff sim`, run C): bbm_gap and bbm_gap_skewed 28.7 to 88.1 ps (schematic
+cells, extracted bank; worst ff_hot), bbm_gap_drawn 41.7 to 119.7 ps (drawn cells, RC-extracted
+banks; worst ss_cold), reset_powerup, reset_from_running and period0_units 0 lines and startup
+0.480 to 0.627 V at tt, ss_cold and ff_hot. The other rows of run A were not rerun on it.
+
 The worst image of the five-phase filter is -61.9 dBc (mismatch sample 3, code 011, run A),
 against -74.8 to -83.7 dBc at the nominal corners. The worst single bank phase in the mismatch
 samples reads 48.3 dB (code 111, sample 4, run A).
@@ -201,11 +209,11 @@ supply at once (extracted bank, run A):
 ![Supply rejection](supply.png)
 
 The drawn bank (8 x 8 common-centroid array with its ring of dummy cells), the driver and the
-retiming flop:
+retiming latch:
 
 ![Drawn bank](bank_layout.png)
 
-![Drawn driver](drv_layout.png) ![Drawn flop](rt_layout.png)
+![Drawn driver](drv_layout.png) ![Drawn latch](rt_layout.png)
 
 ## 8. Real-number model
 
@@ -230,7 +238,7 @@ The bank is drawn by layout/cavnul_bank.tcl: 62 eighth cells and 2 dummy cells i
 every unit group of each half on a common centroid (the two u2_1 cells on the centre cells of one
 diagonal, the dummies on the other), a ring of 36 dummy MIMs, vss shields between the x nodes and
 the lines, sampling lines on metal 2 rows with metal 1 spines. Its area is 19 280 um2. The driver
-(7.6 x 14.9 um) and the flop (10.1 x 5.6 um) are drawn by layout/cavnul_drv.tcl and
+(7.6 x 14.9 um) and the retiming latch (9.1 x 6.05 um) are drawn by layout/cavnul_drv.tcl and
 layout/cavnul_rt.tcl. All three pass DRC (KLayout deck and Magic's rules) with zero errors and
 match their schematics in LVS (run A, bank configuration).
 

@@ -50,6 +50,8 @@ and corner.
 
 ## 5. Retiming flops
 
+The flop of this section was replaced by a pulsed static latch (section 17).
+
 | failure | cause | fix |
 |---|---|---|
 | the startup run timed out at 10 minutes and the impulse run took three times as long, with a 20-transistor static flop clocked through reset | pclk followed the 200 MHz clock through reset, and each static flop cost more than the bank cells it drives | rst_n sets the s1 flops and clears the rest through a set and a clear line, so pclk stays low until period 0; the flop became a 14-transistor dynamic master-slave without keepers |
@@ -235,6 +237,8 @@ arrival spread was 453 ps at the slow corner. The five s1 outputs come from set-
 within 84 ps of each other. The retiming flops' 10 ns window absorbs this, so it is not mended.
 
 ## 11. Drawn driver and retiming flop
+
+The flop drawn here was replaced by the latch of section 17 (9.1 x 6.05 um, five columns).
 
 layout/cavnul_drv.tcl and layout/cavnul_rt.tcl draw the two cells with the kit's MOS generators
 and straight wires (procedures shared in layout/cell_rows.tcl): one row of columns, NMOS below,
@@ -466,3 +470,74 @@ The sine bench at ss_cold after the change (`signoff sim signoff/cavnul.toml sin
 ss_cold`) reads sfdr_db 56.48 dB and min_headroom_v 0.071 V (the input tail; CMFB sense tails
 0.120 V, followers' loads 0.192 V, switch overdrive 0.186 V), all inside the plan's 50 mV; it was
 not run on the commit before.
+
+## 17. Pulsed retiming latch and the drivers bench's cost
+
+Finding R7 of the design review asks for a retiming flop that is cheaper to simulate, with no
+floating node. cavnul_rt was a dynamic master-slave flop of 14 transistors, its own two clock
+inverters among them, whose nodes m and s floated between edges. It is now a static latch of 10
+(xschem/cavnul_rt.sch): a transmission gate from d to x, the x inverter, a keeper of 2 um length
+back onto x, a set PMOS and a clear NMOS on x, and the output inverter. One pulse generator
+(xschem/cavnul_pg.sch, 16 transistors, in cavnul_top) opens all thirty gates for 0.6 to 1.1 ns
+after each rise of pclk: ckb is its NAND's output and ck one inverter later. D settles 10 ns
+before that edge and holds 10 ns after it, so a pulse of about a nanosecond retimes it as the
+flop did, and between pulses the keeper holds x. In reset pclk is low and the two reset lines
+keep their drivers: flop_clr_n drives set_n of the s1 latches and flop_set drives clr of the rest.
+The thirty retiming cells and their clocking count 316 transistors against 420.
+
+| failure | cause | fix |
+|---|---|---|
+| q rose 285 ps after q fell (scratch deck, tt, schematic cells, drivers on 150 fF), so the gap at the switches would grow by about that much | the gate's P (0.42 um) pulled x up against the keeper's N (1 um long), and ckb came one stage after ck, so the P opened last | the NAND drives the ckb line itself, ck one stage later; gate P 1 um, keeper 2 um long, x inverter P 1 um |
+| on the drawn cells the drivers bench on the RC-extracted banks read 141.0 ps at ss_cold (limit 150 ps; 118.0 ps with the flop) | the output inverter's 0.64 um P gave q a slow rise, and the first driver stage switched late on it; the 50 % points of q hid it (scratch deck with both extracted cells: gate-line rise-minus-fall 76.0 ps against 52.5 ps for the flop) | output P 0.74 um (N 1.2 um): 53.3, 46.7 and 45.6 ps at ss, tt and ff against 52.5, 50.2 and 52.4 ps for the flop; the bank's bench then reads 119.7 ps at ss_cold |
+
+Rows rerun on the latch (`signoff sim`, one run each, this project's machine):
+
+| bench | tt | ss_cold | ff_hot | flop (before) |
+|---|---|---|---|---|
+| drivers, cavnul.toml (schematic cells, C-extracted bank): gap_ps, gap_skewed_ps | 37.8 to 60.8 ps | 52.2 to 88.1 ps | 28.7 to 46.0 ps | 38.8 to 102.5 ps (datasheet, run A) |
+| drivers, bank.toml (drawn cells, RC-extracted banks): gap_ps, gap_skewed_ps | 54.9 to 76.4 ps | 85.6 to 119.7 ps | 41.7 to 58.3 ps | 47.5 to 118.0 ps (run A); 58.0 to 79.1 ps at tt here |
+| startup, cavnul.toml (C-extracted bank): reset_powerup, reset_from_running, period0_units; cm_v | 0, 0, 0; 0.5572 V | 0, 0, 0; 0.4796 V | 0, 0, 0; 0.6269 V | 0, 0, 0; 0.5572 V at tt here |
+| rtwindow: setup_ps, hold_ps | -265.6, 991.2 ps | -392.6, 1262.7 ps | -205.1, 814.5 ps | -231, 271 ps at tt |
+
+The window moved by the pulse's width: D may now leave 0.8 to 1.3 ns after the pclk pin's edge
+rather than 0.2 to 0.4 ns; flow/constraint.sdc takes -0.16 ns setup and 1.31 ns hold, against
+the 10 ns that the sequencer gives. The drawn latch is 9.1 x 6.05 um (LVS 10 devices and 8
+ports, DRC clean: `signoff run signoff/bank.toml --only drc,lvs`).
+
+The saving, measured on one whole-circuit run: the impulse deck of a `signoff sim` run at tt,
+code 011, cut to 400 ns, run by ngspice with `rusage all`, old and new circuit side by side, one
+thread each:
+
+| | flop | latch |
+|---|---|---|
+| set-up (netlist loading, expansion, parsing) | 6.7 s | 6.1 s |
+| analysis | 168.7 s | 166.0 s |
+| total | 173.7 s | 170.6 s |
+| circuit equations | 10342 | 9696 |
+| time points, Newton iterations | 4417, 15990 | 4563, 16416 |
+
+The startup deck at tt (1150 ns, run apart, not side by side) read 197.6 s (set-up 8.4 s, analysis
+191.5 s) before and 194.9 s (6.1 s, 190.3 s) after. So the latch saves about 2 % of a run, not
+the quarter that its share of the devices promised: it removes 104 of about 1,900 transistors
+(6 % of the equations), but the pulse's return edge on the two heavily loaded lines adds about 3 %
+of time points and Newton iterations. Here the set-up is 6 to 8 s, not the 45 to 84 s of the
+architecture's measurement. What costs a run is its device evaluations at every time point near
+the tick edges, which fewer transistors cut only in proportion.
+
+The drivers bench on the RC-extracted banks (`signoff sim signoff/bank.toml drivers --corner
+tt`, 11.7 minutes beside one to three other runs of this work and those of others) spent 7.6 s reading the deck and finding the
+operating point, 232.6 s in the 221-point threshold sweep (every point solves the whole circuit
+of four extracted banks) and 230 s and 225 s in the two transients (688 time points each, the
+10 ps step limit setting nearly all of them). Its thresholds now come from a 25 mV sweep that
+ends at the supply (the on currents, and a bracket of each crossing) and a 2.5 mV sweep 25 mV
+either side of each crossing (91 points), and its record is 5.4 ns instead of 6.5: set and clear
+load the old state at the start, in place of a first pclk edge, whose pulse would now reach the
+skewed D. Both skews and every measured handover stay. On the schematic configuration the gap
+read 48.018 and 70.375 ps against 48.000 and 70.369 ps with the former deck (same latch, tt), and
+both thresholds agreed to the printed digit. The same instrumented run of the new bench with the latch on the
+banks (tt, beside others' runs) took 382.1 s against 695.6 s, both changes together: 4.3 s to the operating
+point, 43.6 s in the three sweeps and 166.7 s and 167.6 s in the transients (572 time points
+each); gap_ps 54.914 and 76.298 ps. The bank's bench now takes 5.6 to 8.1 minutes
+here beside two to four other runs (tt, ss_cold, ff_hot), the schematic configuration's 0.7 to
+2.3, the startup bench 2.6 to 3.1 and rtwindow 0.8 to 1.0; the configurations' minutes (25, 8,
+12 and 4) are set from these with CI's factor of about 1.8 and a margin of 1.7 to 2.
