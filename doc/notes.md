@@ -501,7 +501,8 @@ Rows rerun on the latch (`signoff sim`, one run each, this project's machine):
 
 The window moved by the pulse's width: D may now leave 0.8 to 1.3 ns after the pclk pin's edge
 rather than 0.2 to 0.4 ns; flow/constraint.sdc takes -0.16 ns setup and 1.31 ns hold, against
-the 10 ns that the sequencer gives. The drawn latch is 9.1 x 6.05 um (LVS 10 devices and 8
+the 10 ns that the sequencer gives; the flow with it (`signoff sim signoff/cavnul.toml seqflow`)
+reads seq_setup 0.467 ns and seq_hold 0.064 ns, as in run A. The drawn latch is 9.1 x 6.05 um (LVS 10 devices and 8
 ports, DRC clean: `signoff run signoff/bank.toml --only drc,lvs`).
 
 The saving, measured on one whole-circuit run: the impulse deck of a `signoff sim` run at tt,
