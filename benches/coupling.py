@@ -11,6 +11,14 @@
 #   x_gate_pct  s1 .. s3, rd, rs      x_coupling_pct  worst of samp and rbus
 # and x_nodes (how many x nodes were found). Pieces of an rc extraction
 # (NET__*) count as their net.
+#
+# The lines themselves (design review R8 and R9): a net's total is the sum of
+# every extracted capacitor on it (to vss and to other nets; the devices' own
+# capacitances are not in it). Prints
+#   samp_rbus_ff     the largest coupling between a samp and an rbus net
+#   line_NAME_ff     each sampling line's total, and line_spread_ff (max - min)
+#   samp_balance_pct, rbus_balance_pct   |p - n| over the smaller of the two
+#   pn_balance_pct   the worse of those two
 import os
 import re
 import sys
@@ -24,6 +32,7 @@ GROUPS = {
     "rbus": ["rbus_p", "rbus_n"],
     "gate": ["s1", "s2_8", "s2_4", "s2_2", "s2_1", "s3", "rd", "rs"],
 }
+LINES = ["s1", "s2_8", "s2_4", "s2_2", "s2_1", "s3"]
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "a": 1e-18}
 
 
@@ -91,6 +100,45 @@ def coupling(mim, caps):
     return out
 
 
+def totals(caps):
+    """{net: summed capacitance of every capacitor on it} (F)."""
+    tot = {}
+    for key, c in caps.items():
+        for n in key:
+            tot[n] = tot.get(n, 0.0) + c
+    return tot
+
+
+def lines(caps):
+    """Figures of the buses and sampling lines, in fF and %: a dict of
+    samp_rbus_ff, (samp_rbus pair), line_NAME_ff, line_spread_ff,
+    samp_balance_pct, rbus_balance_pct, pn_balance_pct. A net with no
+    capacitor at all is missing from the extraction: ValueError."""
+    tot = totals(caps)
+    need = GROUPS["samp"] + GROUPS["rbus"] + LINES
+    missing = [n for n in need if tot.get(n, 0.0) <= 0.0]
+    if missing:
+        raise ValueError(f"no capacitance on {', '.join(missing)}")
+    out = {}
+    worst = None
+    for s in GROUPS["samp"]:
+        for r in GROUPS["rbus"]:
+            c = caps.get(frozenset((s, r)), 0.0)
+            if worst is None or c > worst[0]:
+                worst = (c, f"{s}-{r}")
+    out["samp_rbus_ff"] = worst[0] * 1e15
+    out["samp_rbus_pair"] = worst[1]
+    for n in LINES:
+        out[f"line_{n}_ff"] = tot[n] * 1e15
+    vals = [tot[n] for n in LINES]
+    out["line_spread_ff"] = (max(vals) - min(vals)) * 1e15
+    for bus in ("samp", "rbus"):
+        p, n = tot[f"{bus}_p"], tot[f"{bus}_n"]
+        out[f"{bus}_balance_pct"] = 100.0 * abs(p - n) / min(p, n)
+    out["pn_balance_pct"] = max(out["samp_balance_pct"], out["rbus_balance_pct"])
+    return out
+
+
 def main():
     path = os.environ.get("SIGNOFF_NETLIST") or (sys.argv[1] if len(sys.argv) > 1 else None)
     if not path or not os.path.isfile(path):
@@ -103,6 +151,10 @@ def main():
     for group in GROUPS:
         print(f"x_{group}_pct = {res[group][0]:.4f}")
     print(f"x_coupling_pct = {max(res['samp'][0], res['rbus'][0]):.4f}")
+    fig = lines(caps)
+    print(f"coupling: worst samp-rbus pair {fig.pop('samp_rbus_pair')}", file=sys.stderr)
+    for name, v in fig.items():
+        print(f"{name} = {v:.4f}")
 
 
 if __name__ == "__main__":

@@ -4,15 +4,17 @@
 # make layout: runs Magic in an empty build/layout, which gets every cell
 # (cavnul_bank.mag, cavnul_sc8.mag, the device cells).
 #
-# Kit generators place the devices; everything else is straight wires.
-# Units are um. One cell is 9.7 x 15: switches in a strip at the bottom, the
-# MIM above. metal3 is one vss plane over the whole array (the MIM bottom
-# plates are part of it), so every x node (metal4 top plate) sees vss below it
-# and samp, rbus and the gate lines run on metal1/2 under that plane.
+# Kit generators place the MIMs and the padding gates; the switches are drawn
+# here on the generator's geometry; everything else is straight wires.
+# Units are um. One cell is 9.7 x 17: from the bottom, the samp lines, the
+# switch strip, then rbus, vrst, rd, rs and the sampling lines, the MIM over
+# it all. metal3 is one vss plane over the whole array and the spines (the
+# MIM bottom plates are part of it), so every x node (metal4 top plate) sees
+# vss below it and samp, rbus and the gate lines run on metal1/2 under it.
 
 snap internal
 set PX 9.7    ;# the MIM's own bottom-plate strip reaches 0.6 into the next cell
-set PY 15.0
+set PY 17.0
 
 proc R {layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
@@ -57,9 +59,10 @@ proc mc {x y} { box values [expr {$x-0.085}]um [expr {$y-0.085}]um [expr {$x+0.0
 # its right, the read (W 2) and reset (W 1) switches, stacked in one column,
 # have it on their left. So no metal of x runs beside a source; what remains
 # is the contacts facing each other across each gate.
+if {![info exists DD]} { set DD 0.30 }   ;# diffusion contacts this much further from the gate (below)
 set CX1 2.2            ;# sampling switch column
-set CX2 3.6            ;# read (top) and reset (bottom) column
-set YB0 2.1            ;# diffusion bottom of the sampling and reset switches
+set CX2 [expr {3.6+2*$DD}]  ;# read (top) and reset (bottom) column
+set YB0 3.0            ;# diffusion bottom of the sampling and reset switches (samp lines below)
 # generator origins: diffusion spans origin-1.655 .. +1.345 (W 3, gate contact
 # on top), -1.155 .. +0.845 (W 2), -0.345 .. +0.655 (W 1, gate contact below)
 set OY1 [expr {$YB0+1.655}]
@@ -76,9 +79,9 @@ set GB3 [expr {$OY3-0.785}]
 # stub centres and feet (0.3 above a stub's lowest point); source stubs jog off
 # their diffusion, since metal1 over a source fringes to the drain beside it
 array set STUBX [list \
-    in   [expr {$CX1-0.72}]  s    [expr {$CX1+0.405}] \
-    r    [expr {$CX2-0.405}] rbus [expr {$CX2+0.72}] \
-    vrst [expr {$CX2+1.235}] z    [expr {$CX2+1.755}]]
+    in   0.35  s    [expr {$CX1+0.405}] \
+    r    [expr {$CX2-0.405}] rbus [expr {$CX2+0.72+$DD}] \
+    vrst [expr {$CX2+1.235+$DD}] z    [expr {$CX2+1.755+$DD}]]
 array set STUBY [list \
     in   [expr {$C1+0.5}]    s    [expr {$GT1+0.4}] \
     r    [expr {$GT2+0.4}]   rbus [expr {$C2+0.35}] \
@@ -86,16 +89,55 @@ array set STUBY [list \
 
 # The x node stack: x strip (metal1) -> via1 -> via2 -> metal3 island -> via3 ->
 # metal4 to the MIM top plate. The island is the only hole in the vss plane.
-set XS [expr {$CX2-0.22}] ; set XY 1.1
+set XS [expr {$CX2-0.22-$DD}] ; set XY [expr {$YB0+1.25}]
 
-# Contacts cover the middle 30 % of each side: full-width li strips facing each
-# other across the gate put 0.2 fF between x and samp on the W 3 switch (0.16 %
-# of C0/8); at 30 % it is 0.07 fF. The generator puts its vias on the whole
-# width, off such a contact, so the mcons are drawn here.
-set SWP {l 0.15 nf 1 guard 0 viagate 0 viadrn 0 viasrc 0 diffcov 30}
-devcell sw3 sky130_fd_pr__nfet_01v8 [concat $SWP {w 3 topc 1 botc 0}]
-devcell sw2 sky130_fd_pr__nfet_01v8 [concat $SWP {w 2 topc 1 botc 0}]
-devcell sw1 sky130_fd_pr__nfet_01v8 [concat $SWP {w 1 topc 0 botc 1}]
+# The switches are drawn here, on the generator's geometry (gate contact head,
+# 30 % contacts centred on each side) except that each diffusion contact sits
+# DD further from the gate. The x node's contact and the samp or rbus contact
+# face each other across the gate on li; at the generator's 0.06 um from the
+# gate they coupled 0.07 fF (W 3) and 0.05 fF (W 2), 0.05 % and 0.04 % of a
+# held x node. The extra diffusion adds DD of n+ in series over the whole
+# width (about 0.04 squares a side on W 3), which the C-only extraction does
+# not hold. Contacts cover 30 % (0.3 w - 0.04), mcons drawn by the cell.
+if {![info exists DD]} { set DD 0.30 }
+proc devsw {name w top} {
+    global DD
+    load $name -force
+    set h [expr {$w/2.0}]
+    if {$top} {
+        set ylo [expr {-$h-0.155}] ; set yhi [expr {$h-0.155}] ; set yc -0.155
+    } else {
+        set ylo [expr {-$h+0.155}] ; set yhi [expr {$h+0.155}] ; set yc 0.155
+    }
+    set cl [expr {0.3*$w-0.04}]
+    set de [expr {0.365+$DD}] ; set c0 [expr {0.135+$DD}] ; set c1 [expr {0.305+$DD}]
+    R ndiff -$de $ylo $de $yhi
+    R nmos -0.075 $ylo 0.075 $yhi
+    foreach sg {-1 1} {
+        set a [expr {$sg*$c0}] ; set b [expr {$sg*$c1}]
+        R ndiffc [expr {min($a,$b)}] [expr {$yc-$cl/2}] [expr {max($a,$b)}] [expr {$yc+$cl/2}]
+        R li [expr {min($a,$b)}] [expr {$yc-$cl/2-0.08}] [expr {max($a,$b)}] [expr {$yc+$cl/2+0.08}]
+    }
+    # gate: 0.11 neck and a 0.33 head with its contact on one end, 0.13 past
+    # the diffusion on the other
+    if {$top} {
+        R poly -0.075 $yhi 0.075 [expr {$yhi+0.11}]
+        R poly -0.165 [expr {$yhi+0.11}] 0.165 [expr {$yhi+0.44}]
+        R polycont -0.085 [expr {$yhi+0.19}] 0.085 [expr {$yhi+0.36}]
+        R li -0.165 [expr {$yhi+0.19}] 0.165 [expr {$yhi+0.36}]
+        R poly -0.075 [expr {$ylo-0.13}] 0.075 $ylo
+    } else {
+        R poly -0.075 [expr {$ylo-0.11}] 0.075 $ylo
+        R poly -0.165 [expr {$ylo-0.44}] 0.165 [expr {$ylo-0.11}]
+        R polycont -0.085 [expr {$ylo-0.36}] 0.085 [expr {$ylo-0.19}]
+        R li -0.165 [expr {$ylo-0.36}] 0.165 [expr {$ylo-0.19}]
+        R poly -0.075 $yhi 0.075 [expr {$yhi+0.13}]
+    }
+    save $name
+}
+devsw sw3 3 1
+devsw sw2 2 1
+devsw sw1 1 0
 
 # gate pad (li, cx +-0.165) to an mcon 0.405 to one side (dir -1 left, +1 right)
 proc gate_jog {cx gt dir} {
@@ -112,7 +154,7 @@ proc ptap {x y} {
 }
 
 # MIM origin in the cell; its top plate (metal4) spans x CMX-4.415 .. CMX+2.955
-set CMX 5.5 ; set CMY 9.2
+set CMX 5.5 ; set CMY 10.1
 
 proc plane {} {
     global PX PY
@@ -121,7 +163,7 @@ proc plane {} {
 
 # ---- cavnul_sc8: one eighth cell ----------------------------------------------
 proc draw_sc8 {} {
-    global PX PY CX1 CX2 OY1 OY2 OY3 C1 C2 C3 GT1 GT2 GB3 XS XY CMX CMY STUBX STUBY
+    global DD YB0 PX PY CX1 CX2 OY1 OY2 OY3 C1 C2 C3 GT1 GT2 GB3 XS XY CMX CMY STUBX STUBY
     load cavnul_sc8 -force
     place sw3 $CX1 $OY1
     place sw2 $CX2 $OY2
@@ -130,23 +172,23 @@ proc draw_sc8 {} {
     gate_jog $CX1 $GT1 1
     gate_jog $CX2 $GT2 -1
     # reset gate pad is below: li right, under the vrst stub, to the z stub
-    R li $CX2 [expr {$GB3+0.08}] [expr {$CX2+1.9}] [expr {$GB3+0.25}]
-    R li [expr {$CX2+1.61}] [expr {$GB3+0.08}] [expr {$CX2+1.9}] [expr {$GB3+0.8}]
-    mc [expr {$CX2+1.755}] [expr {$GB3+0.55}]
+    R li $CX2 [expr {$GB3+0.08}] [expr {$CX2+1.9+$DD}] [expr {$GB3+0.25}]
+    R li [expr {$CX2+1.61+$DD}] [expr {$GB3+0.08}] [expr {$CX2+1.9+$DD}] [expr {$GB3+0.8}]
+    mc [expr {$CX2+1.755+$DD}] [expr {$GB3+0.55}]
     # x: sampling drain (right), read and reset drains (left) on one strip;
     # drain mcons at the bottom of their contacts, source mcons at the top
-    mc [expr {$CX1+0.22}] [expr {$C1-0.345}]
-    mc [expr {$CX2-0.22}] [expr {$C2-0.195}]
-    mc [expr {$CX2-0.22}] [expr {$C3-0.045}]
-    R metal1 [expr {$CX1+0.105}] [expr {$C1-0.49}] [expr {$CX2-0.105}] [expr {$C1-0.2}]
-    R metal1 [expr {$CX2-0.335}] [expr {$XY-0.15}] [expr {$CX2-0.105}] [expr {$C2}]
+    mc [expr {$CX1+0.22+$DD}] [expr {$C1-0.345}]
+    mc [expr {$CX2-0.22-$DD}] [expr {$C2-0.195}]
+    mc [expr {$CX2-0.22-$DD}] [expr {$C3-0.045}]
+    R metal1 [expr {$CX1+0.105+$DD}] [expr {$C1-0.49}] [expr {$CX2-0.105-$DD}] [expr {$C1-0.2}]
+    R metal1 [expr {$CX2-0.335-$DD}] [expr {$C3-0.2}] [expr {$CX2-0.105-$DD}] [expr {$C2}]
     # sources
-    mc [expr {$CX1-0.22}] [expr {$C1+0.345}]
-    mc [expr {$CX2+0.22}] [expr {$C2+0.195}]
-    mc [expr {$CX2+0.22}] [expr {$C3+0.045}]
-    R metal1 [expr {$CX1-0.835}] [expr {$C1+0.2}] [expr {$CX1-0.105}] [expr {$C1+0.49}]
-    R metal1 [expr {$CX2+0.105}] [expr {$C2+0.05}] [expr {$CX2+0.835}] [expr {$C2+0.34}]
-    R metal1 [expr {$CX2+0.105}] [expr {$C3-0.1}] [expr {$CX2+1.35}] [expr {$C3+0.19}]
+    mc [expr {$CX1-0.22-$DD}] [expr {$C1+0.345}]
+    mc [expr {$CX2+0.22+$DD}] [expr {$C2+0.195}]
+    mc [expr {$CX2+0.22+$DD}] [expr {$C3+0.045}]
+    R metal1 [expr {$STUBX(in)-0.115}] [expr {$C1+0.2}] [expr {$CX1-0.105-$DD}] [expr {$C1+0.49}]
+    R metal1 [expr {$CX2+0.105+$DD}] [expr {$C2+0.05}] [expr {$CX2+0.835+$DD}] [expr {$C2+0.34}]
+    R metal1 [expr {$CX2+0.105+$DD}] [expr {$C3-0.1}] [expr {$CX2+1.35+$DD}] [expr {$C3+0.19}]
     # stub feet, big enough alone (met1.6)
     foreach t {s in r rbus z vrst} {
         R metal1 [expr {$STUBX($t)-0.115}] [expr {$STUBY($t)-0.3}] [expr {$STUBX($t)+0.115}] [expr {$STUBY($t)+0.15}]
@@ -163,7 +205,7 @@ proc draw_sc8 {} {
     v3 $XS $XY
     R metal4 [expr {$XS-0.3}] [expr {$XY-0.3}] [expr {$XS+0.3}] [expr {$CMY-2.0}]
     # substrate tap to the vss plane
-    set tx 6.5 ; set ty 1.7
+    set tx [expr {6.5+3*$DD}] ; set ty [expr {$YB0+0.5}]
     ptap $tx $ty
     mc $tx $ty
     v1 $tx $ty
@@ -211,22 +253,54 @@ set MAP {
     {s2_8:p s2_8:n s1:p s1:n   s1:n   s1:p   s2_8:n s2_8:p}
 }
 
-# Row lines (metal2, under the MIMs), y within the cell, and width. All lie
-# above the switches: a line over a drain diffusion couples to x through it.
-# vss shields (and the quiet vrst) keep samp_p, samp_n, rbus_p and rbus_n
-# apart: side by side they coupled 75 fF a pair, read bus into samp included. A gate
-# line keeps one slot in every row it serves, so its stubs are equal.
-array set LY {
-    samp_p {6.95 0.20}  samp_n {8.05 0.20}  vrst {8.60 0.30}
-    rbus_p {9.15 0.20}  rbus_n {10.25 0.20}
-    rd     {11.35 0.30} rs     {11.90 0.30}
-    s1     {12.65 0.70} s2_8   {13.60 0.70} s3     {14.55 0.70}
-    s2_4   {12.65 0.70} s2_2   {13.60 0.70} s2_1   {14.55 0.70}
+
+# Rows of lines (metal2, under the vss plane), y within the cell, between
+# metal2 vss shields. Two stacks, one either side of the switch strip, so that
+# no stub of one bus passes under the other: samp below the switches, its
+# stubs going down; rbus, vrst, rd, rs and the sampling lines above. (Side by
+# side in one stack the drawn bank coupled 12.2 fF samp_n-rbus_p through the
+# spines and about 2.5 fF a pair through rbus stubs crossing the samp lines.)
+# The p and n lines swap tracks from row to row, so each half has 15 cells on
+# the near track and 16 on the far one. Sampling lines take three tracks,
+# each between shields; track B is midway, so a line with half its stubs on
+# A and half on C carries as much stub as one with all on B.
+array set TRK {
+    samp_lo {0.80 0.20}  samp_hi {1.90 0.20}
+    rbus_lo {7.85 0.20}  rbus_hi {8.95 0.20}
+    vrst {10.05 0.30} rd {10.60 0.30} rs {11.15 0.30}
+    A {12.55 0.70} B {14.15 0.70} C {15.75 0.70}
 }
-# vss shields: below samp_p, between the halves, and between samp, rbus and rd
-set SHIELDS {6.40 7.50 9.70 10.80}
-set GATES {s1 s2_8 s2_4 s2_2 s2_1 s3 rd rs}
-set FILL {0 s2_1 7 s2_1 1 s2_2 6 s2_2 2 s2_4 5 s2_4}
+set SHIELDS {0.25 1.35 2.45 7.30 8.40 9.50 11.75 13.35 14.95 16.55}
+# the sampling lines' track in each row: s1, s2_8 and s3 half on A, half on
+# C; s2_4 and s2_2 half on A, half on C in rows 3 and 4; s2_1 on B, and each
+# line's free-slot rows on B (their stubs are dummies, below)
+set TRACKS {
+    {s1 A s2_8 C s2_1 B}
+    {s3 A s1 C s2_2 B}
+    {s2_8 A s3 C s2_4 B}
+    {s2_4 A s2_1 B s2_2 C}
+    {s2_4 C s2_1 B s2_2 A}
+    {s3 A s2_8 C s2_4 B}
+    {s3 C s1 A s2_2 B}
+    {s2_8 A s1 C s2_1 B}
+}
+# Dummy stubs (metal1, open at the foot) in a free-slot row bring s2_4, s2_2
+# and s2_1 to sixteen stubs of track-B length, as s1, s2_8 and s3 carry: the
+# columns that get one
+set DUMMY {0 {0 2 5 7} 1 {0 2 5 7} 2 {0 2 5} 5 {2 5} 6 {0 2 5 7} 7 {0 2 5 7}}
+set GATES {s1 s2_8 s2_4 s2_2 s2_1 s3}
+
+# y and width of line n in row r
+proc line_at {n r} {
+    global TRK TRACKS
+    if {[regexp {^(samp|rbus)_([pn])$} $n -> bus h]} {
+        set lo [expr {($r % 2 == 0) == ($h eq "p")}]
+        return $TRK(${bus}_[expr {$lo ? "lo" : "hi"}])
+    }
+    set row [lindex $TRACKS $r]
+    if {[dict exists $row $n]} { return $TRK([dict get $row $n]) }
+    return $TRK($n)
+}
 
 load cavnul_bank -force
 # Array and its ring: grid columns and rows -1 .. 8
@@ -245,61 +319,70 @@ for {set r -1} {$r <= $NR} {incr r} {
     }
 }
 
-# Spines: left of the ring for the gate lines and vrst, right for samp, rbus.
+# Spines (metal1), each between vss strips where it carries a bus or a
+# sampling line: left of the ring rbus, then vrst, rs, rd and the sampling
+# lines; right of it samp. Outward from the array.
 set XL0 [expr {-$PX - 1.0}]
 set XR0 [expr {($NC+1)*$PX + 1.0}]
+set SHW 0.4 ; set GAP 0.6
 array set SW {s1 1.5 s2_8 1.5 s2_4 1.5 s2_2 1.5 s2_1 1.5 s3 1.5 rd 1.0 rs 1.0 vrst 1.0
-              samp_p 1.0 samp_n 1.0 rbus_p 1.0 rbus_n 1.0}
-set SX {}
+              samp_p 1.0 samp_n 1.0 rbus_p 1.0 rbus_n 1.0 vss 0.4}
+set LEFT  {vss rbus_p vss rbus_n vss vrst rs rd vss s3 vss s2_1 vss s2_2 vss s2_4 vss s2_8 vss s1 vss}
+set RIGHT {vss samp_p vss samp_n vss}
+set SX {} ; set VSSX {}
 set x $XL0
-foreach n {vrst rs rd s3 s2_1 s2_2 s2_4 s2_8 s1} {
+foreach n $LEFT {
     set x [expr {$x - $SW($n)}]
-    dict set SX $n $x
-    set x [expr {$x - 0.6}]
+    if {$n eq "vss"} { lappend VSSX $x } else { dict set SX $n $x }
+    set x [expr {$x - $GAP}]
 }
-set XLEFT $x
+set XLEFT [expr {$x + $GAP}]
 set x $XR0
-foreach n {samp_p samp_n rbus_p rbus_n} {
-    dict set SX $n $x
-    set x [expr {$x + $SW($n) + 0.6}]
+foreach n $RIGHT {
+    if {$n eq "vss"} { lappend VSSX $x } else { dict set SX $n $x }
+    set x [expr {$x + $SW($n) + $GAP}]
 }
-set XRIGHT $x
+set XRIGHT [expr {$x - $GAP}]
 set YB [expr {0.0}]
 set YT [expr {$NR*$PY}]
 dict for {n x} $SX {
     R metal1 $x $YB [expr {$x+$SW($n)}] $YT
 }
+# the vss plane over the spines, joined to the ring's; vss strips tied up to
+# it once a row, where no line crosses
+R metal3 $XLEFT [expr {-$PY}] [expr {-$PX}] [expr {($NR+1)*$PY}]
+R metal3 [expr {($NC+1)*$PX}] [expr {-$PY}] $XRIGHT [expr {($NR+1)*$PY}]
+foreach x $VSSX {
+    R metal1 $x $YB [expr {$x+$SHW}] $YT
+    for {set r 0} {$r < $NR} {incr r} {
+        set yv [expr {$r*$PY + 3.2}]
+        v1 [expr {$x+$SHW/2}] $yv
+        v2 [expr {$x+$SHW/2}] $yv
+    }
+}
 
 proc spine_mid {n} { global SX SW ; return [expr {[dict get $SX $n] + $SW($n)/2.0}] }
 
-# Row lines and stubs
+# Row lines and stubs. Every line of a kind runs the same length: samp from
+# column 0 to the outer samp spine, rbus from the outer rbus spine to column
+# 7, the sampling lines from the outer sampling spine to the array's far side.
 for {set r 0} {$r < $NR} {incr r} {
     set y0 [expr {$r*$PY}]
-    set used {}
-    foreach e [lindex $MAP $r] { if {$e ne "dum"} { lappend used [lindex [split $e :] 0] } }
-    set used [lsort -unique $used]
-    # s2_4, s2_2 and s2_1 serve rows 3 and 4 only; each also runs the free
-    # slot of two more rows, so all six sampling lines have four row lines
-    # and the same wire load
-    if {[dict exists $FILL $r]} { lappend used [dict get $FILL $r] }
-    # vss shields, tied up to the plane in every cell
+    # vss shields over the whole width, tied up to the plane in every cell
     foreach ly $SHIELDS {
-        R metal2 0 [expr {$y0+$ly-0.15}] [expr {$NC*$PX}] [expr {$y0+$ly+0.15}]
+        R metal2 $XLEFT [expr {$y0+$ly-0.15}] $XRIGHT [expr {$y0+$ly+0.15}]
         for {set c 0} {$c < $NC} {incr c} { v2 [expr {$c*$PX+0.6}] [expr {$y0+$ly}] }
     }
-    set lines [concat {samp_p samp_n rbus_p rbus_n vrst rd rs} $used]
+    set lines [concat {samp_p samp_n rbus_p rbus_n vrst rd rs} [dict keys [lindex $TRACKS $r]]]
     foreach n $lines {
-        lassign $LY($n) ly lw
+        lassign [line_at $n $r] ly lw
         set yc [expr {$y0+$ly}]
-        if {[lsearch {samp_p samp_n rbus_p rbus_n} $n] >= 0} {
-            # from the row's first cell of this half: samp and rbus wire is
-            # load on the shared nodes
-            set h [string index $n end]
-            for {set c 0} {$c < $NC} {incr c} {
-                if {[string match "*:$h" [lindex [lindex $MAP $r] $c]]} break
-            }
-            set t [expr {[string match samp* $n] ? "in" : "rbus"}]
-            set xa [expr {$c*$PX + $STUBX($t) - 0.3}] ; set xb [expr {[spine_mid $n]+0.3}]
+        if {[string match samp* $n]} {
+            set xa [expr {$STUBX(in) - 0.3}] ; set xb [expr {[spine_mid samp_n]+0.3}]
+        } elseif {[string match rbus* $n]} {
+            set xa [expr {[spine_mid rbus_n]-0.3}] ; set xb [expr {($NC-1)*$PX + $STUBX(rbus) + 0.3}]
+        } elseif {[lsearch $GATES $n] >= 0} {
+            set xa [expr {[spine_mid s1]-0.3}] ; set xb [expr {$NC*$PX + 1.0}]
         } else {
             set xa [expr {[spine_mid $n]-0.3}] ; set xb [expr {$NC*$PX + 1.0}]
         }
@@ -313,8 +396,18 @@ for {set r 0} {$r < $NR} {incr r} {
         set x0 [expr {$c*$PX}]
         foreach {t n} [list s $g in samp_$h r rd rbus rbus_$h z rs vrst vrst] {
             set sx [expr {$x0 + $STUBX($t)}]
-            set yc [expr {$y0 + [lindex $LY($n) 0]}]
-            R metal1 [expr {$sx-0.115}] [expr {$y0+$STUBY($t)-0.3}] [expr {$sx+0.115}] [expr {$yc+0.1}]
+            set yc [expr {$y0 + [lindex [line_at $n $r] 0]}]
+            set yf [expr {$y0 + $STUBY($t)}]
+            R metal1 [expr {$sx-0.115}] [expr {min($yf-0.3,$yc-0.1)}] [expr {$sx+0.115}] [expr {max($yf+0.15,$yc+0.1)}]
+            v1 $sx $yc
+        }
+    }
+    if {[dict exists $DUMMY $r]} {
+        set n [lindex [lindex $TRACKS $r] 4]
+        set yc [expr {$y0 + [lindex [line_at $n $r] 0]}]
+        foreach c [dict get $DUMMY $r] {
+            set sx [expr {$c*$PX + $STUBX(s) + 0.6}]
+            R metal1 [expr {$sx-0.115}] [expr {$y0+$STUBY(s)-0.3}] [expr {$sx+0.115}] [expr {$yc+0.1}]
             v1 $sx $yc
         }
     }
@@ -322,11 +415,11 @@ for {set r 0} {$r < $NR} {incr r} {
 
 # ---- line padding, beside the gate spines ------------------------------------
 # Two dummy gates a line (one a half in the schematic), source and drain on
-# vrst. Each sits in a row's free band (no row lines), left of the spines;
-# metal2 jumpers cross the spines to vrst and to its line.
+# vrst. Each sits in a row's free band (between the two stacks of row lines),
+# left of the spines; metal2 jumpers cross the spines to vrst and to its line.
 set r 0
 foreach {n nf} {s2_4 4 s2_4 4 s2_2 6 s2_2 6 s2_1 7 s2_1 7} {
-    set pyc [expr {$r*$PY + 2.2}]
+    set pyc [expr {$r*$PY + 4.6}]
     set hw [expr {$nf*0.24 + 0.12}]
     set pxc [expr {$XLEFT - 1.5 - $hw - 0.6}]
     place pad$nf $pxc $pyc
@@ -351,7 +444,6 @@ foreach {n nf} {s2_4 4 s2_4 4 s2_2 6 s2_2 6 s2_1 7 s2_1 7} {
     v1 [spine_mid $n] $gy
     incr r
 }
-set XLEFT [expr {$XLEFT - 9.0}]
 
 # ---- ports ------------------------------------------------------------------
 set ym [expr {$NR*$PY/2.0}]

@@ -150,3 +150,70 @@ def test_wrdata_shape_is_checked(tmp_path):
     bad.write_text("0 1 x\n")
     with pytest.raises(ValueError):
         line_lag.read_wrdata(bad, ["a"])
+
+
+# ---- buses and lines (review R8, R9) -------------------------------------------
+def lines_of(text):
+    return coupling.lines(coupling.parse(text)[1])
+
+
+def test_lines_known_answer():
+    fig = lines_of((CASES / "bank_lines_small.spice").read_text())
+    # samp_p__t1 - rbus_n 0.5 fF is samp_p's, beating samp_n - rbus_p 0.2 fF
+    assert fig["samp_rbus_ff"] == pytest.approx(0.5)
+    assert fig["samp_rbus_pair"] == "samp_p-rbus_n"
+    assert fig["line_s1_ff"] == pytest.approx(21.0)
+    assert fig["line_s2_8_ff"] == pytest.approx(23.0)
+    assert fig["line_s3_ff"] == pytest.approx(20.0)
+    assert fig["line_spread_ff"] == pytest.approx(23.0 - 18.0)
+    assert fig["samp_balance_pct"] == pytest.approx(100 * 1.3 / 101.2)
+    assert fig["rbus_balance_pct"] == pytest.approx(100 * 0.3 / 50.2)
+    assert fig["pn_balance_pct"] == pytest.approx(100 * 1.3 / 101.2)
+
+
+def swap_halves(text):
+    return (text.replace("_p", "_P").replace("_n", "_p").replace("_P", "_n"))
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_lines_worst_in_both_orders(swap):
+    text = (CASES / "bank_lines_small.spice").read_text()
+    if swap:
+        # p and n exchanged, and the capacitor lines in reverse order
+        rows = text.strip().split("\n")
+        caps = [r for r in rows if r.startswith("C")]
+        rest = [r for r in rows if not r.startswith("C")]
+        text = swap_halves("\n".join(rest[:-1] + caps[::-1] + rest[-1:]) + "\n")
+    fig = lines_of(text)
+    assert fig["samp_rbus_ff"] == pytest.approx(0.5)
+    assert fig["samp_rbus_pair"] == ("samp_n-rbus_p" if swap else "samp_p-rbus_n")
+    assert fig["samp_balance_pct"] == pytest.approx(100 * 1.3 / 101.2)
+    assert fig["rbus_balance_pct"] == pytest.approx(100 * 0.3 / 50.2)
+    assert fig["line_spread_ff"] == pytest.approx(5.0)
+
+
+def test_lines_spread_takes_max_and_min_wherever_they_are():
+    text = (CASES / "bank_lines_small.spice").read_text()
+    # s3 becomes the largest (30 fF): spread 30 - 18
+    fig = lines_of(text.replace("C14 s3 vss 2e-14", "C14 s3 vss 3e-14"))
+    assert fig["line_spread_ff"] == pytest.approx(12.0)
+
+
+def test_lines_missing_net_fails():
+    text = (CASES / "bank_lines_small.spice").read_text()
+    with pytest.raises(ValueError, match="s2_1"):
+        lines_of(text.replace("C13 s2_1 vss 18f\n", ""))
+    with pytest.raises(ValueError, match="rbus_n"):
+        lines_of(text.replace("C4 rbus_n vss 50f\n", "").replace("C5 samp_p__t1 rbus_n 0.5f\n", ""))
+    with pytest.raises(ValueError):
+        lines_of(text.replace("C12 s2_2 vss 20f", "C12 s2_2 vss twenty"))
+
+
+def test_lines_printed_by_the_bench():
+    run = subprocess.run([sys.executable, str(ROOT / "benches" / "coupling.py"),
+                          str(CASES / "bank_lines_small.spice")], capture_output=True, text=True,
+                         env={"PATH": "/usr/bin:/bin"}, check=True)
+    fig = dict(line.split(" = ") for line in run.stdout.splitlines() if " = " in line)
+    assert float(fig["samp_rbus_ff"]) == pytest.approx(0.5, abs=1e-4)
+    assert float(fig["line_spread_ff"]) == pytest.approx(5.0, abs=1e-4)
+    assert float(fig["pn_balance_pct"]) == pytest.approx(100 * 1.3 / 101.2, abs=1e-4)
