@@ -5,9 +5,10 @@ CAVNUL tone bench
 .include harness.inc
 
 * A tone at the designed null of {code} from period 0, stopped after whole
-* cycles near period 79, then a 1.25 MHz tone. tone_post.py fits outputs
-* 12-76 and 90-129, counted from the first period edge after reset (period 1
-* here); both tones are 100 mVpp differential. One transient, because a
+* cycles near period 81, then a 1.25 MHz tone. tone_post.py fits outputs
+* 12-76 and 90-129, counted from the first period edge after reset, which the
+* retimed circuit puts at 103 ns (period 2 here): a null tone stopped near
+* period 79 ended inside the first record; both tones are 100 mVpp differential. One transient, because a
 * second analysis would restart the co-simulated sequencer empty.
 .param tedge = 62.5n
 .param ts = 20n
@@ -18,7 +19,7 @@ CAVNUL tone bench
 .param fnull = {acos(-(1 + code/8)/2) / (twopi*ts)}
 .param flow = 1.25meg
 .param tnull = {tedge}
-.param toff = {tnull + floor(80*ts*fnull)/fnull}
+.param toff = {tnull + floor(82*ts*fnull)/fnull}
 
 * ---- supply, bias current, reset -------------------------------------------
 vsup  vsup 0 {vdd}
@@ -39,7 +40,7 @@ rinp  inp_s inp 500
 rinn  inn_s inn 500
 
 .options klu
-.tran 1n 2685n
+.tran 1n 2725n
 .save v(outp) v(outn) v(strobe) v(inp) v(inn)
 + v(xtop.g_s1_0) v(xtop.g_s1_1) v(xtop.g_s1_2) v(xtop.g_s1_3) v(xtop.g_s1_4)
 

@@ -2,7 +2,7 @@
 
 Each design failure met while building the circuit, with its cause and its fix. Sections 1 to 4
 come from the first whole circuit and its schematic simulations; sections 5 to 7 from the retimed
-circuit, the drawn bank and the impulse measurement that followed; section 8 holds the crossings and section 9 the sequencer's reset test and flow. Each figure names its source
+circuit, the drawn bank and the impulse measurement that followed; section 8 holds the crossings and section 9 the sequencer's reset test and flow; section 17 the redrawn bank. Each figure names its source
 and corner.
 
 ## 1. Transconductor and bias
@@ -85,7 +85,7 @@ On the extracted bank the impulse bench reads an error in a that grows with the 
 sim`: -0.04 % at 000, -0.68 % at 011, -1.13 % at 111, against about +0.014 % on the schematic),
 which limits the null to 53 to 54 dB at tt. The extra unit-2 groups carry less weight than their
 capacitance; the extra wire on their lines and the contact resistance above are the suspects, and
-this has not been traced yet.
+this has not been traced yet. Section 17 traces it to couplings and redraws the bank.
 
 ## 7. Impulse measurement
 
@@ -466,3 +466,85 @@ The sine bench at ss_cold after the change (`signoff sim signoff/cavnul.toml sin
 ss_cold`) reads sfdr_db 56.48 dB and min_headroom_v 0.071 V (the input tail; CMFB sense tails
 0.120 V, followers' loads 0.192 V, switch overdrive 0.186 V), all inside the plan's 50 mV; it was
 not run on the commit before.
+
+## 17. Drawn bank without couplings
+
+The error in a of section 6 was traced on the extracted circuit at tt, code 011 (each run folder
+copied, chosen coupling capacitors of the extracted bank moved to ground with each net keeping its
+total, ngspice rerun): the first drawn bank read 52.5 dB from a direct tone at the null against
+about 89 dB on the schematic, with tap 0 at -0.58 % of the main tap, unit 1 1.69 % heavier than
+unit 3 and a 1.13 % low. Every coupling capacitor moved to ground gave 88.8 dB. The four samp-rbus
+capacitors of each bank (samp_n-rbus_p 12.2 fF, where the four spines ran side by side, and 2.2
+to 2.7 fF a pair where rbus stubs crossed the samp lines) alone gave 60.5 dB: a read step on rbus
+reaches the integrating samp node and samp's ramp reaches the bus being read. The 28 couplings
+between line pairs (the sampling lines side by side, 20 to 27 fF a pair) moved a from -1.13 to
+-0.75 %. What was left came from the held x nodes' couplings to samp and rbus. The p and n buses
+also had different neighbours (samp_n and rbus_p beside vrst, samp_p and rbus_n beside shields),
+5.0 % apart in total capacitance.
+
+benches/coupling.py now prints the largest samp-rbus coupling, each sampling line's total
+extracted capacitance and their spread, and the p/n balance of samp and rbus, with rows in
+signoff/bank.toml. On the first drawn bank's extraction (`python3 benches/coupling.py` on the
+rc netlist of `signoff extract signoff/bank.toml cavnul_bank` at commit 4ec7bd9) it reads:
+
+| figure | row | first drawn bank | redrawn bank |
+|---|---|---|---|
+| samp_rbus_ff (worst pair) | at most 1 fF | 12.20 (samp_n-rbus_p) | 0.047 (samp_n-rbus_n) |
+| line_spread_ff | at most 5 fF | 34.57 (s2_1 138.1, s2_8 172.7) | 3.20 (s3 222.8, s2_2 226.0) |
+| pn_balance_pct | at most 1 % | 5.00 (rbus; samp 3.97) | 0.074 (rbus; samp 0.031) |
+| x_coupling_pct | at most 0.015 % | 0.085 (samp; rbus 0.051) | 0.073 (samp; rbus 0.040), missed |
+
+The redrawn bank (layout/cavnul_bank.tcl), DRC, LVS and extraction clean (`signoff run
+signoff/bank.toml --only drc,lvs,pex`; area 23,960 um2 as signoff measures it):
+
+- samp runs below the switch strip and rbus above it, so no stub of one bus passes under the
+  other; samp's stubs go down, from the cell's left edge. Each bus line lies between metal2 vss
+  shields, and rbus has its spines on the left and samp on the right, each spine between vss
+  strips under a vss plane on metal3.
+- p and n swap tracks from row to row (15 cells of each half on the near track), and every samp
+  and rbus line runs the same length (column 0 to the outer samp spine, the outer rbus spine to
+  column 7), so both halves see the same neighbours.
+- The sampling lines take three tracks, each between vss shields. s1, s2_8 and s3 have half their
+  stubs on the lower track and half on the upper; s2_4 and s2_2 the same in rows 3 and 4; s2_1
+  and the free-slot rows sit on the middle track, where dummy stubs (open at the foot, about
+  1.7 fF each) bring s2_4, s2_2 and s2_1 to the others' total. Every sampling line's row lines
+  start at the outermost sampling spine.
+- The cell is 17 um tall (15 before), for the second stack of lines.
+
+Figures of the whole circuit on the redrawn bank (tt, extracted bank with C only, `signoff sim
+signoff/cavnul.toml impulse --corner tt --at code=N --samples 0`, one code a run, run folders
+build/signoff/imp0_v1, imp3_v1 and imp7_v1, 8.4 minutes a run); tap 0 and the outer taps are the
+impulse fit's FIR taps averaged over the five phases (taken from the post script's fit by a
+scratch script, not printed by the bench):
+
+| code | atten_db | a_error_pct | tap 0, % of the main tap | outer taps, unit 1 - unit 3, % | first drawn bank |
+|---|---|---|---|---|---|
+| 000 | 70.1 | -0.279 | +0.134 | +0.119 | 53.5 dB, a -0.04 % |
+| 011 | 73.0 | -0.168 | +0.120 | +0.198 | 53.8 dB, a -0.68 % |
+| 111 | 89.8 | -0.015 | +0.108 | +0.461 | 52.9 dB, a -1.13 % |
+
+One bank phase (phase 1) carries about twice the others' tap 0 (0.19 to 0.21 % against 0.08 to
+0.13 %). The attenuation is 65 dB or more at the three codes, but the layout budget of finding
+R9 (a within 0.1 %, outer taps within 0.1 %, tap 0 below 0.01 %) is missed at every code.
+
+What remains is the held x nodes' coupling to samp. With the 112 capacitors between x nodes and
+samp_p or samp_n moved to ground in a copy of the code-011 run (scratch, outside the project),
+the same bench reads 78.4 dB, a -0.090 %, tap 0 +0.027 % and outer taps 0.036 % apart: the read
+unit's x node, joined to rbus, takes samp's ramp across its open sampling switch, which makes
+tap 0 and, through the units that hold, a and the outer taps. The coupling sits in the sampling
+switch itself: Magic's fringe from each side's li and metal onto the other side's diffusion
+across the 0.15 um gate (about 0.07 fF of the cell's 0.098 fF), and the rest from the samp stub
+and x's other metal within a few um. Three attempts are recorded, each extracted from the
+eighth cell alone (Magic, `ext2spice cthresh 0`, x-samp in fF) and the first two in the bank:
+
+| attempt | change | x to samp, cell | x_samp_pct, bank | kept |
+|---|---|---|---|---|
+| 0 | first drawn bank (generator switches, contacts 0.06 um from the gate) | 0.097 | 0.085 | |
+| 1 | switches drawn here with each contact 0.3 um further from the gate | 0.069 | 0.083, with the samp stub beside the sampling switch (it added 0.04 fF) | yes |
+| 2 | samp stub moved from beside the switch to the cell's left edge | 0.069 | 0.073 | yes |
+| 3 | contacts 0.6 and 1.0 um off the gate; the samp side alone 1.0 and 1.5 um off | 0.063, 0.055; 0.074 to 0.085 | not drawn | no: the longer diffusion gives the other side's fringe more area |
+
+Not tried: a single contact at each end of the sampling switch, which would cut the facing
+length about threefold but adds diffusion resistance that the C-only extraction does not hold,
+and a matched coupling from each x node to the other half's samp, which cancels the differential
+error but doubles the row's figure. x_coupling (now at most 0.015 %) stands in signoff/pending.
