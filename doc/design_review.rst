@@ -208,18 +208,22 @@ Line loads, bus capacitance and vrst's couplings were not the cause. One whole-c
      - the README's CI table, from the clean-clone CI run's own logs (section 6); the levers'
        measurements in doc/notes.md, sections 13 and 18
    * - R8
-     - shields beside some sampling lines and not others: line loads that depend on the code
-     - medium
-     - every sampling line between identical vss shields, each line's extracted capacitance
-       within 5 fF of the others
-     - the bank configuration's coupling bench prints each line's capacitance and their spread
-       (line_spread row)
-   * - R9
-     - the layout budget named a alone, but unequal outer taps and a direct path set the drawn
-       bank's null (53.5 dB at code 000 with a within 0.04 %)
+     - shields beside some lines and not others make line loads unequal; s2 lines kept 20-27 fF
+       to each other
      - high
-     - budgets beside a: outer taps within 0.1 %, tap 0 below 0.01 % of the main tap; samp and
-       rbus separated by vss (at most 1 fF a bank); p and n halves with the same neighbours
-     - the impulse bench prints each code's outer-tap difference and tap 0 beside a_error; the
-       bank configuration's samp_rbus, pn_balance and x_coupling rows; `make sim` and
-       `make tone` at 000, 011 and 111 on the redrawn bank (doc/notes.md, section 6)
+     - every sampling line between identical vss shields on three tracks, half of each line's
+       stubs on the lower and half on the upper track (or all on the middle one), dummy stubs
+       for the lines with fewer cells; totals 222.8 to 226.0 fF (doc/notes.md section 18)
+     - line_spread row (coupling bench, each line's capacitance printed) in the bank's
+       configuration
+   * - R9
+     - the layout budget named a alone, while unequal outer taps and a direct path also set the
+       drawn bank's null
+     - high
+     - samp below the switch strip and rbus above it, each between vss shields and on spines of
+       their own (worst samp-rbus pair 0.047 fF); p and n swap tracks by row (0.074 % apart);
+       attenuation 70.1, 73.0 and 89.8 dB at 000, 011 and 111 (tt, one code a run). Still open:
+       tap 0 0.11 to 0.13 % and outer taps 0.12 to 0.46 % apart, set by the held x nodes'
+       coupling to samp across the sampling switch (x_coupling 0.073 %)
+     - samp_rbus_coupling, pn_balance and x_coupling (pending) rows in the bank's configuration;
+       the impulse bench at each code
