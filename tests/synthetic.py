@@ -198,3 +198,148 @@ def run_post(script, folder, **env):
         name, value = (part.strip() for part in line.split("="))
         figures[name] = float(value)
     return result, figures
+
+
+# ---- three-code record, as benches/impulse.sp writes it ------------------------
+CODE_ORDER = (0, 3, 7)
+# The schematic's pre poles as the one-code fits read them (doc/notes.md section 7)
+PRE_POLES = {0: 0.184, 3: 0.167, 7: 0.150}
+# One C_p/C0 through 0.184 at code 000: C_p / (C_p + (24 + k) C0/8) gives 0.1840,
+# 0.1670 and 0.1486
+CP_RATIO = 3 * 0.184 / (1 - 0.184)
+ONE_CP_POLES = {code: CP_RATIO / (CP_RATIO + 3 + code / 8) for code in (0, 3, 7)}
+DESIGN_A = {0: 1.0, 3: 1.375, 7: 1.875}
+CODE_OFFSETS = {0: [0.010, -0.020, 0.005, 0.0, 0.015], 3: [0.012, -0.018, 0.004, 0.002, 0.013],
+                7: [0.016, -0.015, 0.001, 0.005, 0.010]}
+CODE_POWER = {0: 1.6e-3, 3: 1.7e-3, 7: 1.9e-3}
+
+
+def code_layout(p0=10, sp=7):
+    """First pulse periods and code steps of the deck's layout (benches/pulses.inc)."""
+    e1 = p0 + 4 * sp + 5
+    p1 = e1 + 3
+    e2 = p1 + 4 * sp + 5
+    p2 = e2 + 3
+    starts = [p + sp * j for p in (p0, p1, p2) for j in range(5)]
+    return starts, (e1, e2), p2 + 4 * sp + 6
+
+
+def code_filter_outputs(charge, codes, pre=None, post=0.13, a=None, outer=None, feed=None,
+                        offsets=None, phase_a=None):
+    """Outputs a period of the banked filter whose code changes by period.
+
+    Period j's charge on samp keeps pre[codes[j]] of itself for period j + 1
+    and hands the rest to its units: unit 3 answers a period later, unit 2
+    (weight a[code]) two, unit 1 (weight outer[code] of unit 3's) three, and a
+    direct path feed[code] the same period. Offsets by code (of the read bank's
+    unit 2) and phase are added before the read bus's pole post.
+    phase_a = (code, phase, a) sets one bank phase's middle unit alone.
+    """
+    pre = pre or PRE_POLES
+    a = a or DESIGN_A
+    outer = outer or {}
+    feed = feed or {}
+    periods = len(charge)
+    held = np.zeros(periods)
+    for k in range(periods):
+        held[k] = charge[k] + (pre[codes[k - 1]] * held[k - 1] if k else 0.0)
+    y = np.zeros(periods)
+    for j in range(periods):
+        c = codes[j]
+        units = (1.0 - pre[c]) * held[j]
+        middle = a[c]
+        if phase_a and phase_a[0] == c and phase_a[1] == j % 5:
+            middle = phase_a[2]
+        for n, weight in ((0, feed.get(c, 0.0)), (1, 1.0), (2, middle), (3, outer.get(c, 1.0))):
+            if j + n < periods:
+                y[j + n] += GAIN * weight * units
+    # the offsets have run long before period 0 (50 periods of history)
+    history = 50 if offsets else 0
+    y = np.concatenate([np.zeros(history), y])
+    if offsets:
+        for k in range(-history, periods):
+            y[history + k] += offsets[codes[max(k - 2, 0)]][k % 5]
+    bus = np.zeros(history + periods)
+    for k in range(history + periods):
+        bus[k] = (1 - post) * y[k] + (post * bus[k - 1] if k else 0.0)
+    return bus[history:]
+
+
+def code_true_responses(code, length=200, **filter_args):
+    """Each bank phase's response to unit charge at a steady code."""
+    responses = []
+    for phase in range(5):
+        start = 10 + phase
+        charge = np.zeros(start + length)
+        charge[start] = 1.0
+        codes = [code] * len(charge)
+        responses.append(code_filter_outputs(charge, codes, **filter_args)[start:])
+    return responses
+
+
+def unit2_lines(t, edges, periods, codes):
+    """Summed unit-2 lines: s2_8 high every period, s2_4/2/1 the bits of its code."""
+    vectors = {name: np.zeros_like(t) for name in ("s2_8", "s2_4", "s2_2", "s2_1")}
+    for k in range(periods):
+        pulse = ramp_pulse(t, edges[k] + 0.1e-9, edges[k + 1] - 0.1e-9)
+        vectors["s2_8"] += VDD * pulse
+        for bit, name in ((4, "s2_4"), (2, "s2_2"), (1, "s2_1")):
+            if codes[k] & bit:
+                vectors[name] += VDD * pulse
+    return vectors
+
+
+def code_run(folder, p0=10, sp=7, sign=1.0, swap_strobe=False, power_up=False, late=None,
+             settle=None, end=None, order=CODE_ORDER, drop=(), name="impulse.dat", **filter_args):
+    """Write a three-code run as benches/impulse.sp does; returns the codes of the periods.
+
+    The code steps at the layout's periods through `order`; late = [share, ...]
+    moves that share of each pulse's first charge into its second period;
+    settle = (decay, [amplitude of each phase]) adds offsets that settle from
+    period 0; end cuts the record after that period; drop leaves those
+    vectors out.
+    """
+    starts, (e1, e2), pend = code_layout(p0, sp)
+    # the run goes on to the rising edge that ends the last period
+    periods = (pend if end is None else end) + 2
+    codes = [order[0] if k < e1 else order[1] if k < e2 else order[2] for k in range(periods + 3)]
+    t, edges = timebase(periods)
+    vectors = {"time": t}
+    vectors.update(control_lines(t, edges, periods, swap_strobe, power_up))
+    vectors.update(unit2_lines(t, edges, periods, codes))
+
+    vin = np.zeros_like(t)
+    charge = np.zeros(periods + 3)
+    for number, k in enumerate(starts):
+        if k + 1 >= periods:
+            continue
+        vin += AMPLITUDE * ramp_pulse(t, edges[k] + 10e-9, edges[k + 1] + 3e-9)
+        moved = late[number] if late else 0.0
+        charge[k] = sign * AMPLITUDE * (10e-9 - 0.05e-9) * (1 - moved)
+        charge[k + 1] = sign * AMPLITUDE * ((3e-9 + 0.05e-9) + (10e-9 - 0.05e-9) * moved)
+    vectors["vin"] = sign * vin
+    filter_args.setdefault("offsets", CODE_OFFSETS)
+    bus = code_filter_outputs(charge, codes, **filter_args)[:periods]
+    if settle:
+        decay, amplitudes = settle
+        bus += np.array([amplitudes[k % 5] * decay ** k for k in range(periods)])
+    vectors["vout"] = output_waveform(t, edges, bus)
+    power = np.zeros_like(t)
+    for k in range(periods):
+        inside = (t >= edges[k]) & (t < edges[k + 1])
+        power[inside] = CODE_POWER.get(codes[k], 0.0)
+    power[t >= edges[-1]] = power[t < edges[-1]][-1]
+    vectors["psupply"] = power
+    vectors["ibench"] = np.full_like(t, IBENCH)
+    # budgets: constant levels and a sampling-node swing of 0.2 V a side at the first pulse
+    vectors["sampcm"] = np.full_like(t, 0.55)
+    vectors["vrstv"] = np.full_like(t, 0.6)
+    vectors["vcmv"] = np.full_like(t, 0.9)
+    vectors["sampdm"] = 0.4 * ramp_pulse(t, edges[starts[0]] + 10e-9, edges[starts[0] + 1] + 3e-9)
+    vectors["sampdm"] += 0.3 * ramp_pulse(t, edges[starts[0]] - 15e-9, edges[starts[0]] - 12e-9)
+
+    names = ["time", "vin", "vout", "strobe", "psupply", "ibench"] + [f"s1_{b}" for b in range(5)]
+    names += ["s2_8", "s2_4", "s2_2", "s2_1", "sampcm", "sampdm", "vrstv", "vcmv"]
+    names = [one for one in names if one not in drop]
+    write_run(folder, name, vectors, names)
+    return codes[:periods]
