@@ -23,9 +23,10 @@ from spectrum import RecordError, fit_banked_tone
 
 TS = 20e-9
 LOW_HZ = 1.25e6
-# first output and outputs fitted, as the deck times the two tones
-NULL_RECORD = (12, 65)
-LOW_RECORD = (90, 40)
+# first output and outputs fitted, as the deck times the two tones; the first
+# period edge after reset is the deck's period 2 (its periods 13-77 and 91-130)
+NULL_RECORD = (11, 65)
+LOW_RECORD = (89, 40)
 # the input charge must be a clean tone: a deck that drives another frequency fails here
 CHARGE_RESIDUAL = 1e-3
 PERIOD_TOLERANCE = 1e-5

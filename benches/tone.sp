@@ -6,7 +6,7 @@ CAVNUL tone bench
 
 * A tone at the designed null of {code} from period 0, stopped after whole
 * cycles near period 79, then a 1.25 MHz tone. tone_post.py fits outputs
-* 12-76 and 90-129, counted from the first period edge after reset (period 1
+* 11-75 and 89-128, counted from the first period edge after reset (period 2
 * here); both tones are 100 mVpp differential. One transient, because a
 * second analysis would restart the co-simulated sequencer empty.
 .param tedge = 62.5n
