@@ -81,10 +81,11 @@ rtwindow: netlists
 	  --out build/signoff/rtwindow | tee build/rtwindow.txt
 
 # ---- simulation -------------------------------------------------------------
-# Each impulse row runs at its own code (000, 011, 111); mismatch rows are left
-# to the sign-off.
+# One impulse run at tt carries the codes 000, 011 and 111 (benches/impulse.sp);
+# mismatch rows are left to the sign-off.
 sim: all
-	signoff sim signoff/cavnul.toml impulse --corner tt --samples 0
+	@echo "make sim: one three-code impulse run at tt, about SIM_MINUTES of wall time (measured beside two other runs)"
+	signoff sim signoff/cavnul.toml impulse --corner tt --samples 0 --out build/signoff/sim
 
 # ---- crossings, outside CI --------------------------------------------------
 # Each block's shortest bench at the crossings of the specification's ranges,
@@ -110,14 +111,14 @@ crossings-supply: all
 	  --out build/crossings/supply_mismatch | tee build/crossings/supply_mismatch.log
 
 # ---- tight reference of CI's settings, outside CI ---------------------------
-# The impulse bench at codes 011 and 111 and the supply bench at typical with
-# reltol thirty times below CI's; CI's figures must agree with it.
+# The three-code impulse bench and the supply bench at typical with reltol
+# thirty times below CI's; CI's figures must agree with it.
 REFERENCE := signoff/reference/cavnul_reference.toml
 
 reference: all
 	@mkdir -p build
 	@set -o pipefail; status=0; \
-	signoff sim $(REFERENCE) impulse --corner tt --at code=3,7 --samples 0 -j 2 \
+	signoff sim $(REFERENCE) impulse --corner tt --samples 0 \
 	  --out build/signoff/reference/impulse | tee build/reference.txt || status=1; \
 	signoff sim $(REFERENCE) supply --corner tt --samples 0 \
 	  --out build/signoff/reference/supply | tee -a build/reference.txt || status=1; \

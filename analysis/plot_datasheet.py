@@ -155,9 +155,14 @@ def null_code(responses, out):
 
 def atten_corners(run, out):
     """Attenuation at the designed null at each corner and over the mismatch samples."""
-    runs = run_figures(run, "impulse")
-    figure, axis = plt.subplots(figsize=(6.0, 3.4), dpi=100)
     codes = (0, 3, 7)
+    # one impulse run carries the three codes, each printed as atten_<bits>_db
+    runs = [(name, code, sample, {"atten_db": figures[f"atten_{code:03b}_db"]})
+            for name, _, sample, figures in run_figures(run, "impulse") for code in codes
+            if f"atten_{code:03b}_db" in figures]
+    if not runs:
+        raise PlotError(f"no impulse run under {run} printed atten_000_db, atten_011_db or atten_111_db")
+    figure, axis = plt.subplots(figsize=(6.0, 3.4), dpi=100)
     for position, corner in enumerate(CORNERS):
         values = [(code, figures["atten_db"]) for name, code, sample, figures in runs
                   if name == corner and sample is None]
@@ -166,7 +171,7 @@ def atten_corners(run, out):
     samples = [(code, figures["atten_db"]) for _, code, sample, figures in runs if sample is not None]
     if samples:
         axis.plot([codes.index(code) + 0.35 for code, _ in samples], [value for _, value in samples],
-                  "_", color="k", markersize=8, label=f"mismatch at tt, {len(samples)} runs")
+                  "_", color="k", markersize=8, label=f"mismatch at tt, {len(samples) // 3} runs")
     axis.axhline(40, color="r", linewidth=0.8)
     axis.axhline(34, color="r", linewidth=0.8, linestyle=":")
     axis.set_xticks(range(len(codes)), [f"code {code:03b}" for code in codes])

@@ -62,7 +62,7 @@ The two commands are:
 
 | command | what it does |
 |---|---|
-| `make sim` | builds everything and runs the impulse bench at typical for codes 000, 011 and 111, each row at its own code; exits 0 when the runs meet their rows |
+| `make sim` | builds everything and runs the impulse bench once at typical: one transient that steps the code 000, 011, 111 and prints each code's figures; its first line gives the measured time of the run |
 | `make test` | builds everything, runs the measurement tests, runs `signoff run` on every configuration in signoff/ (the whole circuit and the drawn bank, side by side) and prints signoff/pending |
 | `make tone` | a direct tone at the designed null and a 1.25 MHz tone at typical for codes 000, 011 and 111, the check of the impulse bench's null (outside CI, output in build/tone.txt) |
 | `make crossings` | each block's shortest bench at four crossings of the specification's ranges (outside CI, output in build/crossings/) |
