@@ -10,7 +10,9 @@ CAVNUL impulse bench
 
 * ---- timing ------------------------------------------------------------------
 * Offsets and their settling from start-up in periods 4-9 (as the model
-* bench's record), pulses from period 10, sp periods apart.
+* bench's record), pulses from period 10, 7 periods apart (6 leaves the fit
+* more unknowns than outputs), six quiet periods after each code step. The
+* record ends in period 128 (2645 ns).
 .param tedge = 62.5n
 .param ts = 20n
 .param vid = 60m
@@ -18,6 +20,7 @@ CAVNUL impulse bench
 .param ibench = 20u
 .param p0 = 10
 .param sp = 7
+.param quiet = 6
 
 * ---- supply, bias current, reset -------------------------------------------
 vsup  vsup 0 {vdd}

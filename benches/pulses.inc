@@ -1,18 +1,19 @@
 * ----------------------------------------------------------------------------
 * pulses.inc : code steps and fifteen input pulses of the three-code record
 * ----------------------------------------------------------------------------
-* The bench sets tedge, ts, vid, vicm, the first pulse's period p0 and the
+* The bench sets tedge, ts, vid, vicm, the first pulse's period p0, the
 * spacing sp of the five pulses a code (coprime to 5, so they visit every
-* bank phase once). Code 000 runs from reset; 011 from period e1 and 111
-* from period e2. The last pulse of a code leaves its four taps and the
-* charge it hands on in periods s+1 to s+4, so the next code starts at s+5.
-* The three outputs after a code step mix two codes (their taps 0 to 3 span
-* the step) and carry no pulse of their own: the next code's first pulse
-* comes three periods after the step.
+* bank phase once) and the quiet periods after a code step. Code 000 runs
+* from reset; 011 from period e1 and 111 from period e2. The last pulse of a
+* code leaves its four taps and the charge it hands on in periods s+1 to
+* s+4, so the next code starts at s+5. The three outputs after a code step
+* mix two codes (their taps 0 to 3 span the step) and carry no pulse of
+* their own; the next code's first pulse comes `quiet` periods after them,
+* where that code's offsets and the tails show alone.
 .param e1   = {p0 + 4*sp + 5}
-.param p1   = {e1 + 3}
+.param p1   = {e1 + 3 + quiet}
 .param e2   = {p1 + 4*sp + 5}
-.param p2   = {e2 + 3}
+.param p2   = {e2 + 3 + quiet}
 .param pend = {p2 + 4*sp + 6}
 
 * ---- code lines ----------------------------------------------------------------

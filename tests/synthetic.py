@@ -214,12 +214,12 @@ CODE_OFFSETS = {0: [0.010, -0.020, 0.005, 0.0, 0.015], 3: [0.012, -0.018, 0.004,
 CODE_POWER = {0: 1.6e-3, 3: 1.7e-3, 7: 1.9e-3}
 
 
-def code_layout(p0=10, sp=7):
-    """First pulse periods and code steps of the deck's layout (benches/pulses.inc)."""
+def code_layout(p0=10, sp=7, quiet=6):
+    """First pulse periods, code steps and last period of the deck's layout (benches/pulses.inc)."""
     e1 = p0 + 4 * sp + 5
-    p1 = e1 + 3
+    p1 = e1 + 3 + quiet
     e2 = p1 + 4 * sp + 5
-    p2 = e2 + 3
+    p2 = e2 + 3 + quiet
     starts = [p + sp * j for p in (p0, p1, p2) for j in range(5)]
     return starts, (e1, e2), p2 + 4 * sp + 6
 

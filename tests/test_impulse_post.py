@@ -6,7 +6,7 @@ import pathlib
 import numpy as np
 import pytest
 from synthetic import (CODE_POWER, DESIGN_A, IBENCH, ONE_CP_POLES, PERIODS, PRE_POLES, VDD,
-                       code_run, code_true_responses, control_lines, run_post,
+                       code_layout, code_run, code_true_responses, control_lines, run_post,
                        synthetic_run, timebase, true_responses)
 
 import impulse_post
@@ -275,7 +275,7 @@ def test_a_code_outside_the_three_fails(tmp_path):
 
 
 def test_record_ending_inside_the_last_window_fails(tmp_path):
-    code_run(tmp_path, end=113, **CIRCUIT_LIKE)
+    code_run(tmp_path, end=code_layout()[2] - 3, **CIRCUIT_LIKE)
     result, _ = run(tmp_path)
     assert result.returncode != 0
     assert "cut short" in result.stderr
