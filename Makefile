@@ -84,7 +84,7 @@ rtwindow: netlists
 # One impulse run at tt carries the codes 000, 011 and 111 (benches/impulse.sp);
 # mismatch rows are left to the sign-off.
 sim: all
-	@echo "make sim: one three-code impulse run at tt, about SIM_MINUTES of wall time (measured beside two other runs)"
+	@echo "make sim: one three-code impulse run at tt, about 18 minutes (measured: 18.3 at tt beside another run, doc/notes.md section 17)"
 	signoff sim signoff/cavnul.toml impulse --corner tt --samples 0 --out build/signoff/sim
 
 # ---- crossings, outside CI --------------------------------------------------
