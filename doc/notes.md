@@ -466,3 +466,71 @@ The sine bench at ss_cold after the change (`signoff sim signoff/cavnul.toml sin
 ss_cold`) reads sfdr_db 56.48 dB and min_headroom_v 0.071 V (the input tail; CMFB sense tails
 0.120 V, followers' loads 0.192 V, switch overdrive 0.186 V), all inside the plan's 50 mV; it was
 not run on the commit before.
+
+## 17. Three codes in one impulse run
+
+The impulse bench now steps the code 000, 011, 111 at period edges in one transient
+(benches/impulse.sp, benches/pulses.inc; the other whole-circuit benches keep the fixed code of
+benches/harness.inc, which includes the circuit from benches/circuit.inc). Each code gets five
+pulses 7 periods apart, one in each bank phase. The post script reads each period's code from the
+unit-2 sampling lines that switched and fits the whole record as design-review finding R6 asks:
+the pole before the FIR is C_p / (C_p + (24 + k) C0/8) with one fitted C_p/C0, indexed by the code
+of the period that leaves the charge; the post pole is shared; offsets are fitted for each code
+and bank phase; both poles carry their state across the code steps; the three outputs after
+each step, whose taps span two codes, are left out of the fit but not out of the state. It prints
+each code's figures (null, a, attenuation, worst phase, image, floor, outer-tap difference, tap 0,
+pre pole) and the worst of the three. On a synthetic three-segment record with one C_p (pre
+poles 0.184, 0.167, 0.149) and a post pole of 0.13, the fit returns each code's a and outer taps
+within 1e-4 relative; the review's poles as written (0.150 at 111) lie on no single C_p, and the
+one-ratio fit then reads a at 111 0.02 % off; one pre pole shared by the codes reads a 0.4-0.9 %
+off (both kept as listed misses in tests/test_impulse_post.py).
+
+| record | periods (ns) | baseline | spacing | quiet after a step |
+|---|---|---|---|---|
+| one code (before) | 53 (1125 ns) a code, 3 runs | 10 | 7 | |
+| three codes, kept | 129 (2645 ns), 1 run | 6 | 7 | 6 |
+
+Shorter records, measured:
+
+| attempt | result | kept |
+|---|---|---|
+| baseline 6 periods in place of 10 (the one-code runs below, refitted) | a within 0.012 %, atten within 0.1 dB of baseline 10 at all three codes; residual ten times smaller (the first periods after start-up settle in a way one decay does not model) | yes |
+| pulses 6 periods apart (2165 ns, 16.2 min) | the fit has more unknowns (80 linear, 18 nonlinear) than outputs: refused | no |
+| pulses 7 apart, no quiet periods after a step (2405 ns, 17.5 min) | see the table below: a at 111 0.054 % off the one-code run | no |
+| six quiet periods after each step (2645 ns, 18.3 min) | a within 0.004 % at 000 and 111, 0.036 % off at 011; residual 1.3e-4 of the largest output change (tails of the pulses at 011 and 111 misfit by up to 5e-4) | yes |
+
+Every run at tt on the extracted bank, `signoff sim` (the one-code runs from commit 4ec7bd9,
+`--at code=0,3,7`; the three-code ones from this bench and from scratch copies with other
+spacing or code order), two or three runs side by side; a_error_pct in %, atten_db in dB. The
+reversed order (111, 011, 000) was a diagnostic deck only.
+
+| run | 000: a, atten | 011: a, atten | 111: a, atten | CPU-minutes |
+|---|---|---|---|---|
+| one code a run (3 runs) | -0.046, 53.35 | -0.663, 53.84 | -1.142, 52.93 | 24.6 for three |
+| three codes, no quiet periods | -0.054, 53.46 | -0.665, 53.48 | -1.196, 52.55 | 17.1 |
+| three codes, no quiet periods, order 111, 011, 000 | -0.070, 53.87 | -0.633, 54.26 | -1.152, 52.87 | 17.8 |
+| three codes, six quiet periods (kept) | -0.044, 53.22 | -0.627, 53.88 | -1.145, 53.24 | 18.3 |
+| three codes, six quiet periods, order 111, 011, 000 | -0.029, 53.30 | -0.646, 53.74 | -1.155, 52.93 | 18.9 |
+| direct tone (`make tone`) | 49.84 | 50.37 | 49.87 | 55.8 for three |
+
+The attenuation of every three-code run lies within 0.52 dB of the one-code runs. a does not hold
+to 0.02 % in either order: it moves by 0.02 to 0.05 % with the segment's place in the record and
+with the quiet periods after a step. The one-code fits read two poles that both
+fall with the code (0.241 and 0.320 at 000, 0.231 and 0.304 at 011, 0.210 and 0.294 at 111), while
+the formula moves only the pre pole, and by more (0.305, 0.281, 0.254 with a shared post pole of
+0.256 in the kept run). Fitting a free pre and a free post pole for each code (a scratch fit of
+the kept run) lowers the residual by a third, reads 0.272, 0.243, 0.223 and 0.291, 0.292, 0.283,
+and a -0.009, -0.659, -1.150 %: a at 000 then moves instead. So on the extracted bank the record
+does not tell the poles apart well enough to hold a to 0.02 %, and the formula is not the
+circuit's law. Not traced further.
+
+The direct tone reads the null 2.7 to 4.0 dB shallower than every impulse record, the one-code
+runs included (3.5, 3.5 and 3.1 dB), so the check against the tone within 3 dB fails at 000 and
+011 for the one-code bench too. The tone bench's post had to be mended first: since the start-up
+period went in, the first period edge after reset is the deck's period 2, and its fitted windows
+(outputs 12-76 and 90-129) took in the null tone's stop; they are now 11-75 and 89-128 (13-77
+and 91-130 of the deck, as before), and at 000 the figure moves by under 0.01 dB with the window.
+
+Cost: one three-code run (18.3 CPU-minutes, 2645 ns) against three one-code runs (24.6
+CPU-minutes, 3 x 1125 ns), 26 % less at tt; the saving is the two set-ups and start-ups and the
+two baselines. CI's impulse share would fall from 33 runs to 11.
