@@ -125,7 +125,8 @@ reference: all
 	exit $$status
 
 # ---- direct-tone check of the impulse bench's null, outside CI -------------
-# No row names the tone bench, so signoff run leaves it out. About 9 minutes.
+# No row names the tone bench, so signoff run leaves it out. About 19 minutes
+# (three runs side by side at tt, doc/notes.md section 17).
 tone: all
 	@mkdir -p build
 	set -o pipefail; signoff sim signoff/cavnul.toml tone --corner tt --at code=0,3,7 \
