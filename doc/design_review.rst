@@ -197,7 +197,7 @@ Line loads, bus capacitance and vrst's couplings were not the cause. One whole-c
      - tests/test_impulse_post.py: a synthetic three-segment record (poles 0.184, 0.167, 0.150
        and 0.13; a = 1, 1.375, 1.875) returns each code's a and outer taps within 0.01 %; the
        shared-pole fit on the same record is kept as a listed miss; one three-code run at tt
-       against three one-code runs and `make tone` (doc/notes.md, section 17)
+       against three one-code runs and `make tone` (doc/notes.md, section 19)
    * - R7
      - the CI budget did not close on the cost model: 640-770 CPU-minutes, 78-110 minutes on
        8 cores
