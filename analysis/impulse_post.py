@@ -648,7 +648,8 @@ def code_figures(fit, code):
 
 # Figures taken as the worst of the three codes, and how.
 WORST = (("null_error", "max", "fs"), ("a_error", "abs", "pct"), ("atten", "min", "db"),
-         ("worst_phase_atten", "min", "db"), ("image", "max", "dbc"), ("atten_floor", "min", "db"))
+         ("worst_phase_atten", "min", "db"), ("image", "max", "dbc"), ("atten_floor", "min", "db"),
+         ("outer_tap_diff", "abs", "pct"), ("tap0", "abs", "pct"))
 
 
 def record_figures(fit):

@@ -152,6 +152,9 @@ def test_worst_of_three_codes_in_both_orders(tmp_path, a0, a7, worst_code):
     assert fig["a_error_pct"] == pytest.approx(
         exact(worst_code, "a_error_pct", a=a, **CIRCUIT_LIKE), abs=0.01)
     assert (fig["a_error_pct"] < 0) == (worst_code == 7)
+    for stem in ("outer_tap_diff", "tap0"):
+        each = [fig[f"{stem}_{b}_pct"] for b in BITS.values()]
+        assert fig[f"{stem}_pct"] == max(each, key=abs)
 
 
 @pytest.mark.parametrize("values, pick, expected", [
