@@ -268,7 +268,7 @@ array set TRK {
     samp_lo {0.80 0.20}  samp_hi {1.90 0.20}
     rbus_lo {7.85 0.20}  rbus_hi {8.95 0.20}
     vrst {10.05 0.30} rd {10.60 0.30} rs {11.15 0.30}
-    A {12.55 0.70} B {14.15 0.70} C {15.75 0.70}
+    A {12.55 0.40} B {14.15 0.40} C {15.75 0.40}
 }
 set SHIELDS {0.25 1.35 2.45 7.30 8.40 9.50 11.75 13.35 14.95 16.55}
 # the sampling lines' track in each row: s1, s2_8 and s3 half on A, half on
@@ -325,7 +325,7 @@ for {set r -1} {$r <= $NR} {incr r} {
 set XL0 [expr {-$PX - 1.0}]
 set XR0 [expr {($NC+1)*$PX + 1.0}]
 set SHW 0.4 ; set GAP 0.6
-array set SW {s1 1.5 s2_8 1.5 s2_4 1.5 s2_2 1.5 s2_1 1.5 s3 1.5 rd 1.0 rs 1.0 vrst 1.0
+array set SW {s1 1.0 s2_8 1.0 s2_4 1.0 s2_2 1.0 s2_1 1.0 s3 1.0 rd 1.0 rs 1.0 vrst 1.0
               samp_p 1.0 samp_n 1.0 rbus_p 1.0 rbus_n 1.0 vss 0.4}
 set LEFT  {vss rbus_p vss rbus_n vss vrst rs rd vss s3 vss s2_1 vss s2_2 vss s2_4 vss s2_8 vss s1 vss}
 set RIGHT {vss samp_p vss samp_n vss}
@@ -348,16 +348,12 @@ set YT [expr {$NR*$PY}]
 dict for {n x} $SX {
     R metal1 $x $YB [expr {$x+$SW($n)}] $YT
 }
-# the vss plane over the spines, joined to the ring's; vss strips tied up to
-# it once a row, where no line crosses
-R metal3 $XLEFT [expr {-$PY}] [expr {-$PX}] [expr {($NR+1)*$PY}]
-R metal3 [expr {($NC+1)*$PX}] [expr {-$PY}] $XRIGHT [expr {($NR+1)*$PY}]
+# vss strips tied to every row's vss shields (metal2, below), which cross
+# them; no plane over the spines, which would add to the lines' load
 foreach x $VSSX {
     R metal1 $x $YB [expr {$x+$SHW}] $YT
     for {set r 0} {$r < $NR} {incr r} {
-        set yv [expr {$r*$PY + 3.2}]
-        v1 [expr {$x+$SHW/2}] $yv
-        v2 [expr {$x+$SHW/2}] $yv
+        foreach ly {2.45 7.30} { v1 [expr {$x+$SHW/2}] [expr {$r*$PY + $ly}] }
     }
 }
 
