@@ -167,7 +167,7 @@ Review of the changed plan
      - high
      - every sampling line between identical vss shields on three tracks, half of each line's
        stubs on the lower and half on the upper track (or all on the middle one), dummy stubs
-       for the lines with fewer cells; totals 222.8 to 226.0 fF (doc/notes.md section 17)
+       for the lines with fewer cells; totals 166.5 to 169.5 fF (doc/notes.md section 17)
      - line_spread row (coupling bench, each line's capacitance printed) in the bank's
        configuration
    * - R9
@@ -175,7 +175,7 @@ Review of the changed plan
        drawn bank's null
      - high
      - samp below the switch strip and rbus above it, each between vss shields and on spines of
-       their own (worst samp-rbus pair 0.047 fF); p and n swap tracks by row (0.074 % apart);
+       their own (worst samp-rbus pair 0.047 fF); p and n swap tracks by row (0.32 % apart);
        attenuation 70.1, 73.0 and 89.8 dB at 000, 011 and 111 (tt, one code a run). Still open:
        tap 0 0.11 to 0.13 % and outer taps 0.12 to 0.46 % apart, set by the held x nodes'
        coupling to samp across the sampling switch (x_coupling 0.073 %)

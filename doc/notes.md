@@ -490,12 +490,12 @@ rc netlist of `signoff extract signoff/bank.toml cavnul_bank` at commit 4ec7bd9)
 | figure | row | first drawn bank | redrawn bank |
 |---|---|---|---|
 | samp_rbus_ff (worst pair) | at most 1 fF | 12.20 (samp_n-rbus_p) | 0.047 (samp_n-rbus_n) |
-| line_spread_ff | at most 5 fF | 34.57 (s2_1 138.1, s2_8 172.7) | 3.20 (s3 222.8, s2_2 226.0) |
-| pn_balance_pct | at most 1 % | 5.00 (rbus; samp 3.97) | 0.074 (rbus; samp 0.031) |
+| line_spread_ff | at most 5 fF | 34.57 (s2_1 138.1, s2_8 172.7) | 2.96 (s2_1 166.5, s2_8 169.5) |
+| pn_balance_pct | at most 1 % | 5.00 (rbus; samp 3.97) | 0.32 |
 | x_coupling_pct | at most 0.015 % | 0.085 (samp; rbus 0.051) | 0.073 (samp; rbus 0.040), missed |
 
 The redrawn bank (layout/cavnul_bank.tcl), DRC, LVS and extraction clean (`signoff run
-signoff/bank.toml --only drc,lvs,pex`; area 23,960 um2 as signoff measures it):
+signoff/bank.toml --only drc,lvs,pex`; area 23,448 um2 as signoff measures it):
 
 - samp runs below the switch strip and rbus above it, so no stub of one bus passes under the
   other; samp's stubs go down, from the cell's left edge. Each bus line lies between metal2 vss
@@ -510,10 +510,16 @@ signoff/bank.toml --only drc,lvs,pex`; area 23,960 um2 as signoff measures it):
   1.7 fF each) bring s2_4, s2_2 and s2_1 to the others' total. Every sampling line's row lines
   start at the outermost sampling spine.
 - The cell is 17 um tall (15 before), for the second stack of lines.
+- Sampling lines 0.4 um wide on metal2, their spines 1 um on metal1, no plane over the spines
+  (their vss strips are tied to the row shields that cross them). Drawn first at 0.7 um with
+  1.5 um spines under a metal3 plane, each line carried about 224 fF (166 to 173 fF in the first
+  drawn bank), and the drivers bench on the RC-extracted lines read a handover gap of 180.75 ps
+  at ss_cold (bbm_gap_drawn, at most 150 ps; build/signoff/drv_v2); now 166.5 to 169.5 fF.
 
-Figures of the whole circuit on the redrawn bank (tt, extracted bank with C only, `signoff sim
-signoff/cavnul.toml impulse --corner tt --at code=N --samples 0`, one code a run, run folders
-build/signoff/imp0_v1, imp3_v1 and imp7_v1, 8.4 minutes a run); tap 0 and the outer taps are the
+Figures of the whole circuit on the redrawn bank as first drawn (0.7 um sampling lines, commit
+2e997a9; tt, extracted bank with C only, `signoff sim signoff/cavnul.toml impulse --corner tt
+--at code=N --samples 0`, one code a run, run folders build/signoff/imp0_v1, imp3_v1 and
+imp7_v1, 8.4 minutes a run); tap 0 and the outer taps are the
 impulse fit's FIR taps averaged over the five phases (taken from the post script's fit by a
 scratch script, not printed by the bench):
 
@@ -548,3 +554,25 @@ Not tried: a single contact at each end of the sampling switch, which would cut 
 length about threefold but adds diffusion resistance that the C-only extraction does not hold,
 and a matched coupling from each x node to the other half's samp, which cancels the differential
 error but doubles the row's figure. x_coupling (now at most 0.015 %) stands in signoff/pending.
+
+The direct tone (`make tone`'s deck, `signoff sim signoff/cavnul.toml tone --corner tt --at
+code=N --samples 0`, run folders build/signoff/tone0_v2, tone3_v2 and tone7_v2, 19.2 minutes a
+run) on the first 0.7 um version reads 67.1, 67.4 and 69.5 dB at 000, 011 and 111, 3.0, 5.6 and
+20.3 dB below the impulse fit; the tone and the fit differ by more here than the 1.1 dB of section
+7, with the tone lower. Both are at or over 65 dB at the three codes.
+
+On the bank alone, first version: line_lag 1.92 ps at the worst corner (`signoff sim signoff/bank.toml lines
+--corner tt,ss_cold,ff_hot`, build/signoff/lines_v2; 1.05 ps before, the lines now carry about
+224 fF each against 138 to 173 fF), bank_hold_leakage 0.042 % at ff_hot, 125 C (`signoff sim
+signoff/bank.toml hold --corner ff_hot`, build/signoff/hold_v2, 10.5 minutes with one other run
+beside it). Final version (0.4 um lines): line_lag 2.34 ps at ss_cold (build/signoff/lines_v3);
+bbm_gap_drawn still missed at ss_cold, 153.76 ps against 150 ps (gap_p 153.76, gap_n 110.71;
+build/signoff/drv_v3, 15 minutes), and the other corners not rerun; the same bench on the first
+drawn bank was not run here. The impulse bench at code 011 on the final version reads 73.7 dB,
+a -0.153 %, tap 0 +0.123 % and outer taps 0.207 % apart (build/signoff/imp3_v3); codes 000 and
+111 and the tone were not rerun on it.
+
+| failure | cause | fix |
+|---|---|---|
+| the tone bench stopped with "the input charge in periods 12 to 76 is no clean tone" (residual 0.076 at code 011, 0.0028 at 111; build/signoff/tone3_v1, tone7_v1) | the retimed circuit's first period edge comes at 103.3 ns, a period later than the deck assumed, so the null tone (stopped after whole cycles near period 79: 1627 ns at code 011) ended inside the record, which runs to 1643 ns; the 1.25 MHz record also needed one period past the run's end | the null tone stops after whole cycles near period 81 and the run lasts 2725 ns |
+| the samp stub beside the sampling switch added 0.04 fF between x and samp | Magic's fringe from the stub onto the switch's x diffusion, 1 um away | the stub runs down at the cell's left edge |
