@@ -151,10 +151,11 @@ the rest appears only in the whole
 circuit; it is not traced (doc/notes.md, section 10). The one-pulse circuit run read the null at
 code 011 within 2e-5 fs of the impulse bench.
 The planted fault unit2_cell_dropped drops one s2_8 cell from each half of the bank in its SPICE
-and its layout script; LVS still matches, the impulse bench's null at code 011 fell from 0.36962
-to 0.35667 fs (function_typical missed, 0.0140 fs), and the model bench on the patched bank read a
-= 1.2471 at code 011, where the clean bank read 1.3730 with that version of the block deck (units
-read in the order 1, 2, 3).
+and its layout script; LVS still matches, and it is judged on the row model_blocks_a (the block
+runs' error of a at code 011, tt, within 0.1 %), not on a whole-circuit impulse run. On the
+redrawn bank the patched copy read a = 1.2488 there, -9.18 % against 11/8
+(`signoff sim signoff/cavnul.toml model --corner tt --at code=3` on a patched copy, 2026-12-24
+18:35), and the row missed as it should.
 
 ## 5. Tools
 
