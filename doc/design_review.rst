@@ -197,23 +197,26 @@ Line loads, bus capacitance and vrst's couplings were not the cause. One whole-c
      - tests/test_impulse_post.py: a synthetic three-segment record (poles 0.184, 0.167, 0.150
        and 0.13; a = 1, 1.375, 1.875) returns each code's a and outer taps within 0.01 %; the
        shared-pole fit on the same record is kept as a listed miss; one three-code run at tt
-       against three one-code runs and `make tone` (doc/notes.md, section 19)
+       against three one-code runs and `make tone` (design notes, section 19)
    * - R7
      - the CI budget did not close on the cost model: 640-770 CPU-minutes, 78-110 minutes on
        8 cores
      - high
-     - a retiming flop cheaper to simulate, measured on one run; three codes in one impulse run;
-       no `at = {code}` on an impulse row; the model's fault judged on a row of its block runs
-       (model_blocks_a); minutes a bench from measured runs
+     - a pulsed static retiming latch in place of the dynamic flop (measured on one run: 2 % of
+       its time, not the third that its devices promised); three codes in one impulse run (26 %
+       less than three one-code runs at tt); the drivers bench's coarse-and-fine threshold
+       sweeps and shorter record (382 s against 696 s a run); no `at = {code}` on an impulse
+       row; the model's fault judged on a row of its block runs (model_blocks_a); minutes a
+       bench from measured runs
      - the README's CI table, from the clean-clone CI run's own logs (section 6); the levers'
-       measurements in doc/notes.md, sections 13 and 18
+       measurements in the design notes, sections 13, 17 and 19
    * - R8
      - shields beside some lines and not others make line loads unequal; s2 lines kept 20-27 fF
        to each other
      - high
      - every sampling line between identical vss shields on three tracks, half of each line's
        stubs on the lower and half on the upper track (or all on the middle one), dummy stubs
-       for the lines with fewer cells; totals 166.5 to 169.5 fF (doc/notes.md section 18)
+       for the lines with fewer cells; totals 166.5 to 169.5 fF (design notes, section 18)
      - line_spread row (coupling bench, each line's capacitance printed) in the bank's
        configuration
    * - R9

@@ -72,15 +72,15 @@ The two commands are:
 | `make model-sweep PARAMS=FILE` | the model alone at every code from a params file: null, attenuation at the designed null and \|H(f)\| (outside CI, output in build/model/) |
 | `make seqreset` | the sequencer's Icarus reset test, which counts unknown outputs (output in build/seqreset/) |
 | `make flow` | the sequencer through the stock OpenROAD flow on sky130hd, timed at the slow and fast corners with a 5 % derate; prints violations, slacks and the sampling outputs' spread (output in build/flow/) |
-| `make rtwindow` | the retiming flops' setup and hold at the sequencer's pclk pin, at ss_cold, tt and ff_hot, for flow/constraint.sdc (outside CI) |
+| `make rtwindow` | the retiming latches' setup and hold at the sequencer's pclk pin, at ss_cold, tt and ff_hot, for flow/constraint.sdc (outside CI) |
 
 `make` alone netlists the xschem leaves into build/, joins the bank with its leaf, draws the bank,
-the driver and the flop with Magic into build/layout/ and compiles the sequencer for co-simulation. CI runs `.ci/run`, which installs what the project uses and calls
+the driver and the latch with Magic into build/layout/ and compiles the sequencer for co-simulation. CI runs `.ci/run`, which installs what the project uses and calls
 `make test`.
 
 ## 3. Ports
 
-The filter's own ports are listed below; the 30 sampling states, pclk, the flops' set and clear
+The filter's own ports are listed below; the 30 sampling states, pclk, the latches' set and clear
 lines and the 10 read and reset lines come from the sequencer.
 
 | port | direction | description |
@@ -93,7 +93,7 @@ lines and the 10 read and reset lines come from the sequencer.
 | strobe | output | sequencer: the output is valid at its falling edge |
 
 Hold rst_n low for at least 1 us after vdd is up, so that vcm and vrst settle before the banks
-start. In reset the retiming flops are set to the reset state (every s1 and rs on) through their
+start. In reset the retiming latches are set to the reset state (every s1 and rs on) through their
 set and clear lines and pclk stays low; period 0 begins 32.5 ns after release, its state presented
 10 ns before its first pclk edge, so it samples with its own units and outputs are valid from the
 fifth read after release. A code change takes effect at the
@@ -104,7 +104,7 @@ next period edge, and the three outputs after it mix the two codes.
 model/cavnul_model.sv (module `cavnul_model`, Icarus, also Verilator) is a charge model driven by
 the sequencer's raw lines (phase[39:0], pclk, flop_set, flop_clr_n, strobe) with a real input
 vin and output vout, the output sample being vout at strobe's falling edge. It holds the thirty
-retiming flops, so its units see the retimed sampling states. Between events the charge v dt / Ts
+retiming latches (each a pulse-clocked register at pclk's rise), so its units see the retimed sampling states. Between events the charge v dt / Ts
 of a piecewise-constant input divides by capacitance among the units that are on (1, a, 1) and
 samp's parasitic; a read shares a bank's charge onto the bus; rs ties a bank to vrst. For the
 period means x[n] of the input and one code:
@@ -168,7 +168,7 @@ The project needs these tools, which the machine image provides:
 | Icarus Verilog 13 | the sequencer in co-simulation, the model, seqbench and seqreset |
 | Yosys, OpenROAD and OpenROAD-flow-scripts (FLOW_HOME) with sky130_fd_sc_hd | the sequencer's flow (seqflow) |
 | xschem 3.4 | netlists of the leaf cells |
-| Magic 8.3, Netgen 1.5, KLayout 0.30 | the drawn bank, driver and flop, their DRC, LVS and extraction (run by signoff) |
+| Magic 8.3, Netgen 1.5, KLayout 0.30 | the drawn bank, driver and latch, their DRC, LVS and extraction (run by signoff) |
 | sky130A under PDK_ROOT | nfet_01v8, pfet_01v8 and cap_mim_m3_1 models |
 | Python 3 with NumPy and pytest | the measurements in analysis/ and their tests |
 | matplotlib (PyPI), outside CI | the datasheet's curves (analysis/plot_datasheet.py) |
@@ -221,7 +221,7 @@ and were not kept. 45 minutes stays open.
 | folder | contents |
 |---|---|
 | xschem/ | leaf cells: cavnul_gm, cavnul_sc8, cavnul_drv, cavnul_rt, cavnul_sf, cavnul_bias |
-| layout/ | the Magic Tcl scripts of the bank, the driver and the flop, the row procedures that the last two share, and the plot script |
+| layout/ | the Magic Tcl scripts of the bank, the driver and the latch, the row procedures that the last two share, and the plot script |
 | spice/ | cavnul_bank, cavnul_top and the co-simulated sequencer cavnul_seq_cosim |
 | rtl/ | cavnul_seq and its co-simulation wrapper |
 | model/ | the real-number model cavnul_model |

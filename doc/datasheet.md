@@ -56,7 +56,7 @@ The blocks are listed below.
 
 ## 3. Pins
 
-The pins of the IP are given in the table below. The sampling states, pclk, the flops' set and
+The pins of the IP are given in the table below. The sampling states, pclk, the latches' set and
 clear lines and the ten rd and rs lines run between cavnul_seq and the analog blocks inside the IP.
 
 | pin | direction | description |
@@ -98,12 +98,12 @@ One period holds four ticks of the 200 MHz clock. For bank b in period p, with r
 | 4 | rs (reset) | 1-2 |
 
 The sequencer presents each sampling state on tick 2 of the period before, and pclk, high in
-ticks 0 and 1, clocks it into the flops at the period edge. The code is registered with that
+ticks 0 and 1, clocks it into the latches at the period edge. The code is registered with that
 state, so a unit samples with one code, and the three outputs after a code change mix the codes.
 The output is sampled at strobe's falling edge, 5 ns before rd falls and 10 ns after it rises.
 
 Reset and start-up are as follows. Hold rst_n low for at least 1 us after vdd is up, so that vcm
-and vrst settle. In reset the flops are set to the reset state (every s1 and rs on) through their
+and vrst settle. In reset the latches are set to the reset state (every s1 and rs on) through their
 set and clear lines and pclk stays low. Period 0 begins 32.5 ns after rst_n rises, its state
 presented 10 ns before its first pclk edge, so it samples with its own units. Outputs are valid
 from the fifth read after release.
