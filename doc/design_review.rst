@@ -208,8 +208,9 @@ Line loads, bus capacitance and vrst's couplings were not the cause. One whole-c
        sweeps and shorter record (382 s against 696 s a run); no `at = {code}` on an impulse
        row; the model's fault judged on a row of its block runs (model_blocks_a); minutes a
        bench from measured runs
-     - the README's CI table, from the clean-clone CI run's own logs (section 6); the levers'
-       measurements in the design notes, sections 13, 17 and 19
+     - the README's CI table, from the clean-clone CI run's own logs (section 6: the CI run of
+       commit 1616e9c took 66.2 minutes, still over the 60 allowed); the levers' measurements in
+       the design notes, sections 13, 17 and 19
    * - R8
      - shields beside some lines and not others make line loads unequal; s2 lines kept 20-27 fF
        to each other
@@ -225,8 +226,11 @@ Line loads, bus capacitance and vrst's couplings were not the cause. One whole-c
      - high
      - samp below the switch strip and rbus above it, each between vss shields and on spines of
        their own (worst samp-rbus pair 0.047 fF); p and n swap tracks by row (0.32 % apart);
-       attenuation 70.1, 73.0 and 89.8 dB at 000, 011 and 111 (tt, one code a run). Still open:
-       tap 0 0.11 to 0.13 % and outer taps 0.12 to 0.46 % apart, set by the held x nodes'
-       coupling to samp across the sampling switch (x_coupling 0.073 %)
-     - samp_rbus_coupling, pn_balance and x_coupling (pending) rows in the bank's configuration;
-       the impulse bench at each code
+       attenuation 69.20, 69.74 and 75.14 dB at 000, 011 and 111 (tt, three-code impulse run of
+       the clean-clone CI run of commit 1616e9c, 2026-12-24 22:20). Still open after three
+       recorded attempts: a -0.304, -0.240 and -0.107 %, outer taps 0.113, 0.158 and 0.412 %
+       apart and tap 0 0.111, 0.092 and 0.068 % of the main tap, set by the held x nodes'
+       coupling to samp across the sampling switch (x_coupling 0.0727 %)
+     - samp_rbus_coupling, pn_balance and x_coupling (pending, out of reach) rows in the bank's
+       configuration; bank_a_budget, bank_outer_taps and bank_tap0 (pending, out of reach, with
+       three attempts each in doc/attempts) on the impulse bench's per-code figures

@@ -37,21 +37,43 @@ extraction, and the whole circuit keeps their schematics.
 doc/datasheet.md holds the table of every row of the specification with its limit, worst value,
 corner, source (model, schematic or extracted layout) and the run that made it, the typical
 curves, the model's parameters and the open rows. In short, from the clean-clone CI run of
-2026-12-24 started at 07:21 (commit c7ced15, section 6), on the circuit with the drawn bank put
-back from its extraction: the null lies within 0.005 fs of design at every corner (0.33325 to
-0.33340 fs at code 000, 0.43855 to 0.43946 fs at code 111), the attenuation at the designed null
-is 52.93 to 54.11 dB at the three corners and at least 51.35 dB over the mismatch samples, supply
-rejection at 1 MHz is at least 51.1 dB, SFDR at least 56.7 dB, power is 1.51 mW at tt, the readout
-settles in at most 7.21 ns, the handover gap lies within 38.7 to 102.5 ps (118.0 ps at most on the
-drawn driver and flop with the RC-extracted lines), and the real-number model's null agrees with
-the whole circuit's within 0.0021 fs at every code. Both configurations ended SIGNOFF PASS in
-that run, every binding row met and all four faults caught. signoff/pending holds only the 55 dB
-stretch row at code 111, which is missed (52.93 dB), and the run takes 114 minutes against the 45
-allowed (section 6).
+commit 1616e9c started on 2026-12-24 at 22:20 (run A of the datasheet, section 6 below), on the
+whole circuit with the redrawn bank put back from its extraction (capacitance only) and every
+other block from its schematic:
 
-The figure below shows the mean of the five phase responses of the first whole circuit at tt
-(schematic, first impulse method), with the designed nulls dotted; doc/datasheet.md has the
-drawn bank's curves at every code.
+| figure | value, run A | limit |
+|---|---|---|
+| null at code 000, three corners | 0.33300 to 0.33311 fs | 0.3233 to 0.3433 fs |
+| null at code 111, three corners | 0.44279 to 0.44301 fs | 0.4334 to 0.4534 fs |
+| null error at code 011, three corners | 0.00026 to 0.00043 fs | at most 0.01 fs |
+| attenuation at the designed null, tt, codes 000, 011, 111 | 69.20, 69.74, 75.14 dB | at least 40 dB |
+| the same, worst of three codes, three corners | 68.39 (ff_hot) to 70.51 dB | at least 40 dB |
+| the same, 8 mismatch samples at tt | 54.81 to 71.69 dB | at least 34 dB |
+| worst single bank phase, three corners | 67.50 dB | at least 40 dB (project) |
+| a at tt, codes 000, 011, 111 | -0.304, -0.240, -0.107 % | budget 0.1 %, missed |
+| supply rejection at 1 MHz, corners / mismatch | 88.97 to 91.65 dB / 55.76 dB at least | at least 40 dB |
+| supply rejection at 10 MHz, corners | 79.91 to 84.33 dB | at least 30 dB (stretch) |
+| SFDR, fs/16, 100 mVpp | 57.31 dB at least (ss_cold) | at least 44 dB |
+| power at tt | 1.531 mW | at most 9 mW |
+| readout settling to 0.01 % | 7.21 ns at most | at most 10 ns |
+| handover gap, schematic driver and latch | 42.5 to 129.7 ps | 0 to 150 ps |
+| handover gap, drawn driver and latch, RC-extracted lines | 51.7 to 155.6 ps, missed at ss_cold | 0 to 150 ps |
+| model against transistors, null, all eight codes at tt | 0.00003 to 0.00085 fs | at most 0.005 fs |
+
+In run A the whole circuit's configuration ended SIGNOFF OPEN: every row met but the three rows
+of the drawn bank's budget for the null (a, the outer taps and tap 0), which stand in
+signoff/pending with three recorded attempts (doc/attempts) and their figures; its three faults
+were caught. The drawn bank's configuration ended SIGNOFF FAIL: besides its listed rows
+x_coupling (0.0727 % against 0.015 %, three recorded attempts) and bbm_gap_drawn (cavnul_pg not
+drawn), the item bbm_gap_drawn/schematic, the same gap of 155.63 ps on the pulse generator's
+schematic, had no row of its own in signoff/pending. It has one now; its figure and fault (bank_map_slip,
+caught by LVS) are as in run A. signoff/pending also holds two checks of the impulse bench against
+other measurements (three one-code runs and `make tone`, doc/notes.md sections 19 and 20). Run A
+took 66.2 minutes (section 6).
+
+The figure below shows the mean of the five phase responses at tt for the three codes of one
+three-code impulse run (run A, extracted bank), with the designed nulls dotted; doc/datasheet.md
+has every code's curve.
 
 ![Impulse response at tt](doc/response_tt.png)
 
@@ -131,31 +153,30 @@ because the read lines put 2 to 4 mV of offset on the bus. The params file holds
 code and the design value at the other codes. The model then runs in Icarus on the impulse bench's
 five pulses (benches/model_pulses.sv), and benches/model_circuit.sp applies one pulse to the whole
 circuit. Both nulls are found as in the impulse bench (analysis/model_measures.py). At tt the
-block runs read the following, with the null of the whole circuit (CI run of 07:21, section 6).
+block runs read the following, with the null of the whole circuit (run A, the clean-clone CI run of
+commit 1616e9c started 2026-12-24 22:20, section 6; extracted bank).
 
 | code | a (blocks) | unit 3 / unit 1 | pole_pre | pole_post | gain | model null (fs) | circuit null (fs) | difference (fs) |
 |---|---|---|---|---|---|---|---|---|
-| 000 | 1.0001 | 0.9995 | 0.312 | 0.251 | 1.496 | 0.33335 | 0.33348 | 0.00013 |
-| 001 | 1.1235 | 0.9985 | 0.303 | 0.250 | 1.496 | 0.34494 | 0.34480 | 0.00014 |
-| 010 | 1.2488 | 0.9984 | 0.295 | 0.250 | 1.496 | 0.35733 | 0.35697 | 0.00036 |
-| 011 | 1.3718 | 0.9983 | 0.287 | 0.250 | 1.497 | 0.37029 | 0.36961 | 0.00068 |
-| 100 | 1.4965 | 0.9983 | 0.279 | 0.250 | 1.497 | 0.38455 | 0.38365 | 0.00090 |
-| 101 | 1.6181 | 0.9968 | 0.272 | 0.250 | 1.497 | 0.40001 | 0.39889 | 0.00112 |
-| 110 | 1.7421 | 0.9966 | 0.266 | 0.250 | 1.497 | 0.41828 | 0.41681 | 0.00147 |
-| 111 | 1.8641 | 0.9963 | 0.259 | 0.250 | 1.498 | 0.44100 | 0.43887 | 0.00212 |
+| 000 | 0.99997 | 0.9996 | 0.343 | 0.270 | 1.484 | 0.33333 | 0.33311 | 0.00022 |
+| 001 | 1.12471 | 0.9996 | 0.334 | 0.270 | 1.485 | 0.34505 | 0.34488 | 0.00017 |
+| 010 | 1.24964 | 0.9996 | 0.325 | 0.270 | 1.485 | 0.35741 | 0.35724 | 0.00017 |
+| 011 | 1.37435 | 0.9995 | 0.317 | 0.270 | 1.485 | 0.37057 | 0.37040 | 0.00018 |
+| 100 | 1.49927 | 0.9995 | 0.309 | 0.270 | 1.485 | 0.38489 | 0.38486 | 0.00003 |
+| 101 | 1.62395 | 0.9995 | 0.302 | 0.270 | 1.486 | 0.40080 | 0.40091 | 0.00010 |
+| 110 | 1.74889 | 0.9996 | 0.295 | 0.270 | 1.486 | 0.41939 | 0.41970 | 0.00031 |
+| 111 | 1.87354 | 0.9996 | 0.288 | 0.270 | 1.486 | 0.44310 | 0.44395 | 0.00085 |
 
-The whole circuit's null lies below the model's at every code but 000: the a that its null
-implies is up to 0.6 % below the block runs' charge ratio (0.45 % at code 011, 0.56 % at code
-111). Of the drawn bank's error in a at code 111 (-1.14 % at tt) the block runs hold -0.58 %, and
-the rest appears only in the whole
-circuit; it is not traced (doc/notes.md, section 10). The one-pulse circuit run read the null at
-code 011 within 2e-5 fs of the impulse bench.
+The block runs' a lies within 0.08 % of 1 + k/8 at every code (model_blocks_a reads -0.048 % at
+code 011), and the model's null within 0.00085 fs of the whole circuit's. The whole circuit's
+one-pulse run, from its null, reads a 0.24 % low at code 000, 0.17 % low at 011 and 0.12 % high
+at 111: the held x nodes' coupling to samp (doc/notes.md section 18), which the block runs do not
+hold, moves the whole circuit's a by a few tenths of a percent. The one-pulse run's null at code
+011 (0.37040 fs) lies 0.00011 fs above the three-code impulse run's (0.37029 fs).
 The planted fault unit2_cell_dropped drops one s2_8 cell from each half of the bank in its SPICE
 and its layout script; LVS still matches, and it is judged on the row model_blocks_a (the block
-runs' error of a at code 011, tt, within 0.1 %), not on a whole-circuit impulse run. On the
-redrawn bank the patched copy read a = 1.2488 there, -9.18 % against 11/8
-(`signoff sim signoff/cavnul.toml model --corner tt --at code=3` on a patched copy, 2026-12-24
-18:35), and the row missed as it should.
+runs' error of a at code 011, tt, within 0.1 %), not on a whole-circuit impulse run. In run A the
+patched copy read a 9.158 % low there, and the row missed as it should.
 
 ## 5. Tools
 
@@ -175,46 +196,50 @@ The project needs these tools, which the machine image provides:
 
 ## 6. CI time
 
-The times below come from the clean-clone CI run of commit c7ced15 started on 2026-12-24 at 07:21
-(`.ci/run` with an empty HOME, 8 cores: the whole circuit's configuration with 8 workers and the
-drawn bank's with 2 beside it, and the measurement tests beside both), read from each run's files
-in its run folder. It took 114 minutes (6858 s) and ended SIGNOFF PASS for both configurations:
-the bank configuration after 69 minutes, the whole circuit's runs after 105 minutes and its three
-faults 9 minutes after them. The CI run of b2c7221 started at 01:20 on the same day (the former
-trapezoid clock, a 64-output sine record, no huge pages) took 135 minutes and is given for
-comparison.
+The times below come from run A, the clean-clone CI run of commit 1616e9c started on 2026-12-24
+at 22:20 (`.ci/run` with an empty HOME, 8 cores: the whole circuit's configuration with 8 workers,
+the drawn bank's with 2 beside it and the measurement tests beside both), read from the files of
+each run folder (first to last file written). It took 66.2 minutes (3972 s): the bank
+configuration's runs ended after 63.5 minutes, the whole circuit's after 62.2 and its three faults
+after 66.2. The plan's figures (CAVNUL architecture, section "Verification cost and CI budget")
+are those of the drawn-bank circuit's CI before the three-code impulse bench, the pulsed latch and
+the one-record supply bench: 84 to 98 minutes, about 685 CPU-minutes.
 
-| bench | runs | minutes a run, 07:21 run | run-minutes | 01:20 run: minutes a run (run-minutes) |
+| bench | runs | minutes a run | run-minutes | plan, before |
 |---|---|---|---|---|
-| impulse | 9 corner + 24 mismatch | 13.1 to 19.3 | 524 | 15.7 to 20.9 (581) |
-| supply (both tones at once, 1705 ns) | 3 corner + 8 mismatch | 17.5 to 19.6 | 204 | 21.4 to 24.3 (252) |
-| sine (32 outputs, 1025 ns) | 3 | 9.8 to 11.3 | 32 | 20.5 to 22.8 (64) |
-| model (block runs, Icarus, one-pulse whole circuit) | 8 codes | 4.6 to 5.5 | 40 | 6 to 7 (about 54) |
-| startup | 3 | 4.6 to 4.7 | 14 | 5.7 to 6.2 (18) |
-| drivers, hold, cmfb, noise, sfcheck, seqcheck | 16 | under 2.9 | 11 | under 3.4 (13) |
-| seqbench, seqreset, seqflow | 3 | seqflow 3.5, the others under 0.2 | 4 | seqflow stopped at once |
-| faults: driver stage, logic slip, unit-2 cell (one impulse run) | 3 | 9.2 in all | 9 | 11 in all |
-| bank configuration: drivers on the RC lines, hold, lines, coupling; DRC, LVS, extraction, fault | 12 | drivers 19.5 to 21.8, hold 14.6 to 16.2, lines 3.9 to 4.3 | 120 | drivers 19.3 to 20.1, hold 11.9 to 15.3 (116) |
-| measurement tests (pytest, beside the sign-off) | 1 | 6.4 | 6 | 5.9 |
+| impulse, three codes in one 2645 ns record | 3 corner + 8 mismatch | 20.3 to 27.3 | 272.5 | 33 runs, 380 |
+| supply, one record | 3 corner + 8 mismatch | 12.7 to 14.5 | 147.6 | 11 runs, 197 |
+| sine, 32 outputs | 3 | 8.3 to 9.0 | 25.6 | |
+| model: block runs, Icarus, one-pulse whole circuit | 8 codes | 3.7 to 4.3 | 31.9 | |
+| startup | 3 | 3.0 to 3.1 | 9.2 | |
+| drivers, hold, cmfb, noise, sfcheck, seqcheck | 16 | drivers 0.7 to 1.7, hold 0.6 to 0.7, the others under 0.1 | 5.0 | |
+| seqbench, seqreset, seqflow | 3 | seqflow 1.8, the others under 0.1 | 1.8 | |
+| faults: driver stage, logic slip, unit-2 cell | 3 | 2.2, under 0.1, 3.5 | 5.7 | |
+| bank configuration: hold | 3 | 18.0 to 22.4 | 62.4 | |
+| bank configuration: drivers on the drawn driver, latch and RC lines | 3 | 13.5 to 14.9 | 42.2 | |
+| bank configuration: lines; coupling; DRC, LVS, extraction and the fault | 3; 3; 4 | 3.7 to 4.3; under 0.1; under 0.3 | 12.6 | |
+| measurement tests (pytest, beside the sign-off) | 1 | 12.1 | 12.1 | |
+| total | 75 | | 628.6 | 685 |
 
-The run is two and a half times the 45 minutes allowed (30 aimed at). What costs is the whole
-circuit itself: 1909 BSIM4 transistors with their body resistors (10342 equations), each with its
-own copy of the kit's model card (the kit's subcircuits hold their models), about 3.7 Newton
-iterations a time point and about 175 accepted time points a 20 ns period (300 ns impulse record
-at tt), most of them within 1 ns of a clock tick. One impulse run at tt took 12.3 minutes with six
-other runs beside it (`signoff sim`, this commit's benches); eight side by side take 1.48 times as
-long each as one alone (a 150 ns record, doc/notes.md section 13), so this machine gives about 5.4
-runs' worth of throughput on its 8 cores, which share one 8 MB cache. The rows fix 62 whole-circuit runs (codes, corners, 8 mismatch samples
-for two rows, eight model codes), about 67 us of circuit time, and the impulse fit has 38
-unknowns against its 45 outputs. The savings kept (doc/notes.md, section 13) are reltol 3e-4, a
-1 ns step limit, a sawtooth clock read near the top of its rise, the simulators' heaps on huge
-pages and the sine bench's two-cycle record; together with the earlier ones they hold a within
-about 0.03 % of the reltol 1e-5 reference. Looser settings (reltol 1e-3, xtrtol 14, device
-bypass) moved a by 0.05 to 0.13 % and were not kept. The candidates not yet tried are a joint
-fit of the supply bench's pulse and tones (about 18 % of its record), a denser pulse train with
-a fit of fewer unknowns in the impulse bench and an earlier release from reset in every
-whole-circuit bench; coarser steps in the bank's hold and drivers benches moved their figures
-and were not kept. 45 minutes stays open.
+Run-minutes are each run's wall minutes. Most of the run had 10 or 11 processes on the 8 cores,
+so the CPU-minutes are fewer: at most 530 (8 cores for 66.2 minutes). That is more than twice 240
+CPU-minutes, so CI needs the 8-core machine: on 2 cores the run could not finish within CI's 120
+minutes. The run is over the 60 minutes allowed (30 aimed at) by 6.2 minutes. What costs most is
+the impulse bench (43 % of the run-minutes: eleven whole-circuit runs of 2645 ns), then the supply
+bench (23 %) and the bank configuration (19 %), whose 117 run-minutes on its two workers alone
+take 63.5 minutes and so set the end of the run as much as the whole circuit's benches do.
+A whole-circuit run spends 75 to 100 s building its netlist (each kit MOSFET is a subcircuit with
+its own model cards) and then about 0.3 s (alone) to 0.56 s (beside seven others) a simulated ns.
+
+The savings kept, each measured on one run first: the three-code impulse run (26 % less than three
+one-code runs at tt, doc/notes.md section 19), the pulsed static latch in place of the dynamic flop
+(2 % of a run's time), the drivers bench's coarse-and-fine threshold sweeps and shorter record
+(382 s against 696 s a run, section 17), reltol 3e-4, a 1 ns step limit, the sawtooth clock, the
+simulators' heaps on huge pages and the sine bench's two-cycle record (section 13), and the model's
+fault judged on its block runs' row. A looser reltol (1e-3) saves 23 % and moved a by 0.05 to
+0.13 %, so it is not used for the null rows. Levers not yet taken: the bank configuration's hold
+bench, which takes 18 to 22 minutes a run on the RC-extracted bank, and a third worker for the bank
+configuration.
 
 ## 7. Files
 

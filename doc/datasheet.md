@@ -112,90 +112,88 @@ from the fifth read after release.
 
 Every row of the specification is listed below with its limit, the worst value found, where it
 was found and its source. Whole-circuit values are simulations of the transistor circuit in
-ngspice with the drawn bank put back from its extraction (capacitance only), every other block
+ngspice with the redrawn bank put back from its extraction (capacitance only), every other block
 as schematic transistors with junction areas and estimated wire loads, and the sequencer
-co-simulated. Two runs give the values:
-
-- run A: the CI run of 2026-12-24 started at 07:21 (`.ci/run` on a clean clone, 8 cores, commit
-  c7ced15: the followers at 90 uA a side, the drivers' 28 / 16 um output stage, the sawtooth
-  clock of doc/notes.md section 13 and the sine bench's 32-output record), in which both
-  configurations ended SIGNOFF PASS;
-- run C: single runs, named in the row.
+co-simulated. The bank configuration's values are simulations of the bank extracted with its wire
+resistance, and of the drawn driver and latch extracted with capacitance. One run gives the
+values, run A: the clean-clone CI run of commit 1616e9c started on 2026-12-24 at 22:20 (`.ci/run`
+with an empty HOME, 8 cores), in which the whole circuit's configuration ended SIGNOFF OPEN on the
+three rows of the bank's budget (section 10) and the bank's configuration SIGNOFF FAIL on
+bbm_gap_drawn/schematic, a missed item that had no row in signoff/pending then (it has one now).
+The crossings of the specification's ranges and the direct tone are in the design notes, section
+20.
 
 | row | limit | worst value | where | source, run |
 |---|---|---|---|---|
-| null_000: null frequency, code 000 | 0.3233 to 0.3433 fs | 0.33340 fs (0.33325 to 0.33340) | ff_hot | extracted bank, A |
-| null_111: null frequency, code 111 | 0.4334 to 0.4534 fs | 0.43855 fs (0.43855 to 0.43946) | ff_hot | extracted bank, A |
-| atten: attenuation at the designed null, codes 000, 011, 111 | >= 40 dB | 52.93 dB (52.93 to 54.11) | tt, code 111 | extracted bank, A |
-| atten_mismatch: the same, 8 fixed-seed samples at tt | >= 34 dB | 51.35 dB (51.35 to 54.66) | tt, code 111, sample 5 | extracted bank, A |
-| psrr: 20 mV, 1 MHz supply tone, input-referred | >= 40 dB | 56.38 dB (56.38 to 59.28) | ff_hot | extracted bank, A |
-| psrr_mismatch: the same, 8 samples | >= 40 dB | 51.15 dB (51.15 to 60.35) | tt, sample 5 | extracted bank, A |
-| sfdr: fs/16 tone, 100 mVpp, code 000 | >= 44 dB | 56.70 dB (56.70 to 65.07) | ss_cold | extracted bank, A |
-| power: analog blocks and drivers, bench current included | <= 9 mW | 1.515 mW | tt, code 111 | extracted bank, A |
-| model_agreement: model against transistors, all codes | <= 0.005 fs | 0.0021 fs (0.00013 to 0.0021) | tt, code 111 | model and extracted bank, A |
-| hold_leakage: tap shift over 45 ns at 125 C | <= 0.2 % | 0.029 % (0.018 to 0.029) | ff_hot | extracted bank, A |
-| bank_hold_leakage: the same, the bank alone | <= 0.2 % | 0.029 % (0.020 to 0.029) | ff_hot | RC-extracted bank, A |
-| function_typical: null error at code 011 | <= 0.01 fs | 0.00100 fs | tt | extracted bank, A |
-| function: null error at code 011, every corner | <= 0.01 fs | 0.00102 fs (0.00087 to 0.00102) | ff_hot | extracted bank, A |
+| null_000: null frequency, code 000 | 0.3233 to 0.3433 fs | 0.33300 fs (0.33300 to 0.33311) | ff_hot | extracted bank, A |
+| null_111: null frequency, code 111 | 0.4334 to 0.4534 fs | 0.44279 fs (0.44279 to 0.44301) | ff_hot | extracted bank, A |
+| atten: attenuation at the designed null, worst of codes 000, 011, 111 | >= 40 dB | 68.39 dB (68.39 to 70.51) | ff_hot, code 000 | extracted bank, A |
+| atten_mismatch: the same, 8 fixed-seed samples at tt | >= 34 dB | 54.81 dB (54.81 to 71.69) | tt, sample 8, code 111 | extracted bank, A |
+| psrr: 20 mV, 1 MHz supply tone, input-referred | >= 40 dB | 88.97 dB (88.97 to 91.65) | ff_hot | extracted bank, A |
+| psrr_mismatch: the same, 8 samples | >= 40 dB | 55.76 dB (55.76 to 83.82) | tt, sample 5 | extracted bank, A |
+| sfdr: fs/16 tone, 100 mVpp, code 000 | >= 44 dB | 57.31 dB (57.31 to 65.83) | ss_cold | extracted bank, A |
+| power: analog blocks and drivers, bench current included | <= 9 mW | 1.531 mW | tt, code-111 segment | extracted bank, A |
+| model_agreement: model against transistors, all codes | <= 0.005 fs | 0.00085 fs (0.00003 to 0.00085) | tt, code 111 | model and extracted bank, A |
+| hold_leakage: tap shift over 45 ns at 125 C | <= 0.2 % | 0.048 % (0.030 to 0.048) | ff_hot | extracted bank, A |
+| function_typical: null error at code 011 | <= 0.01 fs | 0.00036 fs | tt | extracted bank, A |
+| function: null error at code 011, every corner | <= 0.01 fs | 0.00043 fs (0.00026 to 0.00043) | ff_hot | extracted bank, A |
 | cmfb_stability: CM loop phase margin, lightest load | >= 60 deg | 83.8 deg (83.8 to 84.1) | ss_cold | schematic, A |
-| startup: sampling CM 100 ns after release | 0.45 to 0.65 V | 0.627 V (0.480 to 0.627) | ff_hot | extracted bank, A |
-| bbm_gap: break-before-make gap, both halves | 0 to 150 ps | 38.8 ps (38.8 to 102.5) | ff_hot | extracted bank, A |
-| seq_bench: self-checking bench of the sequencer with the model | 0 failures | 0 (4131 ticks, 938 outputs) | | model, A |
+| startup: sampling CM 100 ns after release | 0.45 to 0.65 V | 0.625 V (0.478 to 0.625) | ff_hot | extracted bank, A |
+| bbm_gap: break-before-make gap, both halves | 0 to 150 ps | 129.7 ps (42.5 to 129.7) | ss_cold | schematic driver and latch, extracted bank, A |
+| seq_bench: self-checking bench of the sequencer with the model | 0 failures | 0 (4131 cycles, 938 cases) | | model, A |
 | seq_reset: unknown outputs in the Icarus reset test | 0 | 0 (10688 cycles, 165 cases) | | RTL, A |
 | seq_route: routing, DRC and antenna violations | 0 | 0 | | sky130_fd_sc_hd flow, A |
 | seq_setup: worst setup slack, slow and fast, 5 % derate | >= 0 ns | 0.467 ns | slow | sky130_fd_sc_hd flow, A |
 | seq_hold: worst hold slack, slow and fast, 5 % derate | >= 0 ns | 0.064 ns | fast | sky130_fd_sc_hd flow, A |
-| atten_111_typical (stretch) | >= 55 dB | 52.93 dB, missed | tt | extracted bank, A |
-| psrr_10mhz (stretch) | >= 30 dB | 34.9 dB (34.9 to 61.4) | ff_hot | extracted bank, A |
-| a_error (reported) | none | -1.19 to +0.07 % | code 111 to code 000 | extracted bank, A (corners; the mismatch samples read -1.37 to +0.15 %) |
+| atten_111_typical (stretch) | >= 55 dB | 75.14 dB | tt | extracted bank, A |
+| psrr_10mhz (stretch) | >= 30 dB | 79.91 dB (79.91 to 84.33) | ff_hot | extracted bank, A |
+| a_error (reported), worst of three codes | none | -0.366 to -0.242 % | ff_hot to ss_cold | extracted bank, A |
 | gm_noise (reported), a .noise estimate | none | 30.2 to 42.9 nV/rtHz | ss_cold to ff_hot | schematic, A |
-| bank_area (reported) | none | 19 280 um2 | | drawn bank, A |
+| bank_area (reported) | none | 23 448 um2 | | drawn bank, A |
 
-The project's own rows are listed next, from the same runs.
+The project's own rows and the drawn bank's rows are listed next, from the same run.
 
 | row | limit | worst value | where | source, run |
 |---|---|---|---|---|
-| atten_worst_phase: worst single bank phase | >= 40 dB | 52.84 dB (52.84 to 53.94) | tt, code 111 | extracted bank, A (nominal corners; the mismatch samples are reported in the note below) |
-| read_settle: readout settled to 0.01 % in 10 ns | <= 10 ns | 7.21 ns (5.82 to 7.21); 8.23 ns at ff, 1.98 V, 125 C, high R and C | ff_hot | schematic follower, A; the crossing in C (doc/notes.md section 16) |
+| atten_worst_phase: worst single bank phase, worst of three codes | >= 40 dB | 67.50 dB (67.50 to 69.57) | ff_hot | extracted bank, A |
+| read_settle: readout settled to 0.01 % in 10 ns | <= 10 ns | 7.21 ns (5.82 to 7.21) | ff_hot | schematic follower, A; the crossings in doc/notes.md section 20 |
 | strobe_lead: strobe falls before rd falls | 4.9 to 5.1 ns | 5.0 ns | tt | co-simulation, A |
-| bbm_gap_skewed: gap with the flops' D inputs moved by +-1 ns | 0 to 150 ps | 38.7 ps (38.7 to 102.5) | ff_hot | extracted bank, A |
+| bbm_gap_skewed: gap with the latches' D inputs moved by +-1 ns | 0 to 150 ps | 129.7 ps (42.5 to 129.7) | ss_cold | extracted bank, A |
 | reset_powerup, reset_from_running, period0_units | 0 lines | 0 | every corner | extracted bank, A |
-| x_coupling: held x node into samp, rbus and the gate lines | <= 0.1 % | 0.085 % | | extracted bank, A |
-| line_lag: far end after near end of a sampling line | <= 5 ps | 1.06 ps (1.03 to 1.06) | ff_hot | RC-extracted bank, A |
-| bbm_gap_drawn: the gap on the drawn driver, flop and RC lines, both halves | 0 to 150 ps | 118.0 ps (47.5 to 118.0) | ss_cold | drawn cells and RC-extracted bank, A |
+| bank_a_budget: a at tt, worst of three codes | within 0.1 % | -0.304 % (-0.304, -0.240, -0.107 at 000, 011, 111), missed | tt, code 000 | extracted bank, A |
+| bank_outer_taps: unit 1 against unit 3, worst of three codes | within 0.1 % | 0.412 % (0.113, 0.158, 0.412), missed | tt, code 111 | extracted bank, A |
+| bank_tap0: tap 0 against the main tap, worst of three codes | within 0.01 % | 0.111 % (0.111, 0.092, 0.068), missed | tt, code 000 | extracted bank, A |
+| model_blocks_a: the model bench's a at code 011 | within 0.1 % | -0.048 % | tt | extracted bank (block runs), A |
 | seq_spread (reported): spread of the routed sampling outputs | none | 453 ps | slow | sky130_fd_sc_hd flow, A |
+| bank_hold_leakage: tap shift over 45 ns at 125 C, the bank alone | <= 0.2 % | 0.044 % (0.030 to 0.044) | ff_hot | RC-extracted bank, A |
+| x_coupling: held x node into samp, rbus and the gate lines | <= 0.015 % | 0.0727 %, missed | | extracted bank, A |
+| samp_rbus_coupling: worst samp-rbus pair | <= 1 fF | 0.047 fF | | extracted bank, A |
+| line_spread: spread of the six sampling lines' capacitance | <= 5 fF | 2.96 fF | | extracted bank, A |
+| pn_balance: p against n, samp and rbus | <= 1 % | 0.32 % | | extracted bank, A |
+| line_lag: far end after near end of a sampling line | <= 5 ps | 2.39 ps (2.34 to 2.39) | ff_hot | RC-extracted bank, A |
+| bbm_gap_drawn: the gap on the drawn driver and latch and the RC lines, both halves | 0 to 150 ps | 155.63 ps (51.72 to 155.63), missed | ss_cold, p side | drawn cells (pulse generator from its schematic) and RC-extracted bank, A |
 
-The retiming latch (design notes, section 17) replaced the dynamic flop after run A. Rows rerun
-on it (single runs, `signoff sim`, run C): bbm_gap and bbm_gap_skewed 28.7 to 88.1 ps (schematic
-cells, extracted bank; worst ff_hot), bbm_gap_drawn 41.7 to 119.7 ps (drawn cells, RC-extracted
-banks; worst ss_cold), reset_powerup, reset_from_running and period0_units 0 lines and startup
-0.480 to 0.627 V at tt, ss_cold and ff_hot. The other rows of run A were not rerun on it.
-
-The worst image of the five-phase filter is -61.9 dBc (mismatch sample 3, code 011, run A),
-against -74.8 to -83.7 dBc at the nominal corners. The worst single bank phase in the mismatch
-samples reads 48.3 dB (code 111, sample 4, run A).
-
-On the drawn bank the error in a grows with the code (-0.05, -0.66 and -1.14 % at tt for codes
-000, 011 and 111, run A), and with it the null at code 111 sits 0.005 fs low; the null depth is
-about 53 dB at every corner. Runs with reltol 1e-5 (signoff/reference/cavnul_reference.toml, run
-C) read -0.671 % at code 011 and -1.142 % at code 111, so the error is the circuit's, not the
-simulator's. The model bench's block runs hold 0.45 % of it at code
-111; the rest appears only in the whole circuit and is not traced.
+Per code at tt (run A), the three-code impulse run reads attenuation at the designed null of
+69.20, 69.74 and 75.14 dB at codes 000, 011 and 111, worst phases 67.76, 68.95 and 73.25 dB and
+images of -72.8, -77.6 and -76.3 dBc. Over the eight mismatch samples the worst single bank phase
+reads 51.78 dB (sample 8) and the worst image -55.1 dBc (sample 6, code 011); a lies within -0.722
+to +0.149 % there. The mismatch samples' supply rejection at 10 MHz is 47.18 to 63.17 dB.
 
 ## 7. Typical curves
 
 The curves below are drawn by analysis/plot_datasheet.py from the run folders of run A: the model
-bench's runs at tt (extracted bank) and the impulse and supply runs. The whole-circuit curves come from the model
-bench's one-pulse run at tt.
+bench's runs at tt (extracted bank) and the impulse and supply runs. The whole-circuit curves come
+from the model bench's one-pulse run at tt.
 
 |H(f)| at every code, transistors (solid) and model (dashed), tt:
 
 ![Response at every code](response_codes.png)
 
 Null frequency and attenuation at the designed null against code, model against transistors, tt.
-The model takes a from the block runs, which do not hold the whole circuit's extra error in a, so
-its null lies up to 0.0021 fs higher and its attenuation at the designed null is 60 to 96 dB
-against the transistors' 52.7 to 53.9 dB (run A):
+The model takes a from the block runs, which do not hold the held x nodes' coupling to samp
+(doc/notes.md section 18), so its null lies up to 0.00085 fs from the transistors' and its
+attenuation at the designed null is 78 to 110 dB against the transistors' 71.2 to 79.6 dB (the
+one-pulse run, run A):
 
 ![Null and attenuation against code](null_code.png)
 
@@ -204,7 +202,7 @@ Attenuation at the designed null over the corners and the mismatch samples (run 
 ![Attenuation over corners](atten_corners.png)
 
 Supply rejection at 1 MHz and 10 MHz over the corners and the mismatch samples, both tones on the
-supply at once (extracted bank, run A):
+supply in one record (extracted bank, run A):
 
 ![Supply rejection](supply.png)
 
@@ -219,35 +217,58 @@ retiming latch:
 
 model/cavnul_model.sv is the filter's charge model. Its parameters at tt, from the model bench's
 block runs on the extracted bank (run A), are given below with the nulls of the model and of the
-whole circuit's one-pulse run.
+whole circuit's one-pulse run. At each code the params file holds the measured a of that code and
+the design value at the others.
 
 | code | a | pole_pre | pole_post | gain | model null (fs) | circuit null (fs) |
 |---|---|---|---|---|---|---|
-| 000 | 1.0001 | 0.312 | 0.251 | 1.496 | 0.33335 | 0.33348 |
-| 001 | 1.1235 | 0.303 | 0.250 | 1.496 | 0.34494 | 0.34480 |
-| 010 | 1.2488 | 0.295 | 0.250 | 1.496 | 0.35733 | 0.35697 |
-| 011 | 1.3718 | 0.287 | 0.250 | 1.497 | 0.37029 | 0.36961 |
-| 100 | 1.4965 | 0.279 | 0.250 | 1.497 | 0.38455 | 0.38365 |
-| 101 | 1.6181 | 0.272 | 0.250 | 1.497 | 0.40001 | 0.39889 |
-| 110 | 1.7421 | 0.266 | 0.250 | 1.497 | 0.41828 | 0.41681 |
-| 111 | 1.8641 | 0.259 | 0.250 | 1.498 | 0.44100 | 0.43887 |
+| 000 | 0.99997 | 0.343 | 0.270 | 1.484 | 0.33333 | 0.33311 |
+| 001 | 1.12471 | 0.334 | 0.270 | 1.485 | 0.34505 | 0.34488 |
+| 010 | 1.24964 | 0.325 | 0.270 | 1.485 | 0.35741 | 0.35724 |
+| 011 | 1.37435 | 0.317 | 0.270 | 1.485 | 0.37057 | 0.37040 |
+| 100 | 1.49927 | 0.309 | 0.270 | 1.485 | 0.38489 | 0.38486 |
+| 101 | 1.62395 | 0.302 | 0.270 | 1.486 | 0.40080 | 0.40091 |
+| 110 | 1.74889 | 0.295 | 0.270 | 1.486 | 0.41939 | 0.41970 |
+| 111 | 1.87354 | 0.288 | 0.270 | 1.486 | 0.44310 | 0.44395 |
+
+pole_pre falls with the code as C_p / (C_p + (24 + k) C0/8) says: the fresh units' capacitance
+grows with k against samp's fixed parasitic.
 
 ## 9. Layout
 
 The bank is drawn by layout/cavnul_bank.tcl: 62 eighth cells and 2 dummy cells in an 8 x 8 array,
 every unit group of each half on a common centroid (the two u2_1 cells on the centre cells of one
-diagonal, the dummies on the other), a ring of 36 dummy MIMs, vss shields between the x nodes and
-the lines, sampling lines on metal 2 rows with metal 1 spines. Its area is 19 280 um2. The driver
-(7.6 x 14.9 um) and the retiming latch (9.1 x 6.05 um) are drawn by layout/cavnul_drv.tcl and
-layout/cavnul_rt.tcl. All three pass DRC (KLayout deck and Magic's rules) with zero errors and
-match their schematics in LVS (run A, bank configuration).
+diagonal, the dummies on the other), a ring of 36 dummy MIMs. Each cell is 17 um tall. samp runs
+below the switch strip and rbus above it, each between metal2 vss shields and on spines of its
+own, so no stub of one bus passes under the other; p and n swap tracks from row to row. The
+sampling lines are 0.4 um wide on metal2 with 1 um metal1 spines and take three tracks between vss
+shields, with dummy stubs that bring the lines with fewer cells to the others' capacitance. Its
+area is 23 448 um2 (run A). The driver (115.4 um2) and the retiming latch (57.7 um2) are drawn by
+layout/cavnul_drv.tcl and layout/cavnul_rt.tcl. All three pass DRC (KLayout deck and Magic's
+rules) with zero errors and match their schematics in LVS (run A, bank configuration). The
+latches' pulse generator cavnul_pg is not drawn yet.
 
 ## 10. Design review and open rows
 
-The design review record (CAVNUL design review record, sections "First review", "Second review"
-and "Review of the changed plan") gives each finding, its fix and the bench that covers it. No binding
-row is open: the drivers' output stage (notes, section 15) and the followers (section 16) were
-mended. signoff/pending holds only the missed stretch row atten_111_typical.
+The design review record (CAVNUL design review record, sections "First review", "Second review",
+"Review of the changed plan" and "Review of the drawn-bank circuit and the changed verification
+plan") gives each finding, its fix and the bench or run that covers it: R3 (the model's retiming
+registers) by model_agreement at every code, R4 (the first valid read after release) by the
+startup bench's rows and seqbench, R6 (the impulse fit's pole before the FIR) by the fit's
+known-answer tests and the three-code run, R7 (the CI budget) by the README's CI table, R8 (equal
+line loads) by line_spread and R9 (the layout budget of the null) by the bank's coupling rows and
+the three budget rows below.
 
-The stretch row atten_111_typical is missed (52.93 dB against 55 dB, run A). A whole sign-off run takes
-far longer than the 45 minutes aimed at on this machine (README, section "CI time").
+The open rows, each in signoff/pending with its figure, are these:
+
+- x_coupling, 0.0727 % against 0.015 %: the held x node couples into samp across its own
+  sampling switch; three recorded attempts (doc/attempts, design notes section 18).
+- bank_a_budget, bank_outer_taps and bank_tap0 (a -0.304 %, outer taps 0.412 %, tap 0 0.111 %
+  against 0.1, 0.1 and 0.01 %): the same coupling; three recorded attempts (doc/attempts). The
+  null is at least 68.4 dB at every corner all the same.
+- bbm_gap_drawn: 155.63 ps against 150 ps at ss_cold on the drawn driver and latch with the
+  RC-extracted lines; the pulse generator is not drawn yet.
+- The three-code impulse run's agreement with three one-code runs (a 0.036 % apart at code 011
+  against 0.02 %) and with `make tone` (design notes, sections 19 and 20).
+
+CI took 66.2 minutes in run A, over the 60 minutes allowed (README, section "CI time").

@@ -2,7 +2,7 @@
 
 Each design failure met while building the circuit, with its cause and its fix. Sections 1 to 4
 come from the first whole circuit and its schematic simulations; sections 5 to 7 from the retimed
-circuit, the drawn bank and the impulse measurement that followed; section 8 holds the crossings and section 9 the sequencer's reset test and flow; section 17 the retiming latch and section 18 the redrawn bank, section 19 the three-code impulse run. Each figure names its source
+circuit, the drawn bank and the impulse measurement that followed; section 8 holds the crossings and section 9 the sequencer's reset test and flow; section 17 the retiming latch and section 18 the redrawn bank, section 19 the three-code impulse run and section 20 the crossings and the direct tone on the redrawn bank. Each figure names its source
 and corner.
 
 ## 1. Transconductor and bias
@@ -630,7 +630,13 @@ eighth cell alone (Magic, `ext2spice cthresh 0`, x-samp in fF) and the first two
 Not tried: a single contact at each end of the sampling switch, which would cut the facing
 length about threefold but adds diffusion resistance that the C-only extraction does not hold,
 and a matched coupling from each x node to the other half's samp, which cancels the differential
-error but doubles the row's figure. x_coupling (now at most 0.015 %) stands in signoff/pending.
+error but doubles the row's figure. x_coupling (now at most 0.015 %) stands in signoff/pending,
+its three attempts recorded in doc/attempts (x_coupling_1 to x_coupling_3), and so do the three
+rows of the layout budget (bank_a_budget, bank_outer_taps, bank_tap0), whose attempts are
+recorded there too (bank_budget_1 to bank_budget_3). The clean-clone CI run of commit 1616e9c
+(2026-12-24 22:20, run A of the datasheet) reads x_coupling 0.0727 %, and at tt a -0.304, -0.240
+and -0.107 %, outer taps 0.113, 0.158 and 0.412 % apart, tap 0 0.111, 0.092 and 0.068 % of the
+main tap, and attenuation 69.20, 69.74 and 75.14 dB at codes 000, 011 and 111.
 
 The direct tone (`make tone`'s deck, `signoff sim signoff/cavnul.toml tone --corner tt --at
 code=N --samples 0`, run folders build/signoff/tone0_v2, tone3_v2 and tone7_v2, 19.2 minutes a
@@ -644,7 +650,9 @@ On the bank alone, first version: line_lag 1.92 ps at the worst corner (`signoff
 signoff/bank.toml hold --corner ff_hot`, build/signoff/hold_v2, 10.5 minutes with one other run
 beside it). Final version (0.4 um lines): line_lag 2.34 ps at ss_cold (build/signoff/lines_v3);
 bbm_gap_drawn still missed at ss_cold, 153.76 ps against 150 ps (gap_p 153.76, gap_n 110.71;
-build/signoff/drv_v3, 15 minutes), and the other corners not rerun; the same bench on the first
+build/signoff/drv_v3, 15 minutes), and the other corners not rerun there (run A: 155.63 ps at
+ss_cold, 94.89 ps at tt, 70.62 ps at ff_hot; the gap on the drawn driver and latch with the
+pulse generator from its schematic, listed in signoff/pending); the same bench on the first
 drawn bank was not run here. The impulse bench at code 011 on the final version reads 73.7 dB,
 a -0.153 %, tap 0 +0.123 % and outer taps 0.207 % apart (build/signoff/imp3_v3); codes 000 and
 111 and the tone were not rerun on it.
@@ -721,3 +729,46 @@ and 91-130 of the deck, as before), and at 000 the figure moves by under 0.01 dB
 Cost: one three-code run (18.3 CPU-minutes, 2645 ns) against three one-code runs (24.6
 CPU-minutes, 3 x 1125 ns), 26 % less at tt; the saving is the two set-ups and start-ups and the
 two baselines. CI's impulse share would fall from 33 runs to 11.
+
+## 20. Crossings and the direct tone on the redrawn bank
+
+`make crossings` (signoff/crossings/cavnul_crossings.toml, `signoff sim` at commit 1616e9c on
+2026-12-24 from 23:27, output in build/crossings/; the bank extracted with C, the other blocks
+from their schematics) ran the short benches at the four crossings and the three-code impulse
+bench at the first three. Every binding row held; the three rows of the bank's budget missed at
+every crossing, as at the nominal corners. read_settle at ff, 1.98 V, 125 C with high R and C,
+missed at 10.62 ns before section 16, reads 8.23 ns.
+
+| bench, figure | ss, 1.62 V, -40 C, low RC | ff, 1.98 V, 125 C, high RC | ff, 1.62 V, 125 C | ss, 1.98 V, -40 C |
+|---|---|---|---|---|
+| cmfb pm_deg | 82.2 | 85.4 | 84.4 | 83.9 |
+| noise vin_nv_rthz | 30.2 | 42.9 | 43.2 | 30.2 |
+| startup cm_v | 0.480 V | 0.622 V | 0.491 V | 0.627 V |
+| startup wrong lines: power-up, from running, period 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| drivers gap_ps (n, p side), schematic driver and latch | 86.6, 129.6 | 42.5, 61.8 | 42.8, 71.3 | 70.2, 94.3 |
+| hold tap_shift_pct (125 C) | 0.041 | 0.036 | 0.042 | 0.036 |
+| sfcheck settle_ns (limit 10) | 5.11 | 8.23 | 7.19 | 5.79 |
+| seqcheck strobe_to_rd_end_ns | 5 | 5 | 5 | 5 |
+| impulse atten_db, codes 000 / 011 / 111 | 70.3 / 71.6 / 73.8 | 68.7 / 68.9 / 75.1 | 69.2 / 69.8 / 73.6 | not run |
+| impulse worst phase, worst of three codes | 69.3 | 66.5 | 67.7 | not run |
+| impulse null_error_fs, code 011 / 111 | 0.00033 / 0.00063 | 0.00035 / 0.00040 | 0.00039 / 0.00060 | not run |
+| impulse a_error_pct, codes 000 / 011 / 111 | -0.306 / -0.220 / -0.149 | -0.286 / -0.233 / -0.093 | -0.338 / -0.260 / -0.142 | not run |
+| impulse outer taps apart, %, codes 000 / 011 / 111 | 0.101 / 0.240 / 0.200 | 0.079 / 0.154 / 0.411 | 0.126 / 0.250 / 0.430 | not run |
+| impulse tap 0, % of the main tap, codes 000 / 011 / 111 | 0.128 / 0.104 / 0.077 | 0.093 / 0.076 / 0.062 | 0.124 / 0.099 / 0.060 | not run |
+| impulse power_mw, code-111 segment | 1.23 | 2.34 | 1.52 | not run |
+
+Earlier crossing runs of the same short benches on the redrawn bank with its first 0.7 um
+sampling lines (section 18) read the same to the digits shown, but for the hold bench (0.040,
+0.036, 0.040 and 0.032 % then); the drivers bench read the figures above once the lines were
+0.4 um. The impulse bench now reads 68.7 dB or more at every crossing against 52.7 to 54.0 dB on
+the first drawn bank (section 8).
+
+The direct tone (`make tone`: `signoff sim signoff/cavnul.toml tone --corner tt --at
+code=0,3,7 --samples 0 -j 3`, the same commit and session, run folders build/signoff/tone) reads
+67.04, 67.46 and 69.30 dB at codes 000, 011 and 111 against the three-code impulse run's 69.20,
+69.74 and 75.14 dB (run A): 2.2, 2.3 and 5.8 dB below it. The check within 3 dB below 80 dB holds
+at 000 and 011 and fails at 111; it stands in signoff/pending. Both measurements read 65 dB or
+more at the three codes. The tone at the designed null measures the null's depth alone, while the
+impulse fit reads |H| from taps that its model of two memory poles fits; at code 111, where the
+outer taps are furthest apart (0.412 %), the fit's attenuation lies furthest above the tone's.
+Not traced further.

@@ -9,7 +9,9 @@ switch to the cell's left edge (x_coupling 0.083 to 0.073 %), and the sampling l
 to 0.4 um for the handover gap (commit 73925cc and later).
 
 Measured: the three-code impulse bench at tt in the clean-clone CI run of commit a641bbe, started
-on 2026-12-24 at 19:37 (build/signoff/cavnul/spec/impulse/tt of that run):
+on 2026-12-24 at 19:37 (build/signoff/cavnul/spec/impulse/tt of that run), and to the last digit
+shown again in the clean-clone CI run of commit 1616e9c started on 2026-12-24 at 22:20 (the same
+circuit and benches):
 
 | code | a error | outer taps, unit 1 - unit 3 | tap 0, of the main tap | attenuation |
 |---|---|---|---|---|
