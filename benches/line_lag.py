@@ -143,6 +143,9 @@ def deck(header, netlist, vdd, pieces, data):
         "xd_rs vdd vss 0 rs cavnul_drv",
         f"xb {PORTS.replace('samp_p', 'vcm').replace('samp_n', 'vcm').replace('rbus_p', 'vcm').replace('rbus_n', 'vcm').replace('vrst', 'vcm')} cavnul_bank",
         ".save " + " ".join(save),
+        # KLU: the extracted bank's 8000 resistors solve 5.4 times faster than
+        # with SPARSE, to the same printed digits (doc/notes.md section 13)
+        ".options klu",
         ".control",
         "set num_threads=1",
         "tran 2p 4.5n 0 2p",

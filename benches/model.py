@@ -12,6 +12,10 @@
 
 Prints null_diff_fs = |model - circuit| and the figures behind it, with the
 CPU minutes of each part. Nothing is kept between runs.
+
+With --blocks (command bench `blocks`) only part 1 runs, and the block figures
+are printed: the row model_blocks_a and its planted fault need no more, and
+part 3's whole circuit is five sixths of a run's time.
 """
 
 import os
@@ -132,7 +136,10 @@ def circuit(runner, header, netlist, vdd):
     return nulls.find_null(fit["response"]), fit
 
 
-def main():
+def main(argv):
+    if argv not in ([], ["--blocks"]):
+        raise RunError(f"usage: model.py [--blocks], not {' '.join(argv)}")
+    blocks_only = argv == ["--blocks"]
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     folder = os.environ.get("SIGNOFF_DIR")
@@ -150,6 +157,17 @@ def main():
     runner = Runner(folder)
 
     figures = blocks(runner, header, netlist, vdd)
+    block_figures = [
+        ("a_model", figures["a"]),
+        ("a_blocks_error_pct", model_measures.a_error_pct(figures["a"], code)),
+        ("unit3_ratio", figures["unit3_ratio"]),
+        ("pole_pre", figures["pole_pre"]),
+        ("pole_post", figures["pole_post"]),
+        ("gain", figures["gain"]),
+    ]
+    if blocks_only:
+        print(nulls.format_figures(block_figures + [("block_cpu_min", runner.cpu["block"])]))
+        return 0
     model_null_fs = model(runner, code, figures, corner)
     circuit_null_fs, fit = circuit(runner, header, netlist, vdd)
     if model_null_fs is None or circuit_null_fs is None:
@@ -160,13 +178,8 @@ def main():
         ("null_diff_fs", abs(model_null_fs - circuit_null_fs)),
         ("model_null_fs", model_null_fs),
         ("circuit_null_fs", circuit_null_fs),
-        ("a_model", figures["a"]),
-        ("a_blocks_error_pct", model_measures.a_error_pct(figures["a"], code)),
         ("a_circuit", nulls.a_from_null(circuit_null_fs)),
-        ("unit3_ratio", figures["unit3_ratio"]),
-        ("pole_pre", figures["pole_pre"]),
-        ("pole_post", figures["pole_post"]),
-        ("gain", figures["gain"]),
+    ] + block_figures + [
         ("circuit_pole_small", fit["poles"][0]),
         ("circuit_pole_large", fit["poles"][1]),
         ("circuit_fit_residual", fit["residual"]),
@@ -180,7 +193,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv[1:]))
     except (RunError, nulls.ResponseError, OSError) as err:
         print(f"model.py: {err}", file=sys.stderr)
         sys.exit(2)

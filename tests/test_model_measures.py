@@ -235,6 +235,20 @@ def test_circuit_deck_is_expanded_with_its_header_first(tmp_path):
     assert any(line.startswith(".subckt cavnul_top") for line in lines)
 
 
+
+@pytest.mark.parametrize("argv", [["--block"], ["--blocks", "--blocks"], ["blocks"]])
+def test_bench_refuses_an_unknown_argument(argv):
+    with pytest.raises(RunError, match="usage"):
+        model_bench.main(argv)
+
+
+@pytest.mark.parametrize("argv", [[], ["--blocks"]])
+def test_bench_without_its_run_folder_fails(argv, monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(RunError, match="SIGNOFF_HEADER"):
+        model_bench.main(argv)
+
 # ---- error of the block runs' a ----------------------------------------------------
 def test_a_error_of_known_values():
     # a of code 011 is 1.375: 1.37 is 0.3636 % low, 1.38 as much high

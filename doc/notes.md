@@ -323,6 +323,11 @@ simulators' heaps on transparent huge pages.
 | the same at 30 ps, ff_hot (`signoff sim signoff/bank.toml hold`, alone but for one other run) | 4.1 min; tap shift 0.0299 % against 0.0288 %: the figure moves by about 4 % either way with the step, so it holds about 0.001 % of noise at its 0.2 % limit | no |
 | the bank's drivers bench with a 50 ps step limit on its transients (10 ps step kept), tt | 9.2 min alone against 19.5 to 21.8 in CI among others; gaps 92.2 and 67.6 ps against 79.1 and 58.0 ps: the gap needs the 10 ps limit | no |
 | the supply bench's fit started sooner after the tones begin, to shorten its 1705 ns record (one run at tt, `signoff sim signoff/cavnul.toml supply --corner tt`, 12.1 minutes beside others, psrr 57.03 dB, psrr10 35.41 dB as before; the post script refitted on that record with the fit starting 0 to 7 periods after the tones) | psrr 49.8, 54.6, 55.9, 55.2, 56.5, 56.4, 56.8 and 57.0 dB for 0 to 7 periods: the tones' start-up transient has not died within 7 periods, so a shorter settling would read the rejection up to 2.5 dB low; psrr10 within 0.1 dB from 1 period on | no |
+| KLU kept after `reset` in the drivers and hold benches (`.options klu` in the netlist; `option klu` in .control was forgotten when `reset` reloaded the circuit, so every transient after it ran on SPARSE 1.3, as the logs said); the bank configuration's drivers bench at tt, run.sp of `signoff sim signoff/bank.toml drivers --corner tt` rerun by ngspice with six other runs beside it (2026-12-25) | 178 s against 677 s (3.8 times faster); every printed figure the same (gaps 94.891 and 68.79 ps) | yes |
+| the same in the bank's hold bench (hold_bank.sp), ff_hot at 125 C, run.sp of `signoff sim signoff/bank.toml hold --corner ff_hot` rerun by ngspice beside four to six others | 223 s against 800 s (3.6 times faster); tap shift 0.04565 % against 0.04455 %, where a 5 ps step reads 0.04513 % on either solver and a 20 ps step 0.04463 % on either: the 10 ps figure moves by 1 % of itself either way with the solver's rounding, 0.0006 % against the 0.2 % limit | yes |
+| the same in the whole circuit's drivers and hold benches (`signoff sim signoff/cavnul.toml drivers` and `hold`, tt, ss_cold and ff_hot, before and after) | every printed figure the same | yes |
+| KLU in the lines bench's deck (benches/line_lag.py wrote none), tt | 38 s against 204 s (5.4 times faster); every printed lag the same | yes |
+| the model bench's block runs as their own command bench (`blocks`, benches/model.py --blocks) for the row model_blocks_a and the unit-2 fault, which ran the whole bench with its one-pulse whole circuit | 0.70 CPU-minutes against 4.1 (block runs 0.64, whole circuit 3.48, `signoff sim` at tt, code 011); a_blocks_error_pct -0.047626 % in both | yes |
 
 The clean-clone CI run of commit c7ced15 (2026-12-24, 07:21, huge pages, the sawtooth clock
 and the 32-output sine record) took 114 minutes against 135 for b2c7221 at 01:20: impulse 524
