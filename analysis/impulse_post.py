@@ -384,6 +384,7 @@ class CodeModel:
         # phase whose last period lies m0 periods before it
         self.lead = [(read[0] * BANKS + phase, (first - 1 - phase) % BANKS) for phase in range(BANKS)]
         self.columns = len(CODES) * BANKS * TAPS
+        self.post_kept = None
 
     def tap_columns(self, pre0, shift, filter_):
         moved = shifted_charge(self.charge, self.starts, shift)
@@ -403,10 +404,18 @@ class CodeModel:
             columns[:, column] += rise * post ** lag / (1.0 - post ** BANKS)
         return columns
 
+    def post_parts(self, post):
+        """The post pole's filter and offset columns, kept for the last post pole: all
+        but two of a Jacobian's residuals share it (the same numbers, computed once)."""
+        if self.post_kept is None or self.post_kept[0] != post:
+            filter_ = post_matrix(post, self.last - self.first + 1)
+            self.post_kept = (post, filter_, self.offset_columns(post, filter_))
+        return self.post_kept[1], self.post_kept[2]
+
     def matrix(self, pre0, post, decay, shift):
-        filter_ = post_matrix(post, self.last - self.first + 1)
+        filter_, offsets = self.post_parts(post)
         return np.hstack([self.tap_columns(pre0, shift, filter_),
-                          self.offset_columns(post, filter_),
+                          offsets,
                           drift_matrix(self.first, self.last, decay)[:, BANKS:]])
 
     def unpack(self, theta, count):

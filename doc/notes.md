@@ -328,6 +328,9 @@ simulators' heaps on transparent huge pages.
 | the same in the whole circuit's drivers and hold benches (`signoff sim signoff/cavnul.toml drivers` and `hold`, tt, ss_cold and ff_hot, before and after) | every printed figure the same | yes |
 | KLU in the lines bench's deck (benches/line_lag.py wrote none), tt | 38 s against 204 s (5.4 times faster); every printed lag the same | yes |
 | the model bench's block runs as their own command bench (`blocks`, benches/model.py --blocks) for the row model_blocks_a and the unit-2 fault, which ran the whole bench with its one-pulse whole circuit | 0.70 CPU-minutes against 4.1 (block runs 0.64, whole circuit 3.48, `signoff sim` at tt, code 011); a_blocks_error_pct -0.047626 % in both | yes |
+| the supply bench's pulse at period 12 and its tones from period 19, in place of 18 and 25 (record 1585 ns against 1705), tt: run.sp of the clean-clone CI run of commit aae22c3 edited and rerun by ngspice | psrr 90.21 dB against 89.83, but psrr10 58.05 dB against 80.71 and outp_psrr 20.07 dB against 10.92: the circuit has not settled from start-up by period 19 | no |
+| the supply fit over fewer outputs than one cycle of the 1 MHz tone, refitted on the eleven records of the same CI run (settling 7 periods, fit 50, 40, 35, 30 and 25 outputs) | the worst sample's psrr 55.76, 55.75, 55.80, 55.60 and 54.64 dB; but the corners' figures, far above the limit, move by up to 5 dB (ff_hot 88.97 dB over 50 outputs, 84.08 over 30): the figure loses its truth where the tone is fitted over part of its cycle | no |
+| the three-code impulse fit's post-pole filter and offset columns computed once for each post pole rather than for every residual (analysis/impulse_post.py) | figures identical to the last digit on a synthetic record and on the CI run's impulse record tt_sample_5; the post script 9.3 s against 12.5 s (synthetic) and 11.9 s against 17.9 s (tt_sample_5) | yes |
 
 The clean-clone CI run of commit c7ced15 (2026-12-24, 07:21, huge pages, the sawtooth clock
 and the 32-output sine record) took 114 minutes against 135 for b2c7221 at 01:20: impulse 524
