@@ -107,8 +107,9 @@ xrn drn gr sn vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.5
 + v(a_s2_8) v(a_s2_4) v(a_s2_2) v(a_s2_1) v(b_s3) v(c_s1) v(ck) v(vdd) v(gr) i(vdrp) i(vdrn)
 
 * KLU as a netlist option: `reset` reloads the circuit and forgets an option
-* set in .control, so the runs after it fell back to SPARSE, 3.6 to 3.8 times
-* slower (doc/notes.md section 13).
+* set in .control, so the runs after it fell back to SPARSE; on the RC-extracted
+* bank the hold bench took two to three times as long in CI (doc/notes.md
+* section 13).
 .options klu
 
 .control

@@ -42,8 +42,9 @@ xbank vss samp_p samp_n rbus_p rbus_n vrst s1 s2_8 s2_4 s2_2 s2_1 s3 rd rs cavnu
 .save v(rbus_p) v(rbus_n) v(vrst)
 
 * KLU as a netlist option: `reset` reloads the circuit and forgets an option
-* set in .control, so the runs after it fell back to SPARSE, 3.6 to 3.8 times
-* slower (doc/notes.md section 13).
+* set in .control, so the runs after it fell back to SPARSE; on the RC-extracted
+* bank the hold bench took two to three times as long in CI (doc/notes.md
+* section 13).
 .options klu
 
 .control

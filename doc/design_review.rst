@@ -206,11 +206,12 @@ Line loads, bus capacitance and vrst's couplings were not the cause. One whole-c
        its time, not the third that its devices promised); three codes in one impulse run (26 %
        less than three one-code runs at tt); the drivers bench's coarse-and-fine threshold
        sweeps and shorter record (382 s against 696 s a run); no `at = {code}` on an impulse
-       row; the model's fault judged on a row of its block runs (model_blocks_a); minutes a
-       bench from measured runs
+       row; the model's fault judged on a row of its block runs (model_blocks_a), run by the
+       block runs alone (the `blocks` bench); KLU kept after `reset` in the drivers and hold
+       benches and used in the lines bench; minutes a bench from measured runs
      - the README's CI table, from the clean-clone CI run's own logs (section 6: the CI run of
-       commit 1616e9c took 66.2 minutes, still over the 60 allowed); the levers' measurements in
-       the design notes, sections 13, 17 and 19
+       commit 378d07e took 73.5 minutes, still over the 60 allowed, against 66.2 for commit
+       1616e9c); the levers' measurements in the design notes, sections 13, 17 and 19
    * - R8
      - shields beside some lines and not others make line loads unequal; s2 lines kept 20-27 fF
        to each other

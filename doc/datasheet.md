@@ -121,7 +121,10 @@ with an empty HOME, 8 cores), in which the whole circuit's configuration ended S
 three rows of the bank's budget (section 10) and the bank's configuration SIGNOFF FAIL on
 bbm_gap_drawn/schematic, a missed item that had no row in signoff/pending then (it has one now).
 The crossings of the specification's ranges and the direct tone are in the design notes, section
-20.
+20. Run B, the clean-clone CI run of commit 378d07e started on 2026-12-25 at 02:46, in which the
+drivers, hold and lines benches keep the KLU solver after `reset` (design notes, section 13), read
+every row of both configurations to the printed digits of run A, except the two rows of the bank
+alone marked B below; both configurations ended SIGNOFF OPEN on the rows in signoff/pending.
 
 | row | limit | worst value | where | source, run |
 |---|---|---|---|---|
@@ -165,12 +168,12 @@ The project's own rows and the drawn bank's rows are listed next, from the same 
 | bank_tap0: tap 0 against the main tap, worst of three codes | within 0.01 % | 0.111 % (0.111, 0.092, 0.068), missed | tt, code 000 | extracted bank, A |
 | model_blocks_a: the model bench's a at code 011 | within 0.1 % | -0.048 % | tt | extracted bank (block runs), A |
 | seq_spread (reported): spread of the routed sampling outputs | none | 453 ps | slow | sky130_fd_sc_hd flow, A |
-| bank_hold_leakage: tap shift over 45 ns at 125 C, the bank alone | <= 0.2 % | 0.044 % (0.030 to 0.044) | ff_hot | RC-extracted bank, A |
+| bank_hold_leakage: tap shift over 45 ns at 125 C, the bank alone | <= 0.2 % | 0.0445 % (0.0286 to 0.0445) | ff_hot | RC-extracted bank, B |
 | x_coupling: held x node into samp, rbus and the gate lines | <= 0.015 % | 0.0727 %, missed | | extracted bank, A |
 | samp_rbus_coupling: worst samp-rbus pair | <= 1 fF | 0.047 fF | | extracted bank, A |
 | line_spread: spread of the six sampling lines' capacitance | <= 5 fF | 2.96 fF | | extracted bank, A |
 | pn_balance: p against n, samp and rbus | <= 1 % | 0.32 % | | extracted bank, A |
-| line_lag: far end after near end of a sampling line | <= 5 ps | 2.39 ps (2.34 to 2.39) | ff_hot | RC-extracted bank, A |
+| line_lag: far end after near end of a sampling line | <= 5 ps | 2.38 ps (2.34 to 2.38) | ff_hot | RC-extracted bank, B |
 | bbm_gap_drawn: the gap on the drawn driver and latch and the RC lines, both halves | 0 to 150 ps | 155.63 ps (51.72 to 155.63), missed | ss_cold, p side | drawn cells (pulse generator from its schematic) and RC-extracted bank, A |
 
 Per code at tt (run A), the three-code impulse run reads attenuation at the designed null of
@@ -271,4 +274,5 @@ The open rows, each in signoff/pending with its figure, are these:
 - The three-code impulse run's agreement with three one-code runs (a 0.036 % apart at code 011
   against 0.02 %) and with `make tone` (design notes, sections 19 and 20).
 
-CI took 66.2 minutes in run A, over the 60 minutes allowed (README, section "CI time").
+CI took 73.5 minutes in run B (66.2 in run A), over the 60 minutes allowed (README, section "CI
+time"); signoff/pending lists it.

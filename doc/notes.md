@@ -323,14 +323,15 @@ simulators' heaps on transparent huge pages.
 | the same at 30 ps, ff_hot (`signoff sim signoff/bank.toml hold`, alone but for one other run) | 4.1 min; tap shift 0.0299 % against 0.0288 %: the figure moves by about 4 % either way with the step, so it holds about 0.001 % of noise at its 0.2 % limit | no |
 | the bank's drivers bench with a 50 ps step limit on its transients (10 ps step kept), tt | 9.2 min alone against 19.5 to 21.8 in CI among others; gaps 92.2 and 67.6 ps against 79.1 and 58.0 ps: the gap needs the 10 ps limit | no |
 | the supply bench's fit started sooner after the tones begin, to shorten its 1705 ns record (one run at tt, `signoff sim signoff/cavnul.toml supply --corner tt`, 12.1 minutes beside others, psrr 57.03 dB, psrr10 35.41 dB as before; the post script refitted on that record with the fit starting 0 to 7 periods after the tones) | psrr 49.8, 54.6, 55.9, 55.2, 56.5, 56.4, 56.8 and 57.0 dB for 0 to 7 periods: the tones' start-up transient has not died within 7 periods, so a shorter settling would read the rejection up to 2.5 dB low; psrr10 within 0.1 dB from 1 period on | no |
-| KLU kept after `reset` in the drivers and hold benches (`.options klu` in the netlist; `option klu` in .control was forgotten when `reset` reloaded the circuit, so every transient after it ran on SPARSE 1.3, as the logs said); the bank configuration's drivers bench at tt, run.sp of `signoff sim signoff/bank.toml drivers --corner tt` rerun by ngspice with six other runs beside it (2026-12-25) | 178 s against 677 s (3.8 times faster); every printed figure the same (gaps 94.891 and 68.79 ps) | yes |
-| the same in the bank's hold bench (hold_bank.sp), ff_hot at 125 C, run.sp of `signoff sim signoff/bank.toml hold --corner ff_hot` rerun by ngspice beside four to six others | 223 s against 800 s (3.6 times faster); tap shift 0.04565 % against 0.04455 %, where a 5 ps step reads 0.04513 % on either solver and a 20 ps step 0.04463 % on either: the 10 ps figure moves by 1 % of itself either way with the solver's rounding, 0.0006 % against the 0.2 % limit | yes |
+| KLU kept after `reset` in the drivers and hold benches (`.options klu` in the netlist; `option klu` in .control was forgotten when `reset` reloaded the circuit, so every transient after it ran on SPARSE 1.3, as the logs said); the bank configuration's drivers bench at tt: run.sp of `signoff sim signoff/bank.toml drivers --corner tt` (677 s) rerun by ngspice outside signoff with KLU, six other runs beside it (2026-12-25) | 178 s, every printed figure the same (gaps 94.891 and 68.79 ps); but that rerun lacked signoff's start-up file (one thread, ngbehavior=hsa), so the times are not alike. In CI the bank's drivers bench took 3.6 to 14.1 minutes a run (run B of the README, section 6) against 13.5 to 14.9 (run A): ss_cold gained nothing | yes |
+| the same in the bank's hold bench (hold_bank.sp), ff_hot at 125 C, scratch copies rerun the same way (800 s from signoff with SPARSE after `reset`; scratch copies with 5, 10 and 20 ps steps on each solver) | the 10 ps scratch copy with KLU took 223 s and read 0.04565 % against 0.04455 % from signoff; 5 ps read 0.04513 % and 20 ps 0.04463 % on either solver. In CI (run B) the committed bench read 0.0445481 % at ff_hot, the former figure to its printed digits, and took 6.4 to 9.6 minutes a run against 18.0 to 22.4 in run A | yes |
 | the same in the whole circuit's drivers and hold benches (`signoff sim signoff/cavnul.toml drivers` and `hold`, tt, ss_cold and ff_hot, before and after) | every printed figure the same | yes |
-| KLU in the lines bench's deck (benches/line_lag.py wrote none), tt | 38 s against 204 s (5.4 times faster); every printed lag the same | yes |
+| KLU in the lines bench's deck (benches/line_lag.py wrote none), tt | 38 s against 204 s (5.4 times faster); every printed lag the same at tt; in the CI run of commit 378d07e the worst lag (ff_hot) reads 2.383 ps against 2.39 ps in run A | yes |
 | the model bench's block runs as their own command bench (`blocks`, benches/model.py --blocks) for the row model_blocks_a and the unit-2 fault, which ran the whole bench with its one-pulse whole circuit | 0.70 CPU-minutes against 4.1 (block runs 0.64, whole circuit 3.48, `signoff sim` at tt, code 011); a_blocks_error_pct -0.047626 % in both | yes |
-| the supply bench's pulse at period 12 and its tones from period 19, in place of 18 and 25 (record 1585 ns against 1705), tt: run.sp of the clean-clone CI run of commit aae22c3 edited and rerun by ngspice | psrr 90.21 dB against 89.83, but psrr10 58.05 dB against 80.71 and outp_psrr 20.07 dB against 10.92: the circuit has not settled from start-up by period 19 | no |
+| the supply bench's pulse at period 12 and its tones from period 19, in place of 18 and 25 (record 1585 ns against 1705), tt: run.sp of the clean-clone CI run of commit aae22c3 edited and rerun by ngspice with signoff's start-up file (SPICE_USERINIT_DIR of that run) | psrr 89.60 dB against 89.83, but psrr10 58.06 dB against 80.71 and outp_psrr 20.33 dB against 10.92: the circuit has not settled from start-up by period 19 | no |
 | the supply fit over fewer outputs than one cycle of the 1 MHz tone, refitted on the eleven records of the same CI run (settling 7 periods, fit 50, 40, 35, 30 and 25 outputs) | the worst sample's psrr 55.76, 55.75, 55.80, 55.60 and 54.64 dB; but the corners' figures, far above the limit, move by up to 5 dB (ff_hot 88.97 dB over 50 outputs, 84.08 over 30): the figure loses its truth where the tone is fitted over part of its cycle | no |
 | the three-code impulse fit's post-pole filter and offset columns computed once for each post pole rather than for every residual (analysis/impulse_post.py) | figures identical to the last digit on a synthetic record and on the CI run's impulse record tt_sample_5; the post script 9.3 s against 12.5 s (synthetic) and 11.9 s against 17.9 s (tt_sample_5) | yes |
+| (observation) the same bank hold deck at tt on two builds of the same sources: run B's clean clone and `signoff sim signoff/bank.toml hold --corner tt` in another checkout, after the drivers and hold decks' comments were reworded | 0.0359352 % against 0.0369104 % (read 24.5895 mV in both): the two RC extractions name and split the wires' pieces differently (cells.spice differs from its fourth line on), so the bank configuration's figures hold about 0.001 % of extraction noise besides the step's | (none) |
 
 The clean-clone CI run of commit c7ced15 (2026-12-24, 07:21, huge pages, the sawtooth clock
 and the 32-output sine record) took 114 minutes against 135 for b2c7221 at 01:20: impulse 524
