@@ -210,8 +210,8 @@ Line loads, bus capacitance and vrst's couplings were not the cause. One whole-c
        block runs alone (the `blocks` bench); KLU kept after `reset` in the drivers and hold
        benches and used in the lines bench; minutes a bench from measured runs
      - the README's CI table, from the clean-clone CI run's own logs (section 6: the CI run of
-       commit 378d07e took 73.5 minutes, still over the 60 allowed, against 66.2 for commit
-       1616e9c); the levers' measurements in the design notes, sections 13, 17 and 19
+       commit 0847eae took 66.2 minutes, that of 378d07e, with the same benches, 73.5, both
+       over the 60 allowed); the levers' measurements in the design notes, sections 13, 17 and 19
    * - R8
      - shields beside some lines and not others make line loads unequal; s2 lines kept 20-27 fF
        to each other

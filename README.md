@@ -71,8 +71,8 @@ caught by LVS) are as in run A. signoff/pending also holds two checks of the imp
 other measurements (three one-code runs and `make tone`, doc/notes.md sections 19 and 20). Run A
 took 66.2 minutes. Run B, the clean-clone CI run of commit 378d07e started on 2026-12-25 at 02:46,
 read every figure of the table above the same, and both configurations ended SIGNOFF OPEN with
-only the rows of signoff/pending failing and all four faults caught; it took 73.5 minutes, over
-the 60 allowed (section 6).
+only the rows of signoff/pending failing and all four faults caught; it took 73.5 minutes. Run C,
+of commit 0847eae (the same benches), took 66.2 minutes, over the 60 allowed (section 6).
 
 The figure below shows the mean of the five phase responses at tt for the three codes of one
 three-code impulse run (run A, extracted bank), with the designed nulls dotted; doc/datasheet.md
@@ -201,60 +201,62 @@ The project needs these tools, which the machine image provides:
 
 ## 6. CI time
 
-The times below come from run B, the clean-clone CI run of commit 378d07e started on 2026-12-25
-at 02:46 (`.ci/run` with an empty HOME, 8 cores: the whole circuit's configuration with 8 workers,
+The times below come from run C, the clean-clone CI run of commit 0847eae started on 2026-12-25
+at 04:40 (`.ci/run` with an empty HOME, 8 cores: the whole circuit's configuration with 8 workers,
 the drawn bank's with 2 beside it and the measurement tests beside both), read from the files of
-each run folder (first to last file written). It took 73.5 minutes (4410 s) and exited 0. The
-bank configuration's runs ended after 29.4 minutes, the whole circuit's benches after 71.7 and
-its three faults after 73.5. The machine's counters read 572 CPU-minutes busy of the 588 that
-8 cores give in that time. The plan's figures (CAVNUL architecture, section "Verification cost and
-CI budget") are those of the drawn-bank circuit's CI before the three-code impulse bench, the
-pulsed latch and the one-record supply bench: 84 to 98 minutes, about 685 CPU-minutes. Run A, the
-CI run of commit 1616e9c (2026-12-24, 22:20), is the column before.
+each run folder (first to last file written). It took 66.2 minutes (3971 s) and exited 0, with
+both configurations SIGNOFF OPEN on the rows of signoff/pending and all four faults caught. The
+bank configuration's runs ended after 26.0 minutes, the whole circuit's benches after 64.3 and its
+three faults after 66.2. The machine's counters read 514 CPU-minutes busy of the 530 that 8 cores
+give in that time. Run B, the CI run of commit 378d07e (the same benches and circuit; 2026-12-25,
+02:46), took 73.5 minutes and 572 CPU-minutes; run A, of commit 1616e9c (2026-12-24, 22:20), took
+66.2 minutes. The plan's figures (CAVNUL architecture, section "Verification cost and CI budget")
+are those of the drawn-bank circuit's CI before the three-code impulse bench, the pulsed latch and
+the one-record supply bench: 84 to 98 minutes, about 685 CPU-minutes.
 
-| bench | runs | minutes a run | run-minutes, run B | run A | plan, before |
-|---|---|---|---|---|---|
-| impulse, three codes in one 2645 ns record | 3 corner + 8 mismatch | 23.1 to 32.7 | 324.1 | 272.5 | 33 runs, 380 |
-| supply, one record | 3 corner + 8 mismatch | 13.3 to 15.3 | 162.3 | 147.6 | 11 runs, 197 |
-| sine, 32 outputs | 3 | 8.5 to 9.7 | 27.4 | 25.6 | |
-| model: block runs, Icarus, one-pulse whole circuit | 8 codes | 4.1 to 4.5 | 34.1 | 31.9 | |
-| blocks: the model bench's block runs alone | 1 | 0.7 | 0.7 | | |
-| startup | 3 | 3.4 to 3.7 | 10.6 | 9.2 | |
-| drivers, hold, cmfb, noise, sfcheck, seqcheck | 16 | drivers 0.8 to 2.3, hold 0.6, the others under 0.1 | 5.7 | 5.0 | |
-| seqbench, seqreset, seqflow | 3 | seqflow 1.9, the others under 0.1 | 1.9 | 1.8 | |
-| faults: driver stage (drivers bench, 3 corners), logic slip, unit-2 cell (blocks bench) | 5 | 0.6 to 1.7, under 0.1, 0.6 | 3.9 | 5.7 | |
-| bank configuration: hold | 3 | 6.4 to 9.6 | 24.5 | 62.4 | |
-| bank configuration: drivers on the drawn driver, latch and RC lines | 3 | 3.6 to 14.1 | 22.3 | 42.2 | |
-| bank configuration: lines; coupling; DRC, LVS, extraction and the fault | 3; 3; 4 | 0.7 to 0.9; under 0.1; under 0.5 | 2.9 | 12.6 | |
-| measurement tests (pytest, beside the sign-off) | 1 | 9.3 | 9.3 | 12.1 | |
-| total | 78 | | 629.7 | 628.6 | 685 |
+| bench | runs | minutes a run, run C | run-minutes, run C | run B | run A | plan, before |
+|---|---|---|---|---|---|---|
+| impulse, three codes in one 2645 ns record | 3 corner + 8 mismatch | 21.6 to 29.0 | 288.2 | 324.1 | 272.5 | 33 runs, 380 |
+| supply, one record | 3 corner + 8 mismatch | 13.1 to 14.5 | 150.1 | 162.3 | 147.6 | 11 runs, 197 |
+| sine, 32 outputs | 3 | 7.4 to 8.4 | 23.6 | 27.4 | 25.6 | |
+| model: block runs, Icarus, one-pulse whole circuit | 8 codes | 3.5 to 3.8 | 29.3 | 34.1 | 31.9 | |
+| blocks: the model bench's block runs alone | 1 | 0.7 | 0.7 | 0.7 | | |
+| startup | 3 | 3.0 to 3.2 | 9.5 | 10.6 | 9.2 | |
+| drivers, hold, cmfb, noise, sfcheck, seqcheck | 16 | drivers 0.5 to 2.1, hold 0.5 to 0.6, the others under 0.1 | 4.9 | 5.7 | 5.0 | |
+| seqbench, seqreset, seqflow | 3 | seqflow 1.8, the others under 0.1 | 1.8 | 1.9 | 1.8 | |
+| faults: driver stage (drivers bench, 3 corners), logic slip, unit-2 cell (blocks bench) | 5 | 0.6 to 1.9, under 0.1, 0.6 | 4.3 | 3.9 | 5.7 | |
+| bank configuration: hold | 3 | 6.1 to 8.2 | 21.1 | 24.5 | 62.4 | |
+| bank configuration: drivers on the drawn driver, latch and RC lines | 3 | 3.1 to 12.6 | 19.9 | 22.3 | 42.2 | |
+| bank configuration: lines; coupling; DRC, LVS, extraction and the fault | 3; 3; 4 | 0.8 to 1.0; under 0.1; under 0.5 | 3.3 | 2.9 | 12.6 | |
+| measurement tests (pytest, beside the sign-off) | 1 | 9.3 | 9.3 | 9.3 | 12.1 | |
+| total | 78 | | 566.0 | 629.7 | 628.6 | 685 |
 
-Run-minutes are each run's wall minutes; for the first 29 minutes 11 processes shared the 8
-cores, and 8 after. The CPU-minutes, 572, are more than twice 240, so CI needs the 8-core
-machine: on 2 cores the run could not finish within CI's 120 minutes. The run is over the 60
-minutes allowed (30 aimed at) by 13.5 minutes. What costs most is the impulse bench (51 % of the
-run-minutes: eleven whole-circuit runs of 2645 ns), then the supply bench (26 %); the whole
-circuit's 36 runs set the end of the run. A whole-circuit run spends almost all its time in its
+Run-minutes are each run's wall minutes; for the first 26 minutes 11 processes shared the 8
+cores, and 8 after. The CPU-minutes, 514, are more than twice 240, so CI needs the 8-core
+machine: on 2 cores the run could not finish within CI's 120 minutes. Run C is over the 60
+minutes allowed (30 aimed at) by 6.2 minutes, run B by 13.5. What costs most is the impulse bench
+(51 % of run C's run-minutes: eleven whole-circuit runs of 2645 ns), then the supply bench
+(27 %); the whole circuit's 36 runs set the end of the run. A whole-circuit run spends almost all its time in its
 transient: with signoff's start-up file, expanding the kit's transistor subcircuits takes about
 5 s (ngspice's "Subckt and Param expansion time", 4.8 s in an operating-point run of the impulse
 deck alone) and the operating point 2.5 s, while the impulse run at tt spent 1866 s on its 2645 ns
 record in run B (0.7 s a simulated ns, ten other runs sharing the 8 cores).
 
-Against run A, the bank configuration's benches took 49.7 run-minutes instead of 117.2 and ended
-at 29.4 minutes instead of 63.5: its drivers and hold benches had been running every transient
+In run B, against run A, the bank configuration's benches took 49.7 run-minutes instead of 117.2
+and ended at 29.4 minutes instead of 63.5 (26.0 in run C): its drivers and hold benches had been running every transient
 after `reset` on SPARSE (an option given in .control does not survive `reset`; it is now a
 netlist option), and its lines bench had no KLU (5.4 times faster alone at tt; doc/notes.md
 section 13). Every figure stayed as in run A but the hold row's least value (0.0286 % against
 0.030 %) and the worst line lag (2.383 ps against 2.39 ps), far inside their limits. The unit-2
 fault runs the block runs alone (0.6 minutes against 3.5), and the measurement tests took 9.3
 minutes against 12.1 (the impulse fit now computes the post pole's columns once a post pole, with
-identical figures; alone, its post script is a quarter to a third faster). Yet the whole circuit's runs took 10 to 19 %
-longer than in run A (the first eight impulse runs 30.6 to 32.7 minutes against at most 27.3,
+identical figures; alone, its post script is a quarter to a third faster). Yet in run B the whole circuit's runs took 10
+to 19 % longer than in run A (the first eight impulse runs 30.6 to 32.7 minutes against at most 27.3,
 the last three 23.1 to 23.6 with no bank runs beside them, against 20.9 in a run of commit aae22c3
 three hours earlier on the same machine), so the run ended later. After run B, two impulse runs
 at tt (ngspice with signoff's start-up file) with one supply run beside them took 18.5 minutes each (18.3 in doc/notes.md section 19),
-so the machine was as fast as before; why the whole circuit's runs took longer among CI's other
-runs was not traced (whether the bank's KLU runs, now packed into 29 minutes, slow the memory the
+so the machine was as fast as before; run C, of the same benches an hour later, took 66.2 minutes.
+Why the whole circuit's runs in run B took longer among CI's other runs was not traced (whether the bank's KLU runs, now packed into 29 minutes, slow the memory the
 whole-circuit runs share was not measured).
 
 The savings kept, each measured on one run first: the three-code impulse run (26 % less than three

@@ -274,5 +274,5 @@ The open rows, each in signoff/pending with its figure, are these:
 - The three-code impulse run's agreement with three one-code runs (a 0.036 % apart at code 011
   against 0.02 %) and with `make tone` (design notes, sections 19 and 20).
 
-CI took 73.5 minutes in run B (66.2 in run A), over the 60 minutes allowed (README, section "CI
-time"); signoff/pending lists it.
+CI took 66.2 minutes in the clean-clone run of commit 0847eae (73.5 in run B, 66.2 in run A),
+over the 60 minutes allowed (README, section "CI time"); signoff/pending lists it.
