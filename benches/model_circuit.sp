@@ -6,17 +6,19 @@ CAVNUL model bench: whole-circuit impulse at one code
 .include harness.inc
 
 * ---- timing ------------------------------------------------------------------
-* One pulse, in period 10 as pulses.inc counts periods, leaves six outputs
+* One pulse, in period 7 as pulses.inc counts periods, leaves three outputs
 * before it for the offset and its settling from start-up; the record ends
-* seven periods after it. At code 011 (tt) the null read 2e-6 fs from a record
-* seven periods longer and 2e-5 fs from the impulse bench's.
+* seven periods after it. The sequencer's reset state is the operating point
+* (spice/cavnul_seq.spice), so little is left to settle: at code 011 (tt) the
+* null read 1.8e-5 fs from the former record with the pulse in period 10, in
+* 19 % less time (doc/notes.md section 21).
 .param tedge = 62.5n
 .param ts = 20n
 .param vid = 60m
 .param vicm = 0.45
 .param ibench = 20u
-.param pulse = 10
-.param last = 17
+.param pulse = 7
+.param last = 14
 
 * ---- supply, bias current, reset -------------------------------------------
 vsup  vsup 0 {vdd}

@@ -41,15 +41,20 @@ let half = vsup/2
 let low10 = 0.1*vsup
 let high90 = 0.9*vsup
 
-* ---- reset state at 40 ns ---------------------------------------------------
+* ---- reset state at 40 ns, and in the operating point -------------------------
+* The operating point (time 0) must hold the reset state too, or the banks'
+* reset switches close only at the first time step (spice/cavnul_seq.spice).
 let wrong = 0
+let op_wrong = 0
 foreach line s1_0 s1_1 s1_2 s1_3 s1_4 rs_0 rs_1 rs_2 rs_3 rs_4 flop_set
   meas tran level find v($line) at=40n
   let wrong = wrong + (level lt 0.9*vsup)
+  let op_wrong = op_wrong + (v($line)[0] lt 0.9*vsup)
 end
 foreach line pclk flop_clr_n strobe s2_8_0 s2_4_0 s2_2_0 s2_1_0 s3_0 rd_0 s2_8_1 s2_4_1 s2_2_1 s2_1_1 s3_1 rd_1 s2_8_2 s2_4_2 s2_2_2 s2_1_2 s3_2 rd_2 s2_8_3 s2_4_3 s2_2_3 s2_1_3 s3_3 rd_3 s2_8_4 s2_4_4 s2_2_4 s2_1_4 s3_4 rd_4
   meas tran level find v($line) at=40n
   let wrong = wrong + (level gt 0.1*vsup)
+  let op_wrong = op_wrong + (v($line)[0] gt 0.1*vsup)
 end
 
 * ---- release and start-up period --------------------------------------------
@@ -103,6 +108,7 @@ let ring_ns = (t_s1_0_rise - t_s1_1_rise) * 1e9
 let s2_code = (4*v_s2_4 + 2*v_s2_2 + v_s2_1) / vsup
 let s2_8_level = v_s2_8 / vsup
 echo "reset_wrong_lines = $&wrong"
+echo "op_wrong_lines = $&op_wrong"
 echo "flop_set_end_ns = $&flop_set_end_ns"
 echo "flop_clr_end_ns = $&flop_clr_end_ns"
 echo "release_to_period0_ns = $&release_ns"

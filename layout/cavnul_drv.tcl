@@ -14,7 +14,7 @@ source [file join [file dirname [info script]] cell_rows.tcl]
 set n_top    5.1    ;# NMOS tops: widest NMOS 4 um over 1.1 of tap
 set gate_y   5.9    ;# channel track: gate contacts and drain buses
 set p_bottom 6.7    ;# PMOS bottoms: channel 1.6 leaves the heads apart
-set top      14.9   ;# widest PMOS 7 um, 0.7 to the n-well tap
+set top      16.9   ;# widest PMOS 9 um, 0.7 to the n-well tap
 set width    7.6
 
 # stage (M1/M2 to M7/M8): PMOS and NMOS width a finger, fingers, strip 0;
@@ -23,7 +23,7 @@ set STAGES {
     1 1.0 0.5 1 0.60
     2 2.0 2.0 1 1.88
     3 4.0 2.0 2 3.16
-    4 7.0 4.0 4 4.92
+    4 9.0 4.0 4 4.92
 }
 
 set placed {}

@@ -47,7 +47,7 @@ C {lab_pin.sym} 1080 0 0 0 {name=lM6g lab=n2}
 C {lab_pin.sym} 1120 30 0 1 {name=lM6s lab=vss}
 C {lab_pin.sym} 1120 0 0 1 {name=lM6b lab=vss}
 T {n3 rises ahead of its fall} 1190 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1550 -100 0 0 {name=M7 L=0.15 W=28 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1550 -100 0 0 {name=M7 L=0.15 W=36 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1570 -70 0 1 {name=lM7d lab=out}
 C {lab_pin.sym} 1530 -100 0 0 {name=lM7g lab=n3}
 C {lab_pin.sym} 1570 -130 0 1 {name=lM7s lab=vdd}
@@ -60,4 +60,4 @@ C {lab_pin.sym} 1570 30 0 1 {name=lM8s lab=vss}
 C {lab_pin.sym} 1570 0 0 1 {name=lM8b lab=vss}
 T {pull-down: keeps the ff break first} 1640 -10 0 0 0.2 0.2 {}
 T {The chain favours the off-going edge, so a falling line drops below the switch
-threshold before a rising one reaches it (39-102 ps break-before-make).} 200 120 0 0 0.2 0.2 {}
+threshold before a rising one reaches it (26 to 123 ps break-before-make over the corners, doc/notes.md section 15).} 200 120 0 0 0.2 0.2 {}

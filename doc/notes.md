@@ -2,7 +2,7 @@
 
 Each design failure met while building the circuit, with its cause and its fix. Sections 1 to 4
 come from the first whole circuit and its schematic simulations; sections 5 to 7 from the retimed
-circuit, the drawn bank and the impulse measurement that followed; section 8 holds the crossings and section 9 the sequencer's reset test and flow; section 17 the retiming latch and section 18 the redrawn bank, section 19 the three-code impulse run and section 20 the crossings and the direct tone on the redrawn bank. Each figure names its source
+circuit, the drawn bank and the impulse measurement that followed; section 8 holds the crossings and section 9 the sequencer's reset test and flow; section 17 the retiming latch and section 18 the redrawn bank, section 19 the three-code impulse run, section 20 the crossings and the direct tone on the redrawn bank and section 21 the benches' operating point and the cost of the whole-circuit runs. Each figure names its source
 and corner.
 
 ## 1. Transconductor and bias
@@ -244,7 +244,8 @@ layout/cavnul_drv.tcl and layout/cavnul_rt.tcl draw the two cells with the kit's
 and straight wires (procedures shared in layout/cell_rows.tcl): one row of columns, NMOS below,
 PMOS above in one n-well, the vss rail and substrate tap at the bottom, the n-well tap and the
 vdd rail at the top, gates meeting in a channel between the rows. The transistors are those of
-the schematics. The driver is 7.6 x 14.9 um (113.2 um2; 11.9 um high before section 15): four
+the schematics. The driver is 7.6 x 16.9 um (128.4 um2; 11.9 um high before section 15, 14.9 um
+after its first attempt): four
 inverter columns, 1 to 4 fingers, each stage's drains on one metal1 track that runs on to the
 next gate. The flop is 10.1 x 5.6 um (59.5 um2): seven columns (clock inverters, master gate,
 master inverter, slave gate, set and clear, output inverter); the channel holds three tracks
@@ -403,12 +404,29 @@ signoff/cavnul.toml drivers --corner ss_cold,tt,ff_hot`), samp_p / samp_n half, 
 |---|---|---|---|---|---|---|---|---|
 | before | output stage 20 / 12 um | 92.3 / 66.1 | 151.8 / 110.3 | not run | not run (57.7 lesser half, section 11) | 139.9 / 96.1 | 56.7 / 36.2 | no |
 | 1 | output stage 28 / 16 um | 79.1 / 58.0 | 118.0 / 83.7 | 63.8 / 47.5 | 70.5 / 48.5 | 102.4 / 66.6 | 55.6 / 38.9 | yes |
+| before 2 | output stage 28 / 16 um, pulsed latch (section 17), redrawn bank with 0.4 um lines (section 18) | 94.89 / 68.79 | 155.63 / 112.56 | 70.62 / 51.72 | 82.93 / 56.54 | 129.65 / 86.59 | 61.78 / 42.48 | no |
+| 2 | output stage 36 / 16 um | 76.75 / 53.54 | 122.64 / 84.53 | 57.66 / 40.32 | 63.15 / 39.53 | 94.43 / 56.65 | 47.60 / 29.73 | yes |
 
 The "before" drawn figures are those of the CI run of 2026-12-23 started at 19:46; the
 schematic ss_cold and ff_hot ones are a `signoff sim` run on the unchanged cells. The skewed D
 pass (gap_skewed_ps) reads within 0.4 ps of the aligned one in every run of attempt 1. On the
 schematic at ss_cold the edge spread fell from 91.6 to 64.9 ps and pclk to line from 655 to
 623 ps; on the drawn cells at tt pclk to line fell from 523 to 510 ps.
+
+The "before 2" figures are those of the clean-clone CI run of commit 0847eae (2026-12-25,
+04:40). Attempt 2 was sized on scratch copies of that run's schematic drivers decks at ss_cold
+and ff_hot (output PMOS 32 um: 110.2 / 70.1 and 54.0 / 35.5 ps; 36 um with the third stage's
+PMOS from 8 to 10 um: 126.8 / 90.3 and 66.4 / 49.2 ps, the stronger third stage undoing the gain;
+36 um alone: 94.4 / 56.6 and 47.6 / 29.7 ps), then drawn (the output PMOS fingers 7 to 9 um, the
+cell 14.9 to 16.9 um high, 130.6 um2 as signoff measures it; `signoff run signoff/bank.toml
+--only drc,lvs` passed) and run with `signoff sim signoff/bank.toml drivers --corner
+ss_cold,tt,ff_hot` and `signoff sim signoff/cavnul.toml drivers --corner ss_cold,tt,ff_hot`
+(2026-12-25). The drawn gap at ss_cold, 155.63 ps over the 150 ps bound, now reads 122.64 ps; the
+skewed pass reads within 0.1 ps of the aligned one. At the four crossings (`signoff sim
+signoff/crossings/cavnul_crossings.toml drivers --out build/crossings/drivers_36`, schematic
+driver and latch) attempt 2 reads 94.4 / 56.6 ps (ss, 1.62 V, -40 C, low RC), 47.6 / 29.7 ps
+(ff, 1.98 V, 125 C, high RC), 52.4 / 26.3 ps (ff, 1.62 V, 125 C) and 73.9 / 52.6 ps (ss, 1.98 V,
+-40 C): the smallest gap, 26.3 ps, was 42.8 ps before (section 20).
 
 At the four crossings (`signoff sim signoff/crossings/cavnul_crossings.toml drivers`, schematic
 driver and flop) attempt 1 reads 102.4 / 66.6 ps (ss, 1.62 V, -40 C, low RC), 55.6 / 38.9 ps
@@ -781,3 +799,63 @@ more at the three codes. The tone at the designed null measures the null's depth
 impulse fit reads |H| from taps that its model of two memory poles fits; at code 111, where the
 outer taps are furthest apart (0.412 %), the fit's attenuation lies furthest above the tone's.
 Not traced further.
+
+## 21. The benches' operating point and the cost of the whole-circuit runs
+
+Every whole-circuit bench starts from ngspice's operating point with rst_n low. d_cosim's
+outputs read 0 there, since Icarus has not yet run, so that operating point was not the reset
+state: every rs and s1 line and flop_set were low. At the first time step the sequencer put out
+its reset state and the five banks' reset switches closed together onto capacitors that the
+operating point had left near ground; the reset level fell from 0.550 V to 0.337 V within 1 ns
+and took some 400 ns to come back (0.454 V at 40 ns, 0.547 V at 300 ns, 0.548 V at 500 ns in
+the impulse record at tt of the clean-clone CI run of commit 0847eae). A chip holds rst_n low
+for 1 us after its supply is up (section 4), so it never sees this.
+
+| failure | cause | fix |
+|---|---|---|
+| the reset level collapsed at the first time step of every whole-circuit run | d_cosim's outputs are 0 in the operating point, and the lines high in reset were low there | the wrapper (rtl/cavnul_seq_cosim.sv) sends the lines high in reset inverted and spice/cavnul_seq.spice turns them back with XSPICE inverters, the other lines through buffers of the same 1 ps, so the operating point is the reset state; seqcheck prints op_wrong_lines (row op_reset_state): 0 now, 11 with the former wrapper |
+| the first fix, inverting bridges (a dac_bridge with out_low at vdd), gave those lines instant edges | the bridge ramps only from out_low upward: seqcheck read a 10-90 % rise of 0.21 ps against 80 ps and those lines' crossings 50 ps early | the XSPICE inverters above; every line now changes 1 ps later than before and all their relative timings read as before |
+
+With the reset state in the operating point the reset level holds 0.5498 V through reset; after
+release it dips by 20 mV while the banks start to run and is back within 1 mV by 300 ns, and the
+sampling common mode moves from 0.550 to 0.558 V in about 350 ns: the circuit's own release
+transient, which stays. Scratch copies of run C's tt run folders with the new sequencer netlist,
+run by ngspice with signoff's start-up file (2026-12-25), against run C:
+
+| bench | with the reset state in the operating point | run C |
+|---|---|---|
+| impulse, codes 000 / 011 / 111: a_error_pct | -0.3028 / -0.2394 / -0.1071 | -0.3042 / -0.2395 / -0.1071 |
+| impulse: atten_db | 69.24 / 69.75 / 75.14 | 69.20 / 69.74 / 75.14 |
+| impulse: worst phase of the three codes, outer taps apart at 111 | 67.60 dB, 0.4115 % | 67.76 dB, 0.4116 % |
+| supply: psrr, psrr10, outp_psrr | 89.83, 83.24, 9.87 dB | 89.83, 80.71, 10.92 dB |
+| model bench's one-pulse circuit at code 011: null | 0.370379 fs | 0.370396 fs |
+| startup (`signoff sim`): cm_v | 0.555732 V | 0.555722 V |
+
+The supply bench's 10 MHz rejection rose by 2.5 dB: the end of the reset level's recovery from
+the collapse no longer lies in its fit. The other figures moved by less than their benches
+resolve.
+
+Levers measured on the whole-circuit and bank runs, each at tt unless named, on scratch copies
+as above; times are wall minutes with the other scratch runs of the same batch beside them:
+
+| attempt | result | kept |
+|---|---|---|
+| the model bench's one-pulse record with the pulse in period 7 and the record to period 14 (from 10 and 17), reset-state operating point | null 0.370397 fs against 0.370379 fs with the pulse in period 10; 3.3 against 4.0 minutes (19 % less) | yes |
+| the supply bench's pulse in period 12 and tones from 19 (from 18 and 25), reset-state operating point | psrr 89.41, psrr10 57.81, outp_psrr 17.35 dB against 89.83, 83.24 and 9.87: as with the former operating point (section 13), the release transient above still lies in the fit | no |
+| the impulse bench's first pulse in period 6 | the post script finds no room for the six-period baseline | no |
+| the impulse bench's first pulse in period 8 and three quiet periods after a code step (2485 ns against 2645) | a 0.033, 0.015 and 0.012 % off at 000, 011 and 111, atten 1.0, 0.5 and 1.3 dB higher; 17.3 against 18.1 minutes | no |
+| a 2 ns step limit (.tran 1n stop 0 2n) in the impulse and supply benches | figures within 0.002 dB; the impulse run 17.9 against 18.1 minutes, the supply run 12.2 against 12.2: no saving | no |
+| the sequencer's bridge edges 300 ps in place of 100 ps (impulse and supply, each beside a twin with 100 ps) | 28636 time points against 27562, 16.2 against 14.7 minutes; the supply run 10.8 against 9.7 minutes; a at 011 0.04 % off | no |
+| the sine bench's record from output 10, 8 or 6 in place of 12 (the first fix's run) | sfdr 60.76, 60.19 and 58.19 dB against 60.64 dB: two periods at most, 4 % of the run | no |
+| the bank's hold bench with a 20 ps step in place of 10 ps (tt, ss_cold, ff_hot) | tap shift 0.0345, 0.0314 and 0.0456 % against run C's 0.0359, 0.0286 and 0.0445 %: 10 % off at ss_cold | no |
+| the drivers bench's DC sweeps with three fixed gmin steps (`.options gminsteps=3`), bank configuration at ss_cold | every printed figure the same as run C's; 130 Newton iterations a sweep point against 175 | yes |
+
+The drivers bench's DC sweeps took 382 s of the 454 s of the bank configuration's ss_cold run
+alone (run C's deck, with timestamps): at -40 C direct Newton converges neither on the operating
+point nor on any sweep point, so each of the 91 points went through dynamic gmin stepping. With
+gmin and source stepping off, ngspice's transient operating point was needed; without the banks
+the operating point converges directly in 13 iterations, and so it does with one bank whose only
+driven sampling line is high, or with a low line tied to vss in place of its driver. Raising the
+iteration limits (itl1, itl2 up to 1000) or adding rshunt (1e12 to 1e15 ohm) or a smaller gmin
+did not help. Not traced further; the fixed gmin steps reach the same solution sooner, and at tt
+and ff_hot direct Newton converges as before.
