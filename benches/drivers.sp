@@ -111,13 +111,12 @@ xrn drn gr sn vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.5
 * bank the hold bench took two to three times as long in CI (doc/notes.md
 * section 13).
 .options klu
-* At ss_cold (-40 C) direct Newton does not converge on the operating point
+* At ss_cold (-40 C) direct Newton converges neither on the operating point
 * nor on any point of the replica sweeps while a driver holds a bank's
-* sampling line low; each point then took dynamic gmin stepping, about 175
-* iterations, and the sweeps were 84 % of the run. Three fixed gmin steps
-* reach the same solution in about 130 (every printed figure the same;
-* doc/notes.md section 21). The other corners converge directly.
-.options gminsteps=3
+* sampling line low; each point then takes dynamic gmin stepping. On the
+* drawn bank's RC-extracted lines benches/drivers_bank.sp takes three fixed
+* gmin steps instead; here, on the schematic cells, those fail and source
+* stepping follows, which is slower (doc/notes.md section 21).
 
 .control
 set num_threads=1
