@@ -57,7 +57,7 @@ other block from its schematic:
 | power at tt | 1.531 mW | at most 9 mW |
 | readout settling to 0.01 % | 7.21 ns at most | at most 10 ns |
 | handover gap, schematic driver and latch | 42.5 to 129.7 ps | 0 to 150 ps |
-| handover gap, drawn driver and latch, RC-extracted lines | 51.7 to 155.6 ps, missed at ss_cold | 0 to 150 ps |
+| handover gap, drawn driver and latch, RC-extracted lines | 40.3 to 122.6 ps (run D) | 0 to 150 ps |
 | model against transistors, null, all eight codes at tt | 0.00003 to 0.00085 fs | at most 0.005 fs |
 
 In run A the whole circuit's configuration ended SIGNOFF OPEN: every row met but the three rows

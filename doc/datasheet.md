@@ -124,7 +124,10 @@ The crossings of the specification's ranges and the direct tone are in the desig
 20. Run B, the clean-clone CI run of commit 378d07e started on 2026-12-25 at 02:46, in which the
 drivers, hold and lines benches keep the KLU solver after `reset` (design notes, section 13), read
 every row of both configurations to the printed digits of run A, except the two rows of the bank
-alone marked B below; both configurations ended SIGNOFF OPEN on the rows in signoff/pending.
+alone marked B below; both configurations ended SIGNOFF OPEN on the rows in signoff/pending. Run
+D, the clean-clone CI run of commit 957f3af started on 2026-12-25 at 10:05, is of the circuit
+with the driver's output PMOS at 36 um in place of 28 um and of the benches started from the
+sequencer's reset state (design notes, sections 15 and 21); the rows marked D come from it.
 
 | row | limit | worst value | where | source, run |
 |---|---|---|---|---|
@@ -174,7 +177,7 @@ The project's own rows and the drawn bank's rows are listed next, from the same 
 | line_spread: spread of the six sampling lines' capacitance | <= 5 fF | 2.96 fF | | extracted bank, A |
 | pn_balance: p against n, samp and rbus | <= 1 % | 0.32 % | | extracted bank, A |
 | line_lag: far end after near end of a sampling line | <= 5 ps | 2.38 ps (2.34 to 2.38) | ff_hot | RC-extracted bank, B |
-| bbm_gap_drawn: the gap on the drawn driver and latch and the RC lines, both halves | 0 to 150 ps | 155.63 ps (51.72 to 155.63), missed | ss_cold, p side | drawn cells (pulse generator from its schematic) and RC-extracted bank, A |
+| bbm_gap_drawn: the gap on the drawn driver and latch and the RC lines, both halves | 0 to 150 ps | 122.65 ps (40.32 to 122.65), met on the pulse generator's schematic | ss_cold, p side | drawn cells (pulse generator from its schematic) and RC-extracted bank, D |
 
 Per code at tt (run A), the three-code impulse run reads attenuation at the designed null of
 69.20, 69.74 and 75.14 dB at codes 000, 011 and 111, worst phases 67.76, 68.95 and 73.25 dB and
@@ -246,7 +249,7 @@ below the switch strip and rbus above it, each between metal2 vss shields and on
 own, so no stub of one bus passes under the other; p and n swap tracks from row to row. The
 sampling lines are 0.4 um wide on metal2 with 1 um metal1 spines and take three tracks between vss
 shields, with dummy stubs that bring the lines with fewer cells to the others' capacitance. Its
-area is 23 448 um2 (run A). The driver (115.4 um2) and the retiming latch (57.7 um2) are drawn by
+area is 23 448 um2 (run A). The driver (130.6 um2, run D) and the retiming latch (57.7 um2) are drawn by
 layout/cavnul_drv.tcl and layout/cavnul_rt.tcl. All three pass DRC (KLayout deck and Magic's
 rules) with zero errors and match their schematics in LVS (run A, bank configuration). The
 latches' pulse generator cavnul_pg is not drawn yet.
@@ -269,8 +272,9 @@ The open rows, each in signoff/pending with its figure, are these:
 - bank_a_budget, bank_outer_taps and bank_tap0 (a -0.304 %, outer taps 0.412 %, tap 0 0.111 %
   against 0.1, 0.1 and 0.01 %): the same coupling; three recorded attempts (doc/attempts). The
   null is at least 68.4 dB at every corner all the same.
-- bbm_gap_drawn: 155.63 ps against 150 ps at ss_cold on the drawn driver and latch with the
-  RC-extracted lines; the pulse generator is not drawn yet.
+- bbm_gap_drawn: the pulse generator is not drawn yet. With it from its schematic, the drawn
+  driver (its output PMOS now 36 um) and latch on the RC-extracted lines meet the row: 122.65 ps at
+  ss_cold against 150 ps (run D; 155.63 ps with the 28 um PMOS in run A).
 - The three-code impulse run's agreement with three one-code runs (a 0.036 % apart at code 011
   against 0.02 %) and with `make tone` (design notes, sections 19 and 20).
 

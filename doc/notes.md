@@ -848,7 +848,8 @@ as above; times are wall minutes with the other scratch runs of the same batch b
 | the sequencer's bridge edges 300 ps in place of 100 ps (impulse and supply, each beside a twin with 100 ps) | 28636 time points against 27562, 16.2 against 14.7 minutes; the supply run 10.8 against 9.7 minutes; a at 011 0.04 % off | no |
 | the sine bench's record from output 10, 8 or 6 in place of 12 (the first fix's run) | sfdr 60.76, 60.19 and 58.19 dB against 60.64 dB: two periods at most, 4 % of the run | no |
 | the bank's hold bench with a 20 ps step in place of 10 ps (tt, ss_cold, ff_hot) | tap shift 0.0345, 0.0314 and 0.0456 % against run C's 0.0359, 0.0286 and 0.0445 %: 10 % off at ss_cold | no |
-| the drivers bench's DC sweeps with three fixed gmin steps (`.options gminsteps=3`), bank configuration at ss_cold | every printed figure the same as run C's; 130 Newton iterations a sweep point against 175 | yes |
+| the drivers bench's DC sweeps with three fixed gmin steps (`.options gminsteps=3`), bank configuration at ss_cold | every printed figure the same as run C's; 130 Newton iterations a sweep point against 175; in the clean-clone CI run of commit a3c0d21 (2026-12-25, 08:49) the bank's drivers runs took 3.4 to 4.2 minutes against run C's 3.1 to 12.6 | yes, on the bank's RC lines (benches/drivers_bank.sp) |
+| the same in the whole circuit's configuration (schematic driver, latch and lines) | the three fixed steps fail at every point of ss_cold and source stepping follows: 5.4 minutes alone (`signoff sim`) and about 6 minutes at the end of the same CI run, against 2.1 in run C, and about 7 in the driver fault's run after it, so that CI run took 75 minutes; the figures the same | no: benches/drivers.sp keeps dynamic gmin stepping |
 
 The drivers bench's DC sweeps took 382 s of the 454 s of the bank configuration's ss_cold run
 alone (run C's deck, with timestamps): at -40 C direct Newton converges neither on the operating
@@ -857,5 +858,8 @@ gmin and source stepping off, ngspice's transient operating point was needed; wi
 the operating point converges directly in 13 iterations, and so it does with one bank whose only
 driven sampling line is high, or with a low line tied to vss in place of its driver. Raising the
 iteration limits (itl1, itl2 up to 1000) or adding rshunt (1e12 to 1e15 ohm) or a smaller gmin
-did not help. Not traced further; the fixed gmin steps reach the same solution sooner, and at tt
-and ff_hot direct Newton converges as before.
+did not help. Not traced further; on the RC-extracted lines the fixed gmin steps reach the same
+solution sooner, and at tt and ff_hot direct Newton converges as before. The clean-clone CI run
+of commit a3c0d21, with the fixed steps in both configurations, exited 0 after 75 minutes with
+both configurations SIGNOFF OPEN and every fault caught; its build was replaced by the next
+run's clone before its table was read, so only the times above were kept from it.
