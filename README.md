@@ -56,7 +56,7 @@ other block from its schematic:
 | SFDR, fs/16, 100 mVpp | 57.31 dB at least (ss_cold) | at least 44 dB |
 | power at tt | 1.531 mW | at most 9 mW |
 | readout settling to 0.01 % | 7.21 ns at most | at most 10 ns |
-| handover gap, schematic driver and latch | 42.5 to 129.7 ps | 0 to 150 ps |
+| handover gap, schematic driver and latch | 29.7 to 94.4 ps (run D) | 0 to 150 ps |
 | handover gap, drawn driver and latch, RC-extracted lines | 40.3 to 122.6 ps (run D) | 0 to 150 ps |
 | model against transistors, null, all eight codes at tt | 0.00003 to 0.00085 fs | at most 0.005 fs |
 
@@ -72,7 +72,11 @@ other measurements (three one-code runs and `make tone`, doc/notes.md sections 1
 took 66.2 minutes. Run B, the clean-clone CI run of commit 378d07e started on 2026-12-25 at 02:46,
 read every figure of the table above the same, and both configurations ended SIGNOFF OPEN with
 only the rows of signoff/pending failing and all four faults caught; it took 73.5 minutes. Run C,
-of commit 0847eae (the same benches), took 66.2 minutes, over the 60 allowed (section 6).
+of commit 0847eae (the same benches), took 66.2 minutes, over the 60 allowed (section 6). Run D,
+the clean-clone CI run of commit 957f3af (2026-12-25, 10:05; the driver's output PMOS at 36 um,
+the benches started from the sequencer's reset state), ended with both configurations SIGNOFF
+OPEN on the rows of signoff/pending alone and all four faults caught; the two handover-gap lines
+of the table are its figures, and its other figures were not compared with run A's here.
 
 The figure below shows the mean of the five phase responses at tt for the three codes of one
 three-code impulse run (run A, extracted bank), with the designed nulls dotted; doc/datasheet.md
@@ -201,77 +205,75 @@ The project needs these tools, which the machine image provides:
 
 ## 6. CI time
 
-The times below come from run C, the clean-clone CI run of commit 0847eae started on 2026-12-25
-at 04:40 (`.ci/run` with an empty HOME, 8 cores: the whole circuit's configuration with 8 workers,
+The times below come from run D, the clean-clone CI run of commit 957f3af started on 2026-12-25
+at 10:05 (`.ci/run` with an empty HOME, 8 cores: the whole circuit's configuration with 8 workers,
 the drawn bank's with 2 beside it and the measurement tests beside both), read from the files of
-each run folder (first to last file written). It took 66.2 minutes (3971 s) and exited 0, with
-both configurations SIGNOFF OPEN on the rows of signoff/pending and all four faults caught. The
-bank configuration's runs ended after 26.0 minutes, the whole circuit's benches after 64.3 and its
-three faults after 66.2. The machine's counters read 514 CPU-minutes busy of the 530 that 8 cores
-give in that time. Run B, the CI run of commit 378d07e (the same benches and circuit; 2026-12-25,
-02:46), took 73.5 minutes and 572 CPU-minutes; run A, of commit 1616e9c (2026-12-24, 22:20), took
-66.2 minutes. The plan's figures (CAVNUL architecture, section "Verification cost and CI budget")
-are those of the drawn-bank circuit's CI before the three-code impulse bench, the pulsed latch and
-the one-record supply bench: 84 to 98 minutes, about 685 CPU-minutes.
+each run folder (first to last file written). It took 86.7 minutes (5199 s) and exited 0,
+with both configurations SIGNOFF OPEN on the rows of signoff/pending and all four faults caught.
+The bank configuration's runs ended after 25.0 minutes, the whole circuit's benches after
+84.0 and its three faults after 86.6. The machine's counters read 670 CPU-minutes busy
+of the 693 that 8 cores give in that time. Run C, of commit 0847eae (2026-12-25, 04:40), took
+66.2 minutes and 514 CPU-minutes; run B, of commit 378d07e (02:46, the same benches as run C),
+73.5 minutes; the CI run of commit a3c0d21 (08:49), 75 minutes (below). The plan's figures
+(CAVNUL architecture, section "Verification cost and CI budget") are those of the drawn-bank
+circuit's CI before the three-code impulse bench, the pulsed latch and the one-record supply
+bench: 84 to 98 minutes, about 685 CPU-minutes.
 
-| bench | runs | minutes a run, run C | run-minutes, run C | run B | run A | plan, before |
+| bench | runs | minutes a run, run D | run-minutes, run D | run C | run B | plan, before |
 |---|---|---|---|---|---|---|
-| impulse, three codes in one 2645 ns record | 3 corner + 8 mismatch | 21.6 to 29.0 | 288.2 | 324.1 | 272.5 | 33 runs, 380 |
-| supply, one record | 3 corner + 8 mismatch | 13.1 to 14.5 | 150.1 | 162.3 | 147.6 | 11 runs, 197 |
-| sine, 32 outputs | 3 | 7.4 to 8.4 | 23.6 | 27.4 | 25.6 | |
-| model: block runs, Icarus, one-pulse whole circuit | 8 codes | 3.5 to 3.8 | 29.3 | 34.1 | 31.9 | |
-| blocks: the model bench's block runs alone | 1 | 0.7 | 0.7 | 0.7 | | |
-| startup | 3 | 3.0 to 3.2 | 9.5 | 10.6 | 9.2 | |
-| drivers, hold, cmfb, noise, sfcheck, seqcheck | 16 | drivers 0.5 to 2.1, hold 0.5 to 0.6, the others under 0.1 | 4.9 | 5.7 | 5.0 | |
-| seqbench, seqreset, seqflow | 3 | seqflow 1.8, the others under 0.1 | 1.8 | 1.9 | 1.8 | |
-| faults: driver stage (drivers bench, 3 corners), logic slip, unit-2 cell (blocks bench) | 5 | 0.6 to 1.9, under 0.1, 0.6 | 4.3 | 3.9 | 5.7 | |
-| bank configuration: hold | 3 | 6.1 to 8.2 | 21.1 | 24.5 | 62.4 | |
-| bank configuration: drivers on the drawn driver, latch and RC lines | 3 | 3.1 to 12.6 | 19.9 | 22.3 | 42.2 | |
-| bank configuration: lines; coupling; DRC, LVS, extraction and the fault | 3; 3; 4 | 0.8 to 1.0; under 0.1; under 0.5 | 3.3 | 2.9 | 12.6 | |
-| measurement tests (pytest, beside the sign-off) | 1 | 9.3 | 9.3 | 9.3 | 12.1 | |
-| total | 78 | | 566.0 | 629.7 | 628.6 | 685 |
+| impulse, three codes in one 2645 ns record | 3 corner + 8 mismatch | 27.2 to 39.8 | 394.3 | 288.2 | 324.1 | 33 runs, 380 |
+| supply, one record | 3 corner + 8 mismatch | 16.2 to 18.4 | 185.8 | 150.1 | 162.3 | 11 runs, 197 |
+| sine, 32 outputs | 3 | 9.3 to 10.4 | 29.6 | 23.6 | 27.4 |  |
+| model: block runs, Icarus, one-pulse whole circuit | 8 codes | 3.8 to 4.3 | 32.0 | 29.3 | 34.1 |  |
+| blocks: the model bench's block runs alone | 1 | 0.8 | 0.8 | 0.7 | 0.7 |  |
+| startup | 3 | 3.8 to 4.2 | 12.0 | 9.5 | 10.6 |  |
+| drivers, hold, cmfb, noise, sfcheck, seqcheck | 16 | 0.0 to 2.5 | 6.5 | 4.9 | 5.7 |  |
+| seqbench, seqreset, seqflow | 3 | 0.0 to 2.3 | 2.3 | 1.8 | 1.9 |  |
+| faults: driver stage (drivers bench, 3 corners), logic slip, unit-2 cell (blocks bench) | 5 | 0.0 to 2.5 | 5.0 | 4.3 | 3.9 |  |
+| bank configuration: hold | 3 | 8.3 to 10.1 | 27.5 | 21.1 | 24.5 |  |
+| bank configuration: drivers on the drawn driver, latch and RC lines | 3 | 4.9 to 5.9 | 16.3 | 19.9 | 22.3 |  |
+| bank configuration: lines; coupling; the fault | 3; 3; 1 | 0.0 to 1.2 | 3.8 | 3.3 | 2.9 |  |
+| measurement tests (pytest, beside the sign-off) | 1 | 10.8 | 10.8 | 9.3 | 9.3 | |
+| total | | | 726.7 | 566.0 | 629.7 | 685 |
 
-Run-minutes are each run's wall minutes; for the first 26 minutes 11 processes shared the 8
-cores, and 8 after. The CPU-minutes, 514, are more than twice 240, so CI needs the 8-core
-machine: on 2 cores the run could not finish within CI's 120 minutes. Run C is over the 60
-minutes allowed (30 aimed at) by 6.2 minutes, run B by 13.5. What costs most is the impulse bench
-(51 % of run C's run-minutes: eleven whole-circuit runs of 2645 ns), then the supply bench
-(27 %); the whole circuit's 36 runs set the end of the run. A whole-circuit run spends almost all its time in its
-transient: with signoff's start-up file, expanding the kit's transistor subcircuits takes about
-5 s (ngspice's "Subckt and Param expansion time", 4.8 s in an operating-point run of the impulse
-deck alone) and the operating point 2.5 s, while the impulse run at tt spent 1866 s on its 2645 ns
-record in run B (0.7 s a simulated ns, ten other runs sharing the 8 cores).
+Run-minutes are each run's wall minutes; for the first 25.0 minutes 11 processes shared the 8
+cores, and 8 after. The CPU-minutes, 670, are more than twice 240, so CI needs the 8-core
+machine: on 2 cores the run could not finish within CI's 120 minutes. Run D is over the 60
+minutes allowed (30 aimed at) by 26.7 minutes. What costs most is the impulse bench (54 % of run
+D's run-minutes: eleven whole-circuit runs of 2645 ns), then the supply bench (26 %); the whole
+circuit's 36 runs set the end.
 
-In run B, against run A, the bank configuration's benches took 49.7 run-minutes instead of 117.2
-and ended at 29.4 minutes instead of 63.5 (26.0 in run C): its drivers and hold benches had been running every transient
-after `reset` on SPARSE (an option given in .control does not survive `reset`; it is now a
-netlist option), and its lines bench had no KLU (5.4 times faster alone at tt; doc/notes.md
-section 13). Every figure stayed as in run A but the hold row's least value (0.0286 % against
-0.030 %) and the worst line lag (2.383 ps against 2.39 ps), far inside their limits. The unit-2
-fault runs the block runs alone (0.6 minutes against 3.5), and the measurement tests took 9.3
-minutes against 12.1 (the impulse fit now computes the post pole's columns once a post pole, with
-identical figures; alone, its post script is a quarter to a third faster). Yet in run B the whole circuit's runs took 10
-to 19 % longer than in run A (the first eight impulse runs 30.6 to 32.7 minutes against at most 27.3,
-the last three 23.1 to 23.6 with no bank runs beside them, against 20.9 in a run of commit aae22c3
-three hours earlier on the same machine), so the run ended later. After run B, two impulse runs
-at tt (ngspice with signoff's start-up file) with one supply run beside them took 18.5 minutes each (18.3 in doc/notes.md section 19),
-so the machine was as fast as before; run C, of the same benches an hour later, took 66.2 minutes.
-Why the whole circuit's runs in run B took longer among CI's other runs was not traced (whether the bank's KLU runs, now packed into 29 minutes, slow the memory the
-whole-circuit runs share was not measured).
+Run D's whole-circuit runs took longer than run C's on the same benches (the impulse runs up to 39.8
+minutes against 29.0; the bank configuration's hold runs 8.3 to 10.1 against 6.1
+to 8.2; the measurement tests 10.8 minutes against 9.3), as run B's had: the machine's speed under
+CI's load moves by a fifth from run to run, more than any lever below saves. Why was not traced.
+A whole-circuit run spends almost all its time in its transient: with signoff's start-up file,
+expanding the kit's transistor subcircuits takes about 5 s and the operating point 2.5 s; about
+212 time points a period (an impulse run at tt), nearly all within 1 ns of the sequencer's four
+clock ticks, each costing a device evaluation of all 1,900 transistors.
 
 The savings kept, each measured on one run first: the three-code impulse run (26 % less than three
 one-code runs at tt, doc/notes.md section 19), the pulsed static latch in place of the dynamic flop
 (2 % of a run's time), the drivers bench's coarse-and-fine threshold sweeps and shorter record
 (382 s against 696 s a run, section 17), reltol 3e-4, a 1 ns step limit, the sawtooth clock, the
 simulators' heaps on huge pages, the sine bench's two-cycle record, KLU kept after `reset` and in
-the lines bench, the block runs as their own bench for the model's fault, and the impulse fit's
-post-pole columns (section 13). Refused, because each moved a figure: a looser reltol (1e-3 saves
-23 % and moved a by 0.05 to 0.13 %), device bypass, xtrtol 14, the supply bench's pulse and tones
-six periods earlier (psrr10 at tt 58.06 dB against 80.71: the circuit has not settled from
-start-up) and its tones fitted over fewer outputs than one 1 MHz cycle (the corners' psrr moved by
-up to 5 dB). No lever that keeps every row's corners, samples and accuracy is left in the
-benches; the whole-circuit runs' count is fixed by the rows, and their length by the impulse fit's
-unknowns and the supply tones' settling.
+the lines bench, the block runs as their own bench for the model's fault, the impulse fit's
+post-pole columns (section 13), the model bench's one-pulse record three periods shorter (19 %
+of its whole-circuit run) and three fixed gmin steps in the bank's drivers bench at ss_cold (130
+Newton iterations a sweep point against 175; the bank's drivers runs took 4.9 to 5.9 minutes in run D
+against 3.1 to 12.6 in run C) (section 21). In the whole circuit's configuration the fixed gmin
+steps fail and source stepping follows; with them there too, the CI run of commit a3c0d21 took 75
+minutes, so that bench keeps dynamic gmin stepping. Refused, because each moved a figure or saved
+nothing: a looser reltol (1e-3 saves 23 % and moved a by 0.05 to 0.13 %), device bypass, xtrtol
+14, the supply bench's pulse and tones six periods earlier (psrr10 at tt 57.8 dB against 83.2
+with the reset-state operating point: the circuit's own release transient is still in the fit),
+its tones fitted over fewer outputs than one 1 MHz cycle, the impulse bench's first pulse two
+periods earlier with three quiet periods after a code step (a moved by up to 0.033 %), a 2 ns
+step limit (no saving), the sequencer's bridge edges at 300 ps (10 % slower), and the bank's hold
+bench at a 20 ps step (the figure moved by 10 % at ss_cold; sections 13 and 21). No lever that
+keeps every row's corners, samples and accuracy is left in the benches; the whole-circuit runs'
+count is fixed by the rows, and their length by the impulse fit's unknowns, the supply tones'
+settling and the circuit's release transient.
 
 ## 7. Files
 

@@ -145,7 +145,7 @@ sequencer's reset state (design notes, sections 15 and 21); the rows marked D co
 | function: null error at code 011, every corner | <= 0.01 fs | 0.00043 fs (0.00026 to 0.00043) | ff_hot | extracted bank, A |
 | cmfb_stability: CM loop phase margin, lightest load | >= 60 deg | 83.8 deg (83.8 to 84.1) | ss_cold | schematic, A |
 | startup: sampling CM 100 ns after release | 0.45 to 0.65 V | 0.625 V (0.478 to 0.625) | ff_hot | extracted bank, A |
-| bbm_gap: break-before-make gap, both halves | 0 to 150 ps | 129.7 ps (42.5 to 129.7) | ss_cold | schematic driver and latch, extracted bank, A |
+| bbm_gap: break-before-make gap, both halves | 0 to 150 ps | 94.43 ps (29.73 to 94.43) | ss_cold | schematic driver and latch, extracted bank, D |
 | seq_bench: self-checking bench of the sequencer with the model | 0 failures | 0 (4131 cycles, 938 cases) | | model, A |
 | seq_reset: unknown outputs in the Icarus reset test | 0 | 0 (10688 cycles, 165 cases) | | RTL, A |
 | seq_route: routing, DRC and antenna violations | 0 | 0 | | sky130_fd_sc_hd flow, A |
@@ -164,7 +164,7 @@ The project's own rows and the drawn bank's rows are listed next, from the same 
 | atten_worst_phase: worst single bank phase, worst of three codes | >= 40 dB | 67.50 dB (67.50 to 69.57) | ff_hot | extracted bank, A |
 | read_settle: readout settled to 0.01 % in 10 ns | <= 10 ns | 7.21 ns (5.82 to 7.21) | ff_hot | schematic follower, A; the crossings in doc/notes.md section 20 |
 | strobe_lead: strobe falls before rd falls | 4.9 to 5.1 ns | 5.0 ns | tt | co-simulation, A |
-| bbm_gap_skewed: gap with the latches' D inputs moved by +-1 ns | 0 to 150 ps | 129.7 ps (42.5 to 129.7) | ss_cold | extracted bank, A |
+| bbm_gap_skewed: gap with the latches' D inputs moved by +-1 ns | 0 to 150 ps | 94.43 ps (29.73 to 94.43) | ss_cold | extracted bank, D |
 | reset_powerup, reset_from_running, period0_units | 0 lines | 0 | every corner | extracted bank, A |
 | bank_a_budget: a at tt, worst of three codes | within 0.1 % | -0.304 % (-0.304, -0.240, -0.107 at 000, 011, 111), missed | tt, code 000 | extracted bank, A |
 | bank_outer_taps: unit 1 against unit 3, worst of three codes | within 0.1 % | 0.412 % (0.113, 0.158, 0.412), missed | tt, code 111 | extracted bank, A |
