@@ -243,7 +243,7 @@ minutes allowed (30 aimed at) by 26.7 minutes. What costs most is the impulse be
 D's run-minutes: eleven whole-circuit runs of 2645 ns), then the supply bench (26 %); the whole
 circuit's 36 runs set the end.
 
-Run D's whole-circuit runs took longer than run C's on the same benches (the impulse runs up to 39.8
+Run D's whole-circuit runs took longer than run C's on nearly the same benches (the impulse runs up to 39.8
 minutes against 29.0; the bank configuration's hold runs 8.3 to 10.1 against 6.1
 to 8.2; the measurement tests 10.8 minutes against 9.3), as run B's had: the machine's speed under
 CI's load moves by a fifth from run to run, more than any lever below saves. Why was not traced.
