@@ -246,7 +246,7 @@ circuit's 36 runs set the end.
 Run D's whole-circuit runs took longer than run C's on nearly the same benches (the impulse runs up to 39.8
 minutes against 29.0; the bank configuration's hold runs 8.3 to 10.1 against 6.1
 to 8.2; the measurement tests 10.8 minutes against 9.3), as run B's had: the machine's speed under
-CI's load moves by a fifth from run to run, more than any lever below saves. Why was not traced.
+CI's load moved by up to a third between runs, more than any lever below saves. Why was not traced.
 A whole-circuit run spends almost all its time in its transient: with signoff's start-up file,
 expanding the kit's transistor subcircuits takes about 5 s and the operating point 2.5 s; about
 212 time points a period (an impulse run at tt), nearly all within 1 ns of the sequencer's four
