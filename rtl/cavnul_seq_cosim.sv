@@ -9,7 +9,7 @@
 //
 // d_cosim's outputs read 0 in ngspice's operating point, before Icarus has
 // run. The lines that are high in reset (every s1 and rs, and flop_set) are
-// therefore sent inverted and turned back by inverting bridges
+// therefore sent inverted and turned back by XSPICE inverters
 // (spice/cavnul_seq.spice), so that the operating point is the reset state:
 // otherwise all five banks' reset switches close at the first time step and
 // pull the reset level from 0.55 V to 0.34 V, and the circuit takes some
@@ -20,6 +20,7 @@ module cavnul_seq_cosim (
   output wire [31:0] dout_low
 );
 
+  // cavnul_seq's PHASE_RESET: s1 and rs of every bank
   localparam logic [39:0] HIGH_IN_RESET = {5{8'b1000_0001}};
 
   logic [39:0] phase;

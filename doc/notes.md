@@ -814,7 +814,7 @@ for 1 us after its supply is up (section 4), so it never sees this.
 | failure | cause | fix |
 |---|---|---|
 | the reset level collapsed at the first time step of every whole-circuit run | d_cosim's outputs are 0 in the operating point, and the lines high in reset were low there | the wrapper (rtl/cavnul_seq_cosim.sv) sends the lines high in reset inverted and spice/cavnul_seq.spice turns them back with XSPICE inverters, the other lines through buffers of the same 1 ps, so the operating point is the reset state; seqcheck prints op_wrong_lines (row op_reset_state): 0 now, 11 with the former wrapper |
-| the first fix, inverting bridges (a dac_bridge with out_low at vdd), gave those lines instant edges | the bridge ramps only from out_low upward: seqcheck read a 10-90 % rise of 0.21 ps against 80 ps and those lines' crossings 50 ps early | the XSPICE inverters above; every line now changes 1 ps later than before and all their relative timings read as before |
+| the first fix, inverting bridges (a dac_bridge with out_low at vdd), gave those lines instant edges | the bridge did not ramp with out_low above out_high (why was not traced): seqcheck read a 10-90 % rise of 0.21 ps against 80 ps and those lines' crossings 50 ps early | the XSPICE inverters above; every line now changes 1 ps later than before and all their relative timings read as before |
 
 With the reset state in the operating point the reset level holds 0.5498 V through reset; after
 release it dips by 20 mV while the banks start to run and is back within 1 mV by 300 ns, and the
