@@ -95,25 +95,27 @@ xbank_d vss samp_p samp_n rbus_p rbus_n vrst vss  vss    vss    vss    vss    d_
 
 * ---- replica switches for the 1 % threshold --------------------------------
 * A switch conducts 1 % of its on current when its gate passes v1p (source at
-* samp_p) or v1n (source at samp_n), found from a DC sweep of these replicas
-* with 10 mV across them. The gap is then read from gate-line crossings.
-vgr   gr 0 0
+* samp_p) or v1n (source at samp_n), found from operating points of these
+* replicas with 10 mV across them. The gap is then read from gate-line
+* crossings.
+vgrp  grp 0 {vdd}
+vgrn  grn 0 {vdd}
 vdrp  drp 0 {vcm+0.11}
 vdrn  drn 0 {vcm-0.09}
-xrp drp gr sp vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0
-xrn drn gr sn vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0
+xrp drp grp sp vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0
+xrn drn grn sn vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0
 
 .save v(a_s1) v(b_s2_8) v(b_s2_4) v(b_s2_2) v(b_s2_1) v(d_s3)
-+ v(a_s2_8) v(a_s2_4) v(a_s2_2) v(a_s2_1) v(b_s3) v(c_s1) v(ck) v(vdd) v(gr) i(vdrp) i(vdrn)
++ v(a_s2_8) v(a_s2_4) v(a_s2_2) v(a_s2_1) v(b_s3) v(c_s1) v(ck) v(vdd) i(vdrp) i(vdrn)
 
 * KLU as a netlist option: `reset` reloads the circuit and forgets an option
 * set in .control, so the runs after it fell back to SPARSE; on the RC-extracted
 * bank the hold bench took two to three times as long in CI (doc/notes.md
 * section 13).
 .options klu
-* At ss_cold (-40 C) direct Newton converges neither on the operating point
-* nor on any point of the replica sweeps while a driver holds a bank's
-* sampling line low; each point then takes dynamic gmin stepping. On the
+* At ss_cold (-40 C) direct Newton converges on none of the operating points
+* while a driver holds a bank's sampling line low; each then takes dynamic
+* gmin stepping. On the
 * drawn bank's RC-extracted lines benches/drivers_bank.sp takes three fixed
 * gmin steps instead; here, on the schematic cells, those fail and source
 * stepping follows, which is slower (doc/notes.md section 21).
@@ -122,42 +124,63 @@ xrn drn gr sn vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.5
 set num_threads=1
 
 * ---- 1 % thresholds ---------------------------------------------------------
-* Every point of a sweep solves the whole circuit (about 1 s on the four
-* extracted banks), so a 25 mV sweep that ends at the supply gives the on
-* currents and brackets each threshold, and a 2.5 mV sweep 25 mV either side
-* of it finds the threshold: 91 points in place of 221 at 5 mV.
+* Every operating point solves the whole circuit, with gmin stepping at
+* ss_cold, so each replica's threshold is bisected from its own gate source,
+* both in the same solves: one point at the supply gives the on currents, one
+* 1.2 V below it the bracket, and after twelve halvings (0.3 mV) the crossing
+* is interpolated in ln(I): 14 solves in place of the 91 points of a coarse
+* and a fine DC sweep, with thresholds within 0.02 mV of theirs.
 op
-let vsup = v(vdd)
-set vsup = "$&vsup"
-let vstart = vsup - 1.2
-set vstart = "$&vstart"
-dc vgr $vstart $vsup 25m
 let ip = -i(vdrp)
 let in = -i(vdrn)
-let ionp = ip[length(ip)-1]
-let ionn = in[length(in)-1]
-let thp = 0.01*ionp
-let thn = 0.01*ionn
-meas dc c1p find v(gr) when ip=$&thp
-meas dc c1n find v(gr) when in=$&thn
-* a new sweep is a new plot: values go on as strings
+let thp = 0.01*ip
+let thn = 0.01*in
+let vsup = v(vdd)
+let lo = vsup - 1.2
 set thp = "$&thp"
 set thn = "$&thn"
-let lo = c1p - 25m
-let hi = c1p + 25m
-set lo_p = "$&lo"
-set hi_p = "$&hi"
-let lo = c1n - 25m
-let hi = c1n + 25m
-set lo_n = "$&lo"
-set hi_n = "$&hi"
-dc vgr $lo_p $hi_p 2.5m
+set vsup = "$&vsup"
+set hip = "$vsup"
+set hin = "$vsup"
+set ihp = "$&ip"
+set ihn = "$&in"
+set lop = "$&lo"
+set lon = "$&lo"
+alter vgrp dc = $lop
+alter vgrn dc = $lon
+op
 let ip = -i(vdrp)
-meas dc v1p find v(gr) when ip=$thp
-set v1p = "$&v1p"
-dc vgr $lo_n $hi_n 2.5m
 let in = -i(vdrn)
-meas dc v1n find v(gr) when in=$thn
+set ilp = "$&ip"
+set iln = "$&in"
+repeat 12
+  let mp = ($lop + $hip)/2
+  let mn = ($lon + $hin)/2
+  set mp = "$&mp"
+  set mn = "$&mn"
+  alter vgrp dc = $mp
+  alter vgrn dc = $mn
+  op
+  let ip = -i(vdrp)
+  let in = -i(vdrn)
+  if ip > $thp
+    set hip = "$mp"
+    set ihp = "$&ip"
+  else
+    set lop = "$mp"
+    set ilp = "$&ip"
+  end
+  if in > $thn
+    set hin = "$mn"
+    set ihn = "$&in"
+  else
+    set lon = "$mn"
+    set iln = "$&in"
+  end
+end
+let v1p = $lop + ($hip - $lop)*ln($thp/$ilp)/ln($ihp/$ilp)
+let v1n = $lon + ($hin - $lon)*ln($thn/$iln)/ln($ihn/$iln)
+set v1p = "$&v1p"
 set v1n = "$&v1n"
 echo "v1p_v = $v1p"
 echo "v1n_v = $v1n"

@@ -850,6 +850,7 @@ as above; times are wall minutes with the other scratch runs of the same batch b
 | the bank's hold bench with a 20 ps step in place of 10 ps (tt, ss_cold, ff_hot) | tap shift 0.0345, 0.0314 and 0.0456 % against run C's 0.0359, 0.0286 and 0.0445 %: 10 % off at ss_cold | no |
 | the drivers bench's DC sweeps with three fixed gmin steps (`.options gminsteps=3`), bank configuration at ss_cold | every printed figure the same as run C's; 130 Newton iterations a sweep point against 175; in the clean-clone CI run of commit a3c0d21 (2026-12-25, 08:49) the bank's drivers runs took 3.4 to 4.2 minutes against run C's 3.1 to 12.6 | yes, on the bank's RC lines (benches/drivers_bank.sp) |
 | the same in the whole circuit's configuration (schematic driver, latch and lines) | the three fixed steps fail at every point of ss_cold and source stepping follows: 5.4 minutes alone (`signoff sim`) and about 6 minutes at the end of the same CI run, against 2.1 in run C, and about 7 in the driver fault's run after it, so that CI run took 75 minutes; the figures the same | no: benches/drivers.sp keeps dynamic gmin stepping |
+| the drivers bench's thresholds bisected from one operating point at the supply, one 1.2 V below and twelve halvings with both replicas on their own gate sources (14 solves in place of the 91 points of the coarse and fine DC sweeps); both configurations at tt, ss_cold and ff_hot, the old and the new deck side by side (`signoff sim`, 2026-12-26) | thresholds within 0.02 mV, every gap within 0.003 ps; whole circuit's configuration 47, 65 and 46 s against 65, 187 and 61 s (313 to 158 run-seconds), the bank's 148, 228 and 170 s against 230, 212 and 263 s (705 to 546) | yes |
 
 The drivers bench's DC sweeps took 382 s of the 454 s of the bank configuration's ss_cold run
 alone (run C's deck, with timestamps): at -40 C direct Newton converges neither on the operating
