@@ -51,9 +51,13 @@ xbank vss samp_p samp_n rbus_p rbus_n vrst s1 s2_8 s2_4 s2_2 s2_1 s3 rd rs cavnu
 set num_threads=1
 
 * ---- two reads --------------------------------------------------------------
+* Steps of up to 100 ps where the local error allows, 10 ps at the ramps'
+* breakpoints: the tap shift lies within 1.4, 0.7 and 4.1 % of a 5 ps fixed
+* step at ss_cold, tt and ff_hot (the 10 ps fixed step: 7.2, 0.0 and 3.6 %),
+* in a sixth of the time (doc/notes.md section 21).
 let tsamp = 85n + 14.5n
 set tsamp = "$&tsamp"
-tran 10p 102n
+tran 10p 102n 0 100p
 meas tran vp45 find v(rbus_p) at=$tsamp
 meas tran vn45 find v(rbus_n) at=$tsamp
 meas tran vr find v(vrst) at=$tsamp
@@ -63,7 +67,7 @@ set vr = "$&vr"
 
 alterparam hold = 5n
 reset
-tran 10p 102n
+tran 10p 102n 0 100p
 meas tran vp5 find v(rbus_p) at=$tsamp
 meas tran vn5 find v(rbus_n) at=$tsamp
 

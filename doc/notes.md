@@ -848,6 +848,7 @@ as above; times are wall minutes with the other scratch runs of the same batch b
 | the sequencer's bridge edges 300 ps in place of 100 ps (impulse and supply, each beside a twin with 100 ps) | 28636 time points against 27562, 16.2 against 14.7 minutes; the supply run 10.8 against 9.7 minutes; a at 011 0.04 % off | no |
 | the sine bench's record from output 10, 8 or 6 in place of 12 (the first fix's run) | sfdr 60.76, 60.19 and 58.19 dB against 60.64 dB: two periods at most, 4 % of the run | no |
 | the bank's hold bench with a 20 ps step in place of 10 ps (tt, ss_cold, ff_hot) | tap shift 0.0345, 0.0314 and 0.0456 % against run C's 0.0359, 0.0286 and 0.0445 %: 10 % off at ss_cold | no |
+| the bank's hold bench against a 5 ps fixed step as its reference (tt, ss_cold, ff_hot; scratch copies of `signoff sim signoff/bank.toml hold` run folders, nine runs side by side, 2026-12-26): the 10 ps fixed step, a 50 ps and a 100 ps step limit with 10 ps at the breakpoints (`tran 10p 102n 0 100p`) | reference 0.03692, 0.03231 and 0.04248 %; 10 ps fixed 0.03691, 0.02999 and 0.04403 % (0.0, 7.2 and 3.6 % off); 50 ps 0.5, 8.5 and 8.1 % off; 100 ps 0.03717, 0.03275 and 0.04421 % (0.7, 1.4 and 4.1 % off); a run 577, 573 and 571 s at 5 ps, 51, 50 and 53 s at 100 ps. On a second extraction of the bank (`signoff sim`, three runs side by side) the 100 ps limit read 0.03572, 0.03136 and 0.04472 % in 47 s for all three, the 10 ps fixed step 0.03594, 0.02861 and 0.04455 % in 277 to 283 s a run | yes, the 100 ps limit |
 | the drivers bench's DC sweeps with three fixed gmin steps (`.options gminsteps=3`), bank configuration at ss_cold | every printed figure the same as run C's; 130 Newton iterations a sweep point against 175; in the clean-clone CI run of commit a3c0d21 (2026-12-25, 08:49) the bank's drivers runs took 3.4 to 4.2 minutes against run C's 3.1 to 12.6 | yes, on the bank's RC lines (benches/drivers_bank.sp) |
 | the same in the whole circuit's configuration (schematic driver, latch and lines) | the three fixed steps fail at every point of ss_cold and source stepping follows: 5.4 minutes alone (`signoff sim`) and about 6 minutes at the end of the same CI run, against 2.1 in run C, and about 7 in the driver fault's run after it, so that CI run took 75 minutes; the figures the same | no: benches/drivers.sp keeps dynamic gmin stepping |
 | the drivers bench's thresholds bisected from one operating point at the supply, one 1.2 V below and twelve halvings with both replicas on their own gate sources (14 solves in place of the 91 points of the coarse and fine DC sweeps); both configurations at tt, ss_cold and ff_hot, the old and the new deck side by side (`signoff sim`, 2026-12-26) | thresholds within 0.02 mV, every gap within 0.003 ps; whole circuit's configuration 47, 65 and 46 s against 65, 187 and 61 s (313 to 158 run-seconds), the bank's 148, 228 and 170 s against 230, 212 and 263 s (705 to 546) | yes |
