@@ -24,7 +24,7 @@ BANK_MAG   := build/layout/cavnul_bank.mag
 .PHONY: all netlists seq seqreset flow rtwindow layout sim tone test pytest signoff pending \
         crossings crossings-supply reference seqbench model-sweep clean
 
-all: netlists build/spice/cavnul_bank.spice seq layout
+all: netlists build/spice/cavnul_bank.spice build/stdcells/sky130_fd_sc_hd__buf_4.spice seq layout
 
 netlists: $(NETLISTS)
 
@@ -40,6 +40,17 @@ build/xschem/%.spice: xschem/%.sch
 build/spice/cavnul_bank.spice: spice/cavnul_bank.spice build/xschem/cavnul_sc8.spice
 	@mkdir -p $(@D)
 	cat $^ > $@
+
+# ---- the sequencer's port buffer, for the benches ----------------------------
+# The flow puts sky130_fd_sc_hd__buf_4 on every port (flow/config.mk); the
+# drivers bench feeds the latches through it. The subcircuit is copied from
+# the kit's netlist at build time, never committed.
+HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+build/stdcells/%.spice: $(HD_SPICE)
+	@mkdir -p $(@D)
+	awk '/^\.subckt $* /,/^\.ends/' $< > $@
+	@grep -q '^\.ends' $@ || { echo "no $* in $<"; rm -f $@; exit 1; }
 
 # ---- layout -----------------------------------------------------------------
 # Magic writes every cell into a fresh folder (it would read stale .mag files

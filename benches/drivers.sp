@@ -15,7 +15,7 @@ rsn   sn samp_n 10
 vrbp  rbus_p 0 {vcm}
 vrbn  rbus_n 0 {vcm}
 
-* ---- bridge ramps, 100 ps ----------------------------------------------------
+* ---- sequencer states, 100 ps ramps ----------------------------------------
 * Set and clear load the old state and let go at 0.2 ns (the latches' own
 * reset devices, in place of a first pclk edge and its pulse); pclk makes the
 * handover at 3.4 ns. The D inputs change at 1.4 ns, later by dskew ns on the
@@ -23,32 +23,66 @@ vrbn  rbus_n 0 {vcm}
 * release and of the edge at dskew = 1.
 .param tdn = {1.4n + dskew*1n}
 .param tup = {1.4n - dskew*1n}
-vck   pclk_in 0 pwl(0 0 3.4n 0 3.5n {vdd})
+vck   pclk_a 0 pwl(0 0 3.4n 0 3.5n {vdd})
 vup   up 0 pwl(0 0 {tup} 0 {tup+0.1n} {vdd})
 vdown down 0 pwl(0 {vdd} {tdn} {vdd} {tdn+0.1n} 0)
 vrs   rsin 0 pwl(0 {vdd} 2.4n {vdd} 2.5n 0)
 vset  set_n 0 pwl(0 0 0.2n 0 0.3n {vdd})
 vclr  clr 0 pwl(0 {vdd} 0.2n {vdd} 0.3n 0)
 
+* ---- the sequencer's port buffers -------------------------------------------
+* Every line into a latch leaves the routed sequencer through the flow's port
+* buffer (flow/config.mk) into the 20 fF of flow/constraint.sdc, 17 fF of it
+* wire: the latch writes x from its D line, so the buffer's impedance is in
+* the gap. One buffer a line; the kit's netlist of the cell has no junction
+* areas.
+.include ../build/stdcells/sky130_fd_sc_hd__buf_4.spice
+xb_pclk   pclk_a vss vss vdd vdd pclk_in   sky130_fd_sc_hd__buf_4
+xb_a_s1   down   vss vss vdd vdd a_s1_d    sky130_fd_sc_hd__buf_4
+xb_b_s2_8 down   vss vss vdd vdd b_s2_8_d  sky130_fd_sc_hd__buf_4
+xb_b_s2_4 down   vss vss vdd vdd b_s2_4_d  sky130_fd_sc_hd__buf_4
+xb_b_s2_2 down   vss vss vdd vdd b_s2_2_d  sky130_fd_sc_hd__buf_4
+xb_b_s2_1 down   vss vss vdd vdd b_s2_1_d  sky130_fd_sc_hd__buf_4
+xb_d_s3   down   vss vss vdd vdd d_s3_d    sky130_fd_sc_hd__buf_4
+xb_a_s2_8 up     vss vss vdd vdd a_s2_8_d  sky130_fd_sc_hd__buf_4
+xb_a_s2_4 up     vss vss vdd vdd a_s2_4_d  sky130_fd_sc_hd__buf_4
+xb_a_s2_2 up     vss vss vdd vdd a_s2_2_d  sky130_fd_sc_hd__buf_4
+xb_a_s2_1 up     vss vss vdd vdd a_s2_1_d  sky130_fd_sc_hd__buf_4
+xb_b_s3   up     vss vss vdd vdd b_s3_d    sky130_fd_sc_hd__buf_4
+xb_c_s1   up     vss vss vdd vdd c_s1_d    sky130_fd_sc_hd__buf_4
+cw_pclk   pclk_in  vss 17f
+cw_a_s1   a_s1_d   vss 17f
+cw_b_s2_8 b_s2_8_d vss 17f
+cw_b_s2_4 b_s2_4_d vss 17f
+cw_b_s2_2 b_s2_2_d vss 17f
+cw_b_s2_1 b_s2_1_d vss 17f
+cw_d_s3   d_s3_d   vss 17f
+cw_a_s2_8 a_s2_8_d vss 17f
+cw_a_s2_4 a_s2_4_d vss 17f
+cw_a_s2_2 a_s2_2_d vss 17f
+cw_a_s2_1 a_s2_1_d vss 17f
+cw_b_s3   b_s3_d   vss 17f
+cw_c_s1   c_s1_d   vss 17f
+
 * ---- pulse lines: generator, wire estimates and thirty latches --------------
 xpg vdd vss pclk_in ck ckb cavnul_pg
 cw_ck  ck  vss 80f
 cw_ckb ckb vss 80f
 * outgoing lines start set, incoming ones cleared
-xr_a_s1   vdd vss down ck ckb set_n vss a_s1_q   cavnul_rt
-xr_b_s2_8 vdd vss down ck ckb set_n vss b_s2_8_q cavnul_rt
-xr_b_s2_4 vdd vss down ck ckb set_n vss b_s2_4_q cavnul_rt
-xr_b_s2_2 vdd vss down ck ckb set_n vss b_s2_2_q cavnul_rt
-xr_b_s2_1 vdd vss down ck ckb set_n vss b_s2_1_q cavnul_rt
-xr_d_s3   vdd vss down ck ckb set_n vss d_s3_q   cavnul_rt
-xr_a_s2_8 vdd vss up   ck ckb vdd   clr a_s2_8_q cavnul_rt
-xr_a_s2_4 vdd vss up   ck ckb vdd   clr a_s2_4_q cavnul_rt
-xr_a_s2_2 vdd vss up   ck ckb vdd   clr a_s2_2_q cavnul_rt
-xr_a_s2_1 vdd vss up   ck ckb vdd   clr a_s2_1_q cavnul_rt
-xr_b_s3   vdd vss up   ck ckb vdd   clr b_s3_q   cavnul_rt
-xr_c_s1   vdd vss up   ck ckb vdd   clr c_s1_q   cavnul_rt
+xr_a_s1   vdd vss a_s1_d   ck ckb set_n vss a_s1_q   cavnul_rt
+xr_b_s2_8 vdd vss b_s2_8_d ck ckb set_n vss b_s2_8_q cavnul_rt
+xr_b_s2_4 vdd vss b_s2_4_d ck ckb set_n vss b_s2_4_q cavnul_rt
+xr_b_s2_2 vdd vss b_s2_2_d ck ckb set_n vss b_s2_2_q cavnul_rt
+xr_b_s2_1 vdd vss b_s2_1_d ck ckb set_n vss b_s2_1_q cavnul_rt
+xr_d_s3   vdd vss d_s3_d   ck ckb set_n vss d_s3_q   cavnul_rt
+xr_a_s2_8 vdd vss a_s2_8_d ck ckb vdd   clr a_s2_8_q cavnul_rt
+xr_a_s2_4 vdd vss a_s2_4_d ck ckb vdd   clr a_s2_4_q cavnul_rt
+xr_a_s2_2 vdd vss a_s2_2_d ck ckb vdd   clr a_s2_2_q cavnul_rt
+xr_a_s2_1 vdd vss a_s2_1_d ck ckb vdd   clr a_s2_1_q cavnul_rt
+xr_b_s3   vdd vss b_s3_d   ck ckb vdd   clr b_s3_q   cavnul_rt
+xr_c_s1   vdd vss c_s1_d   ck ckb vdd   clr c_s1_q   cavnul_rt
 * the other eighteen latches hold D low, cleared at the start, and only load
-* ck and ckb
+* ck and ckb; x and D stay low there, so their D lines carry no buffer
 xr_x0  vdd vss vss ck ckb vdd   clr x0  cavnul_rt
 xr_x1  vdd vss vss ck ckb vdd   clr x1  cavnul_rt
 xr_x2  vdd vss vss ck ckb vdd   clr x2  cavnul_rt
