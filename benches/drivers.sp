@@ -27,15 +27,15 @@ vck   pclk_a 0 pwl(0 0 3.4n 0 3.5n {vdd})
 vup   up 0 pwl(0 0 {tup} 0 {tup+0.1n} {vdd})
 vdown down 0 pwl(0 {vdd} {tdn} {vdd} {tdn+0.1n} 0)
 vrs   rsin 0 pwl(0 {vdd} 2.4n {vdd} 2.5n 0)
-vset  set_n 0 pwl(0 0 0.2n 0 0.3n {vdd})
-vclr  clr 0 pwl(0 {vdd} 0.2n {vdd} 0.3n 0)
+vset  set   0 pwl(0 {vdd} 0.2n {vdd} 0.3n 0)
+vclr  clr_n 0 pwl(0 0 0.2n 0 0.3n {vdd})
 
 * ---- the sequencer's port buffers -------------------------------------------
 * Every line into a latch leaves the routed sequencer through the flow's port
 * buffer (flow/config.mk) into the 20 fF of flow/constraint.sdc, 17 fF of it
-* wire: the latch writes x from its D line, so the buffer's impedance is in
-* the gap. One buffer a line; the kit's netlist of the cell has no junction
-* areas.
+* wire, so D and pclk have the source impedance and edges of the product. One
+* buffer a line. The whole circuit's configuration takes the kit's netlist of
+* the cell (no junction areas), the bank's its layout extracted by signoff.
 .include ../build/stdcells/sky130_fd_sc_hd__buf_4.spice
 xb_pclk   pclk_a vss vss vdd vdd pclk_in   sky130_fd_sc_hd__buf_4
 xb_a_s1   down   vss vss vdd vdd a_s1_d    sky130_fd_sc_hd__buf_4
@@ -69,38 +69,38 @@ xpg vdd vss pclk_in ck ckb cavnul_pg
 cw_ck  ck  vss 80f
 cw_ckb ckb vss 80f
 * outgoing lines start set, incoming ones cleared
-xr_a_s1   vdd vss a_s1_d   ck ckb set_n vss a_s1_q   cavnul_rt
-xr_b_s2_8 vdd vss b_s2_8_d ck ckb set_n vss b_s2_8_q cavnul_rt
-xr_b_s2_4 vdd vss b_s2_4_d ck ckb set_n vss b_s2_4_q cavnul_rt
-xr_b_s2_2 vdd vss b_s2_2_d ck ckb set_n vss b_s2_2_q cavnul_rt
-xr_b_s2_1 vdd vss b_s2_1_d ck ckb set_n vss b_s2_1_q cavnul_rt
-xr_d_s3   vdd vss d_s3_d   ck ckb set_n vss d_s3_q   cavnul_rt
-xr_a_s2_8 vdd vss a_s2_8_d ck ckb vdd   clr a_s2_8_q cavnul_rt
-xr_a_s2_4 vdd vss a_s2_4_d ck ckb vdd   clr a_s2_4_q cavnul_rt
-xr_a_s2_2 vdd vss a_s2_2_d ck ckb vdd   clr a_s2_2_q cavnul_rt
-xr_a_s2_1 vdd vss a_s2_1_d ck ckb vdd   clr a_s2_1_q cavnul_rt
-xr_b_s3   vdd vss b_s3_d   ck ckb vdd   clr b_s3_q   cavnul_rt
-xr_c_s1   vdd vss c_s1_d   ck ckb vdd   clr c_s1_q   cavnul_rt
+xr_a_s1   vdd vss a_s1_d   ck ckb set vdd   a_s1_q   cavnul_rt
+xr_b_s2_8 vdd vss b_s2_8_d ck ckb set vdd   b_s2_8_q cavnul_rt
+xr_b_s2_4 vdd vss b_s2_4_d ck ckb set vdd   b_s2_4_q cavnul_rt
+xr_b_s2_2 vdd vss b_s2_2_d ck ckb set vdd   b_s2_2_q cavnul_rt
+xr_b_s2_1 vdd vss b_s2_1_d ck ckb set vdd   b_s2_1_q cavnul_rt
+xr_d_s3   vdd vss d_s3_d   ck ckb set vdd   d_s3_q   cavnul_rt
+xr_a_s2_8 vdd vss a_s2_8_d ck ckb vss clr_n a_s2_8_q cavnul_rt
+xr_a_s2_4 vdd vss a_s2_4_d ck ckb vss clr_n a_s2_4_q cavnul_rt
+xr_a_s2_2 vdd vss a_s2_2_d ck ckb vss clr_n a_s2_2_q cavnul_rt
+xr_a_s2_1 vdd vss a_s2_1_d ck ckb vss clr_n a_s2_1_q cavnul_rt
+xr_b_s3   vdd vss b_s3_d   ck ckb vss clr_n b_s3_q   cavnul_rt
+xr_c_s1   vdd vss c_s1_d   ck ckb vss clr_n c_s1_q   cavnul_rt
 * the other eighteen latches hold D low, cleared at the start, and only load
 * ck and ckb; x and D stay low there, so their D lines carry no buffer
-xr_x0  vdd vss vss ck ckb vdd   clr x0  cavnul_rt
-xr_x1  vdd vss vss ck ckb vdd   clr x1  cavnul_rt
-xr_x2  vdd vss vss ck ckb vdd   clr x2  cavnul_rt
-xr_x3  vdd vss vss ck ckb vdd   clr x3  cavnul_rt
-xr_x4  vdd vss vss ck ckb vdd   clr x4  cavnul_rt
-xr_x5  vdd vss vss ck ckb vdd   clr x5  cavnul_rt
-xr_x6  vdd vss vss ck ckb vdd   clr x6  cavnul_rt
-xr_x7  vdd vss vss ck ckb vdd   clr x7  cavnul_rt
-xr_x8  vdd vss vss ck ckb vdd   clr x8  cavnul_rt
-xr_x9  vdd vss vss ck ckb vdd   clr x9  cavnul_rt
-xr_x10 vdd vss vss ck ckb vdd   clr x10 cavnul_rt
-xr_x11 vdd vss vss ck ckb vdd   clr x11 cavnul_rt
-xr_x12 vdd vss vss ck ckb vdd   clr x12 cavnul_rt
-xr_x13 vdd vss vss ck ckb vdd   clr x13 cavnul_rt
-xr_x14 vdd vss vss ck ckb vdd   clr x14 cavnul_rt
-xr_x15 vdd vss vss ck ckb vdd   clr x15 cavnul_rt
-xr_x16 vdd vss vss ck ckb vdd   clr x16 cavnul_rt
-xr_x17 vdd vss vss ck ckb vdd   clr x17 cavnul_rt
+xr_x0  vdd vss vss ck ckb vss clr_n x0  cavnul_rt
+xr_x1  vdd vss vss ck ckb vss clr_n x1  cavnul_rt
+xr_x2  vdd vss vss ck ckb vss clr_n x2  cavnul_rt
+xr_x3  vdd vss vss ck ckb vss clr_n x3  cavnul_rt
+xr_x4  vdd vss vss ck ckb vss clr_n x4  cavnul_rt
+xr_x5  vdd vss vss ck ckb vss clr_n x5  cavnul_rt
+xr_x6  vdd vss vss ck ckb vss clr_n x6  cavnul_rt
+xr_x7  vdd vss vss ck ckb vss clr_n x7  cavnul_rt
+xr_x8  vdd vss vss ck ckb vss clr_n x8  cavnul_rt
+xr_x9  vdd vss vss ck ckb vss clr_n x9  cavnul_rt
+xr_x10 vdd vss vss ck ckb vss clr_n x10 cavnul_rt
+xr_x11 vdd vss vss ck ckb vss clr_n x11 cavnul_rt
+xr_x12 vdd vss vss ck ckb vss clr_n x12 cavnul_rt
+xr_x13 vdd vss vss ck ckb vss clr_n x13 cavnul_rt
+xr_x14 vdd vss vss ck ckb vss clr_n x14 cavnul_rt
+xr_x15 vdd vss vss ck ckb vss clr_n x15 cavnul_rt
+xr_x16 vdd vss vss ck ckb vss clr_n x16 cavnul_rt
+xr_x17 vdd vss vss ck ckb vss clr_n x17 cavnul_rt
 
 * ---- drivers: six outgoing, six incoming, and the reset lines ----------------
 xd_a_s1   vdd vss a_s1_q   a_s1   cavnul_drv

@@ -30,36 +30,36 @@ vd dd 0 pwl(0 0 2.4n 0 2.5n {vdd} {tck+hold_fall-edge/2} {vdd} {tck+hold_fall+ed
 xpg vdd vss pclk_in ck ckb cavnul_pg
 cw_ck  ck  vss 80f
 cw_ckb ckb vss 80f
-xr_a vdd vss da ck ckb vdd vss qa cavnul_rt
-xr_b vdd vss db ck ckb vdd vss qb cavnul_rt
-xr_c vdd vss dc ck ckb vdd vss qc cavnul_rt
-xr_d vdd vss dd ck ckb vdd vss qd cavnul_rt
-xr_x0  vdd vss vss ck ckb vdd vss x0  cavnul_rt
-xr_x1  vdd vss vss ck ckb vdd vss x1  cavnul_rt
-xr_x2  vdd vss vss ck ckb vdd vss x2  cavnul_rt
-xr_x3  vdd vss vss ck ckb vdd vss x3  cavnul_rt
-xr_x4  vdd vss vss ck ckb vdd vss x4  cavnul_rt
-xr_x5  vdd vss vss ck ckb vdd vss x5  cavnul_rt
-xr_x6  vdd vss vss ck ckb vdd vss x6  cavnul_rt
-xr_x7  vdd vss vss ck ckb vdd vss x7  cavnul_rt
-xr_x8  vdd vss vss ck ckb vdd vss x8  cavnul_rt
-xr_x9  vdd vss vss ck ckb vdd vss x9  cavnul_rt
-xr_x10 vdd vss vss ck ckb vdd vss x10 cavnul_rt
-xr_x11 vdd vss vss ck ckb vdd vss x11 cavnul_rt
-xr_x12 vdd vss vss ck ckb vdd vss x12 cavnul_rt
-xr_x13 vdd vss vss ck ckb vdd vss x13 cavnul_rt
-xr_x14 vdd vss vss ck ckb vdd vss x14 cavnul_rt
-xr_x15 vdd vss vss ck ckb vdd vss x15 cavnul_rt
-xr_x16 vdd vss vss ck ckb vdd vss x16 cavnul_rt
-xr_x17 vdd vss vss ck ckb vdd vss x17 cavnul_rt
-xr_x18 vdd vss vss ck ckb vdd vss x18 cavnul_rt
-xr_x19 vdd vss vss ck ckb vdd vss x19 cavnul_rt
-xr_x20 vdd vss vss ck ckb vdd vss x20 cavnul_rt
-xr_x21 vdd vss vss ck ckb vdd vss x21 cavnul_rt
-xr_x22 vdd vss vss ck ckb vdd vss x22 cavnul_rt
-xr_x23 vdd vss vss ck ckb vdd vss x23 cavnul_rt
-xr_x24 vdd vss vss ck ckb vdd vss x24 cavnul_rt
-xr_x25 vdd vss vss ck ckb vdd vss x25 cavnul_rt
+xr_a vdd vss da ck ckb vss vdd qa cavnul_rt
+xr_b vdd vss db ck ckb vss vdd qb cavnul_rt
+xr_c vdd vss dc ck ckb vss vdd qc cavnul_rt
+xr_d vdd vss dd ck ckb vss vdd qd cavnul_rt
+xr_x0  vdd vss vss ck ckb vss vdd x0  cavnul_rt
+xr_x1  vdd vss vss ck ckb vss vdd x1  cavnul_rt
+xr_x2  vdd vss vss ck ckb vss vdd x2  cavnul_rt
+xr_x3  vdd vss vss ck ckb vss vdd x3  cavnul_rt
+xr_x4  vdd vss vss ck ckb vss vdd x4  cavnul_rt
+xr_x5  vdd vss vss ck ckb vss vdd x5  cavnul_rt
+xr_x6  vdd vss vss ck ckb vss vdd x6  cavnul_rt
+xr_x7  vdd vss vss ck ckb vss vdd x7  cavnul_rt
+xr_x8  vdd vss vss ck ckb vss vdd x8  cavnul_rt
+xr_x9  vdd vss vss ck ckb vss vdd x9  cavnul_rt
+xr_x10 vdd vss vss ck ckb vss vdd x10 cavnul_rt
+xr_x11 vdd vss vss ck ckb vss vdd x11 cavnul_rt
+xr_x12 vdd vss vss ck ckb vss vdd x12 cavnul_rt
+xr_x13 vdd vss vss ck ckb vss vdd x13 cavnul_rt
+xr_x14 vdd vss vss ck ckb vss vdd x14 cavnul_rt
+xr_x15 vdd vss vss ck ckb vss vdd x15 cavnul_rt
+xr_x16 vdd vss vss ck ckb vss vdd x16 cavnul_rt
+xr_x17 vdd vss vss ck ckb vss vdd x17 cavnul_rt
+xr_x18 vdd vss vss ck ckb vss vdd x18 cavnul_rt
+xr_x19 vdd vss vss ck ckb vss vdd x19 cavnul_rt
+xr_x20 vdd vss vss ck ckb vss vdd x20 cavnul_rt
+xr_x21 vdd vss vss ck ckb vss vdd x21 cavnul_rt
+xr_x22 vdd vss vss ck ckb vss vdd x22 cavnul_rt
+xr_x23 vdd vss vss ck ckb vss vdd x23 cavnul_rt
+xr_x24 vdd vss vss ck ckb vss vdd x24 cavnul_rt
+xr_x25 vdd vss vss ck ckb vss vdd x25 cavnul_rt
 
 .save v(vdd) v(pclk_in) v(ck) v(qa) v(qb) v(qc) v(qd)
 

@@ -57,13 +57,13 @@ set_multicycle_path -hold  -start 3 -from [get_clocks clk] -to $sampling
 
 # Setup and hold of the pulse generator and latch pair, counted from the
 # pclk pin, so the generator's delay is in them (benches/rtwindow.sp,
-# `make rtwindow`, schematic: setup -0.393, -0.266 and -0.205 ns, hold 1.263,
-# 0.991 and 0.814 ns at ss_cold, tt and ff_hot). The worst of each, widened
+# `make rtwindow`, schematic: setup -0.344, -0.242 and -0.207 ns, hold 1.444,
+# 1.146 and 0.947 ns at ss_cold, tt and ff_hot). The worst of each, widened
 # by about 40 ps for edges slower than the bench's 100 ps. D may arrive after
 # the pclk pin's edge, because the generator delays the latch's pulse, and
 # must stay while the pulse is open.
 set rt_setup_ns -0.16
-set rt_hold_ns   1.31
+set rt_hold_ns   1.49
 set_output_delay -clock pclk -max $rt_setup_ns $sampling
 set_output_delay -clock pclk -min [expr {-$rt_hold_ns}] $sampling
 

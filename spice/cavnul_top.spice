@@ -21,41 +21,41 @@ xbank4 vss samp_p samp_n rbus_p rbus_n vrst g_s1_4 g_s2_8_4 g_s2_4_4 g_s2_2_4 g_
 
 * ---- pclk pulse and retiming latches ----------------------------------------
 * One pulse generator opens all thirty latches after each pclk rise. In reset
-* the s1 latches are set (set_n from flop_clr_n) and the rest cleared (clr
-* from flop_set).
+* the s1 latches are set (set from flop_set) and the rest cleared (clr_n from
+* flop_clr_n).
 xpg     vdd vss pclk ck_l ckb_l cavnul_pg
 xd_set  vdd vss flop_set rst_l cavnul_drv
 xd_clr  vdd vss flop_clr_n rst_n_l cavnul_drv
-xr_s1_0 vdd vss s1_0 ck_l ckb_l rst_n_l vss q_s1_0 cavnul_rt
-xr_s2_8_0 vdd vss s2_8_0 ck_l ckb_l vdd rst_l q_s2_8_0 cavnul_rt
-xr_s2_4_0 vdd vss s2_4_0 ck_l ckb_l vdd rst_l q_s2_4_0 cavnul_rt
-xr_s2_2_0 vdd vss s2_2_0 ck_l ckb_l vdd rst_l q_s2_2_0 cavnul_rt
-xr_s2_1_0 vdd vss s2_1_0 ck_l ckb_l vdd rst_l q_s2_1_0 cavnul_rt
-xr_s3_0 vdd vss s3_0 ck_l ckb_l vdd rst_l q_s3_0 cavnul_rt
-xr_s1_1 vdd vss s1_1 ck_l ckb_l rst_n_l vss q_s1_1 cavnul_rt
-xr_s2_8_1 vdd vss s2_8_1 ck_l ckb_l vdd rst_l q_s2_8_1 cavnul_rt
-xr_s2_4_1 vdd vss s2_4_1 ck_l ckb_l vdd rst_l q_s2_4_1 cavnul_rt
-xr_s2_2_1 vdd vss s2_2_1 ck_l ckb_l vdd rst_l q_s2_2_1 cavnul_rt
-xr_s2_1_1 vdd vss s2_1_1 ck_l ckb_l vdd rst_l q_s2_1_1 cavnul_rt
-xr_s3_1 vdd vss s3_1 ck_l ckb_l vdd rst_l q_s3_1 cavnul_rt
-xr_s1_2 vdd vss s1_2 ck_l ckb_l rst_n_l vss q_s1_2 cavnul_rt
-xr_s2_8_2 vdd vss s2_8_2 ck_l ckb_l vdd rst_l q_s2_8_2 cavnul_rt
-xr_s2_4_2 vdd vss s2_4_2 ck_l ckb_l vdd rst_l q_s2_4_2 cavnul_rt
-xr_s2_2_2 vdd vss s2_2_2 ck_l ckb_l vdd rst_l q_s2_2_2 cavnul_rt
-xr_s2_1_2 vdd vss s2_1_2 ck_l ckb_l vdd rst_l q_s2_1_2 cavnul_rt
-xr_s3_2 vdd vss s3_2 ck_l ckb_l vdd rst_l q_s3_2 cavnul_rt
-xr_s1_3 vdd vss s1_3 ck_l ckb_l rst_n_l vss q_s1_3 cavnul_rt
-xr_s2_8_3 vdd vss s2_8_3 ck_l ckb_l vdd rst_l q_s2_8_3 cavnul_rt
-xr_s2_4_3 vdd vss s2_4_3 ck_l ckb_l vdd rst_l q_s2_4_3 cavnul_rt
-xr_s2_2_3 vdd vss s2_2_3 ck_l ckb_l vdd rst_l q_s2_2_3 cavnul_rt
-xr_s2_1_3 vdd vss s2_1_3 ck_l ckb_l vdd rst_l q_s2_1_3 cavnul_rt
-xr_s3_3 vdd vss s3_3 ck_l ckb_l vdd rst_l q_s3_3 cavnul_rt
-xr_s1_4 vdd vss s1_4 ck_l ckb_l rst_n_l vss q_s1_4 cavnul_rt
-xr_s2_8_4 vdd vss s2_8_4 ck_l ckb_l vdd rst_l q_s2_8_4 cavnul_rt
-xr_s2_4_4 vdd vss s2_4_4 ck_l ckb_l vdd rst_l q_s2_4_4 cavnul_rt
-xr_s2_2_4 vdd vss s2_2_4 ck_l ckb_l vdd rst_l q_s2_2_4 cavnul_rt
-xr_s2_1_4 vdd vss s2_1_4 ck_l ckb_l vdd rst_l q_s2_1_4 cavnul_rt
-xr_s3_4 vdd vss s3_4 ck_l ckb_l vdd rst_l q_s3_4 cavnul_rt
+xr_s1_0 vdd vss s1_0 ck_l ckb_l rst_l vdd q_s1_0 cavnul_rt
+xr_s2_8_0 vdd vss s2_8_0 ck_l ckb_l vss rst_n_l q_s2_8_0 cavnul_rt
+xr_s2_4_0 vdd vss s2_4_0 ck_l ckb_l vss rst_n_l q_s2_4_0 cavnul_rt
+xr_s2_2_0 vdd vss s2_2_0 ck_l ckb_l vss rst_n_l q_s2_2_0 cavnul_rt
+xr_s2_1_0 vdd vss s2_1_0 ck_l ckb_l vss rst_n_l q_s2_1_0 cavnul_rt
+xr_s3_0 vdd vss s3_0 ck_l ckb_l vss rst_n_l q_s3_0 cavnul_rt
+xr_s1_1 vdd vss s1_1 ck_l ckb_l rst_l vdd q_s1_1 cavnul_rt
+xr_s2_8_1 vdd vss s2_8_1 ck_l ckb_l vss rst_n_l q_s2_8_1 cavnul_rt
+xr_s2_4_1 vdd vss s2_4_1 ck_l ckb_l vss rst_n_l q_s2_4_1 cavnul_rt
+xr_s2_2_1 vdd vss s2_2_1 ck_l ckb_l vss rst_n_l q_s2_2_1 cavnul_rt
+xr_s2_1_1 vdd vss s2_1_1 ck_l ckb_l vss rst_n_l q_s2_1_1 cavnul_rt
+xr_s3_1 vdd vss s3_1 ck_l ckb_l vss rst_n_l q_s3_1 cavnul_rt
+xr_s1_2 vdd vss s1_2 ck_l ckb_l rst_l vdd q_s1_2 cavnul_rt
+xr_s2_8_2 vdd vss s2_8_2 ck_l ckb_l vss rst_n_l q_s2_8_2 cavnul_rt
+xr_s2_4_2 vdd vss s2_4_2 ck_l ckb_l vss rst_n_l q_s2_4_2 cavnul_rt
+xr_s2_2_2 vdd vss s2_2_2 ck_l ckb_l vss rst_n_l q_s2_2_2 cavnul_rt
+xr_s2_1_2 vdd vss s2_1_2 ck_l ckb_l vss rst_n_l q_s2_1_2 cavnul_rt
+xr_s3_2 vdd vss s3_2 ck_l ckb_l vss rst_n_l q_s3_2 cavnul_rt
+xr_s1_3 vdd vss s1_3 ck_l ckb_l rst_l vdd q_s1_3 cavnul_rt
+xr_s2_8_3 vdd vss s2_8_3 ck_l ckb_l vss rst_n_l q_s2_8_3 cavnul_rt
+xr_s2_4_3 vdd vss s2_4_3 ck_l ckb_l vss rst_n_l q_s2_4_3 cavnul_rt
+xr_s2_2_3 vdd vss s2_2_3 ck_l ckb_l vss rst_n_l q_s2_2_3 cavnul_rt
+xr_s2_1_3 vdd vss s2_1_3 ck_l ckb_l vss rst_n_l q_s2_1_3 cavnul_rt
+xr_s3_3 vdd vss s3_3 ck_l ckb_l vss rst_n_l q_s3_3 cavnul_rt
+xr_s1_4 vdd vss s1_4 ck_l ckb_l rst_l vdd q_s1_4 cavnul_rt
+xr_s2_8_4 vdd vss s2_8_4 ck_l ckb_l vss rst_n_l q_s2_8_4 cavnul_rt
+xr_s2_4_4 vdd vss s2_4_4 ck_l ckb_l vss rst_n_l q_s2_4_4 cavnul_rt
+xr_s2_2_4 vdd vss s2_2_4 ck_l ckb_l vss rst_n_l q_s2_2_4 cavnul_rt
+xr_s2_1_4 vdd vss s2_1_4 ck_l ckb_l vss rst_n_l q_s2_1_4 cavnul_rt
+xr_s3_4 vdd vss s3_4 ck_l ckb_l vss rst_n_l q_s3_4 cavnul_rt
 
 * ---- switch drivers, one a line --------------------------------------------
 xd_s1_0 vdd vss q_s1_0 g_s1_0 cavnul_drv

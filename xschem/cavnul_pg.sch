@@ -49,7 +49,7 @@ C {lab_pin.sym} 670 330 0 1 {name=lM7d lab=d2}
 C {lab_pin.sym} 630 300 0 0 {name=lM7g lab=d1}
 C {lab_pin.sym} 670 270 0 1 {name=lM7s lab=vdd}
 C {lab_pin.sym} 670 300 0 1 {name=lM7b lab=vdd}
-T {0.63 ns at ff_hot, 1.1 ns at ss_cold} 740 290 0 0 0.2 0.2 {}
+T {0.64 ns at ff_hot, 1.15 ns at ss_cold} 740 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 650 400 0 0 {name=M8 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 670 370 0 1 {name=lM8d lab=d2}
 C {lab_pin.sym} 630 400 0 0 {name=lM8g lab=d1}
@@ -76,7 +76,7 @@ C {lab_pin.sym} 1570 -70 0 1 {name=lM12d lab=ckb}
 C {lab_pin.sym} 1530 -100 0 0 {name=lM12g lab=d3}
 C {lab_pin.sym} 1570 -130 0 1 {name=lM12s lab=vdd}
 C {lab_pin.sym} 1570 -100 0 1 {name=lM12b lab=vdd}
-T {so the latches' gate P opens first} 1640 -110 0 0 0.2 0.2 {}
+T {so the latches' input PMOS opens first} 1640 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=M13 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 -30 0 1 {name=lM13d lab=ckb}
 C {lab_pin.sym} 1080 0 0 0 {name=lM13g lab=a2}
@@ -100,5 +100,5 @@ C {lab_pin.sym} 2020 30 0 1 {name=lM16s lab=vss}
 C {lab_pin.sym} 2020 0 0 1 {name=lM16b lab=vss}
 T {Pulse generator shared by the thirty retiming latches. ckb falls and ck rises one stage later
 when pclk rises; both return after the three slow inverters, so the latches are open for
-0.6 to 1.1 ns after each pclk edge and closed while pclk falls and D changes. Each line
+0.6 to 1.2 ns after each pclk edge and closed while pclk falls and D changes. Each line
 carries thirty gates and about 80 fF of wire.} 200 600 0 0 0.2 0.2 {}

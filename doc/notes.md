@@ -2,7 +2,7 @@
 
 Each design failure met while building the circuit, with its cause and its fix. Sections 1 to 4
 come from the first whole circuit and its schematic simulations; sections 5 to 7 from the retimed
-circuit, the drawn bank and the impulse measurement that followed; section 8 holds the crossings and section 9 the sequencer's reset test and flow; section 17 the retiming latch and section 18 the redrawn bank, section 19 the three-code impulse run, section 20 the crossings and the direct tone on the redrawn bank and section 21 the benches' operating point and the cost of the whole-circuit runs. Each figure names its source
+circuit, the drawn bank and the impulse measurement that followed; section 8 holds the crossings and section 9 the sequencer's reset test and flow; section 17 the retiming latch and section 18 the redrawn bank, section 19 the three-code impulse run, section 20 the crossings and the direct tone on the redrawn bank, section 21 the benches' operating point and the cost of the whole-circuit runs and section 22 the retiming latch fed by the sequencer's port buffers. Each figure names its source
 and corner.
 
 ## 1. Transconductor and bias
@@ -865,3 +865,72 @@ solution sooner, and at tt and ff_hot direct Newton converges as before. The cle
 of commit a3c0d21, with the fixed steps in both configurations, exited 0 after 75 minutes with
 both configurations SIGNOFF OPEN and every fault caught; its build was replaced by the next
 run's clone before its table was read, so only the times above were kept from it.
+
+## 22. Retiming latch fed by the sequencer's port buffers
+
+The drivers bench fed the latches' D inputs and pclk from ideal sources with 100 ps ramps. The
+routed sequencer drives every port through the flow's sky130_fd_sc_hd__buf_4 (flow/config.mk)
+into the 20 fF of flow/constraint.sdc. With one such buffer a line into 17 fF of wire the gap
+on the drawn latch and driver with the RC-extracted bank read 196.60 / 158.83 ps at ss_cold
+(samp_p / samp_n half, limit 150 ps), 103.59 / 80.23 at tt and 71.90 / 54.46 at ff_hot, against
+122.64 / 84.53, 76.75 / 53.54 and 57.66 / 40.32 with ideal D; on the schematic cells 144.79 /
+107.45 at ss_cold against 94.43 / 56.65 (`signoff sim`, both configurations, 2026-12-26).
+
+| failure | cause | fix |
+|---|---|---|
+| the gap at ss_cold passed 150 ps once the latches' D lines came from the port buffer | the transmission gate took x's charge from the D line: D sagged from 1.62 to 1.53 V while x rose, and the incoming q rose 442 ps after ck against 359 ps with ideal D, the outgoing q fell at 401 against 392 ps (scratch deck, drawn cells with the C-extracted bank, ss_cold) | a clocked-inverter input: D drives two gates alone and x is written from the latch's own supply; a clocked keeper, off while the pulse is open |
+| the first clocked-inverter latch had a keeper inverter on q; its outgoing x never flipped at ss_cold | the two series PMOS could not overcome the keeper's NMOS | the keeper's own clock devices (ck on its PMOS, ckb on its NMOS) turn it off with the edge that opens the write |
+| in the drivers bench's operating point an incoming latch could start set | its clear PMOS of 0.42 um met the keeper's NMOS of 1 um length | clear PMOS 0.84 um, keeper devices 0.42 / 0.15 um: set and clear flip the latch within 0.6 ns at every corner |
+
+The sizes were set with both configurations' drivers bench at tt, ss_cold and ff_hot (samp_p /
+samp_n half, ps; ckb leads ck by one stage, so the input PMOS stack opens first):
+
+| input P stack, N stack, output P / N (um) | schematic ss_cold | schematic ff_hot | drawn ss_cold | drawn ff_hot |
+|---|---|---|---|---|
+| 0.64, 1.5, 1.2 / 0.74 | 106.58 / 68.80 | 87.26 / 69.55 | 69.01 / 30.28 | 93.02 / 75.52 |
+| 0.84, 1.5, 1.2 / 0.74 | 206.15 / 168.69 | 113.89 / 96.12 | 201.13 / 163.19 | 125.11 / 107.77 |
+| 1.0, 2.0, 1.5 / 0.5 | 190.48 / 153.27 | 98.01 / 80.29 | 173.93 / 135.98 | 101.68 / 84.20 |
+| 0.84, 2.0, 1.5 / 0.5 | 140.43 / 103.01 | 81.67 / 63.89 | 107.97 / 69.85 | 82.05 / 64.90 |
+| 0.76, 2.0, 1.5 / 0.5 | 102.67 / 64.79 | 71.45 / 53.73 | 58.22 / 19.04 | 70.05 / 52.60 |
+| 0.84, 2.0, 1.8 / 0.42 | 97.64 / 59.56 | 65.31 / 47.50 | 52.29 / 13.36 | 63.39 / 45.85 |
+| 0.84, 2.5, 1.5 / 0.5 (kept) | 128.94 / 91.37 | 77.37 / 59.76 | 90.32 / 51.54 | 75.33 / 58.12 |
+
+The outgoing x rises through the two 0.84 um PMOS, so the gap at ss_cold follows their drive
+steeply: 10 % less width moved it by 37 ps on the schematic and 50 ps on the drawn cell. The
+drawn cell reads lower than its schematic at ss_cold because x carries 3.5 fF of wiring, which
+slows that rise more than the incoming fall. Two pulse generators that let ck lead ckb, one
+with ckb one inverter after ck and one with ck and ckb from matched drivers, gave overlaps of
+75 to 375 ps in scratch decks (schematic latch with estimated wiring on x) and were dropped.
+
+Runs of the kept circuit (`signoff sim`, 2026-12-26), gap samp_p / samp_n half, ps:
+
+| run | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| schematic cells, C-extracted bank (cavnul.toml) | 93.06 / 69.50 | 128.94 / 91.37 | 77.37 / 59.76 |
+| drawn cells, RC-extracted bank (bank.toml) | 80.39 / 56.91 | 90.32 / 51.54 | 75.33 / 58.12 |
+| drawn cells, ideal D and pclk (scratch copies of those run folders) | 80.7 / 57.6 | 90.0 / 51.4 | 76.2 / 58.9 |
+| drawn cells, D and pclk through sky130_fd_sc_hd__buf_2 (scratch, ss_cold) | | 91.0 / 52.3 | |
+
+The skewed pass reads within 0.5 ps of the aligned one. The crossings (schematic through
+`signoff sim` on a copy of signoff/crossings/cavnul_crossings.toml with two more corners; drawn
+through the same corners on the bank's configuration) read, schematic then drawn: ss, 1.62 V,
+-40 C, low RC 128.93 / 91.37 and 90.32 / 51.55; ff, 1.98 V, 125 C, high RC 77.36 / 59.76 and
+75.32 / 58.11; ff, 1.62 V, 125 C 120.33 / 94.71 and 115.96 / 90.41; ss, 1.98 V, -40 C 68.31 /
+47.10 and 48.36 / 26.89; ss, 1.62 V, 125 C 105.37 / 73.51 and 85.11 / 52.72; tt, 1.62 V, -40 C
+133.40 / 100.67 and 109.44 / 76.29.
+
+Eight fixed-seed mismatch samples at ss_cold on the drawn cells (`signoff sim signoff/bank.toml
+drivers --samples 8`, not a row) read 46.0, -3.8, -4.5, 2.3, -19.3, 10.6, -35.7 and 18.0 ps on
+the samp_n half (nominal 51.5). The same run on the former latch with ideal D (commit be3ed92)
+read 53.1, 4.8, -16.2, 15.7, 76.7, 17.2 and 45.5 ps for samples 1 to 3 and 5 to 8 (nominal 84.5; sample 4 had not finished after 35 minutes). Both
+overlap in some samples; the gap under mismatch (design review, finding R12) stays open.
+
+The retiming window moved with the heavier ck line: `make rtwindow` reads setup -343.8, -242.2
+and -207.0 ps and hold 1444.3, 1145.5 and 947.3 ps at ss_cold, tt and ff_hot, so
+flow/constraint.sdc holds D 1.49 ns after the pclk pin (1.31 before); the flow reads the same
+slacks as before (seq_setup 0.467 ns, seq_hold 0.064 ns). The startup bench's reset rows read 0
+at the three corners. The latch has 12 devices in place of 10; its drawn cell is 8.4 x 7.85 um
+(68.4 um2 as signoff measures it, 57.5 before). The startup deck at tt, old and new circuit
+side by side, took 263.8 s against 256.7 s (10084 circuit equations against 9694, 5729 time
+points against 5702): about 2.5 % more a whole-circuit run, paid for by the drivers bench's
+bisected thresholds and the bank's hold bench step limit (section 21).
