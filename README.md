@@ -4,7 +4,9 @@ CAVNUL is a hard IP block for the IF chain of an automotive sub-GHz receiver: a 
 differential, non-decimating charge-sampling FIR filter with the response
 H(z) = 1 + a z^-1 + z^-2, where a = 1 + k/8 is set by a 3-bit code k. It runs at
 fs = 50 MS/s in SKY130 from 1.62 to 1.98 V over -40 to 125 C, and its main figure is the depth
-of its null, which the code moves from fs/3 to 0.443 fs onto a wandering interferer.
+of its null, which the code moves from fs/3 to 0.443 fs onto a wandering interferer. The FIR is
+followed by the first-order memories of samp and the read bus (pole_pre and pole_post of the
+model, section 4), which move no null but lower the response away from DC.
 
 A PMOS-input folded-cascode transconductor with continuous-time common-mode feedback drives five
 interleaved banks. Each bank samples, samples, samples, reads and resets; its three units of
@@ -124,9 +126,10 @@ lines and the 10 read and reset lines come from the sequencer.
 Hold rst_n low for at least 1 us after vdd is up, so that vcm and vrst settle before the banks
 start. In reset the retiming latches are set to the reset state (every s1 and rs on) through their
 set and clear lines and pclk stays low; period 0 begins 32.5 ns after release, its state presented
-10 ns before its first pclk edge, so it samples with its own units and outputs are valid from the
-fifth read after release. A code change takes effect at the
-next period edge, and the three outputs after it mix the two codes.
+10 ns before its first pclk edge, so it samples with its own units. From the fifth read after
+release every read comes from units that sampled after release; the memories of samp and the
+read bus settle over the reads that follow. A code change takes effect at the next period edge,
+and the three outputs after it mix the two codes.
 
 ## 4. Real-number model
 

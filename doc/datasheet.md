@@ -11,6 +11,8 @@ sub-GHz receiver. Its response is
 
 where the 3-bit code k places a null at f0 = acos(-a/2) / (2 pi) fs, from fs/3 (code 000) to
 0.4434 fs (code 111), with its mirror from 0.557 fs to 2 fs/3. The sample rate fs is 50 MS/s.
+The FIR is followed by the first-order memories of samp and the read bus (pole_pre and
+pole_post, section 8), which move no null but lower the response away from DC.
 
 A PMOS-input folded-cascode transconductor (about 0.4 mS a side) with continuous-time
 common-mode feedback drives five interleaved switch-capacitor banks. In every period of 20 ns its
@@ -105,8 +107,9 @@ The output is sampled at strobe's falling edge, 5 ns before rd falls and 10 ns a
 Reset and start-up are as follows. Hold rst_n low for at least 1 us after vdd is up, so that vcm
 and vrst settle. In reset the latches are set to the reset state (every s1 and rs on) through their
 set and clear lines and pclk stays low. Period 0 begins 32.5 ns after rst_n rises, its state
-presented 10 ns before its first pclk edge, so it samples with its own units. Outputs are valid
-from the fifth read after release.
+presented 10 ns before its first pclk edge, so it samples with its own units. From the fifth read
+after release every read comes from units that sampled after release; the memories of samp and
+the read bus settle over the reads that follow.
 
 ## 6. Electrical characteristics
 
