@@ -237,3 +237,9 @@ Line loads, bus capacitance and vrst's couplings were not the cause. One whole-c
      - samp_rbus_coupling, pn_balance and x_coupling (pending, out of reach) rows in the bank's
        configuration; bank_a_budget, bank_outer_taps and bank_tap0 (pending, out of reach, with
        three attempts each in doc/attempts) on the impulse bench's per-code figures
+   * - R21
+     - latches' D fed by the port buffer: the gate drew x's charge from D; drawn gap 196.6 ps
+       at ss_cold
+     - high
+     - clocked-inverter latch input and clocked keeper: 51.5 to 128.9 ps
+     - drivers bench with buffered D and pclk (bbm_gap, bbm_gap_drawn)
