@@ -204,16 +204,17 @@ Line loads, bus capacitance and vrst's couplings were not the cause. One whole-c
      - high
      - a pulsed static retiming latch in place of the dynamic flop (measured on one run: 2 % of
        its time, not the third that its devices promised); three codes in one impulse run (26 %
-       less than three one-code runs at tt); the drivers bench's coarse-and-fine threshold
-       sweeps and shorter record (382 s against 696 s a run); no `at = {code}` on an impulse
+       less than three one-code runs at tt); the drivers bench's shorter record and thresholds
+       bisected from 14 operating points; the bank's hold bench's 100 ps step limit; no
+       `at = {code}` on an impulse
        row; the model's fault judged on a row of its block runs (model_blocks_a), run by the
        block runs alone (the `blocks` bench); KLU kept after `reset` in the drivers and hold
        benches and used in the lines bench; the benches started from the sequencer's reset
        state, the model bench's one-pulse record three periods shorter, and fixed gmin steps
        in the bank's drivers bench; minutes a bench from measured runs
      - the README's CI table, from the clean-clone CI run's own logs (section 6: the CI run of
-       commit 0847eae took 66.2 minutes, that of 378d07e, with the same benches, 73.5, both
-       over the 60 allowed); the levers' measurements in the design notes, sections 13, 17, 19 and 21
+       commit e92e0f1 took 66.8 minutes, over the 60 allowed); the levers' measurements in the
+       design notes, sections 13, 17, 19 and 21
    * - R8
      - shields beside some lines and not others make line loads unequal; s2 lines kept 20-27 fF
        to each other

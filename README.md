@@ -15,8 +15,9 @@ capacitance among three fresh units, and a read shares their charge onto the bus
 built from eighth-weight switch-capacitor cells, each with its own sampling, read and reset
 switch, so switch count, junctions and wiring scale with capacitance and every sampler has the
 same RC. Disabled eighths of the weight-a unit never sample and carry no weight. Each sampling
-line is retimed by its own static latch, opened by one pulse after each pclk rise (design notes,
-section 17), so every handover is made by one clock edge and
+line is retimed by its own static latch, opened by one pulse after each pclk rise; its D input
+drives only the gates of a clocked inverter, so the sequencer's port buffer does not reach the
+handover (design notes, sections 17 and 22). Every handover is made by one clock edge and
 the drivers' break-before-make gap alone separates the outgoing and incoming units. The bank is
 drawn in common centroid (layout/cavnul_bank.tcl) and simulated in the whole circuit from its
 extraction. The line driver and the retiming latch are drawn too (layout/cavnul_drv.tcl,
@@ -39,49 +40,41 @@ extraction, and the whole circuit keeps their schematics.
 doc/datasheet.md holds the table of every row of the specification with its limit, worst value,
 corner, source (model, schematic or extracted layout) and the run that made it, the typical
 curves, the model's parameters and the open rows. In short, from the clean-clone CI run of
-commit 1616e9c started on 2026-12-24 at 22:20 (run A of the datasheet, section 6 below), on the
+commit e92e0f1 started on 2026-12-26 at 08:04 (run E of the datasheet, section 6 below), on the
 whole circuit with the redrawn bank put back from its extraction (capacitance only) and every
-other block from its schematic:
+other block from its schematic, and for the handover gap also on the drawn driver and latch:
 
-| figure | value, run A | limit |
+| figure | value, run E | limit |
 |---|---|---|
-| null at code 000, three corners | 0.33300 to 0.33311 fs | 0.3233 to 0.3433 fs |
-| null at code 111, three corners | 0.44279 to 0.44301 fs | 0.4334 to 0.4534 fs |
-| null error at code 011, three corners | 0.00026 to 0.00043 fs | at most 0.01 fs |
-| attenuation at the designed null, tt, codes 000, 011, 111 | 69.20, 69.74, 75.14 dB | at least 40 dB |
-| the same, worst of three codes, three corners | 68.39 (ff_hot) to 70.51 dB | at least 40 dB |
-| the same, 8 mismatch samples at tt | 54.81 to 71.69 dB | at least 34 dB |
-| worst single bank phase, three corners | 67.50 dB | at least 40 dB (project) |
-| a at tt, codes 000, 011, 111 | -0.304, -0.240, -0.107 % | budget 0.1 %, missed |
-| supply rejection at 1 MHz, corners / mismatch | 88.97 to 91.65 dB / 55.76 dB at least | at least 40 dB |
-| supply rejection at 10 MHz, corners | 79.91 to 84.33 dB | at least 30 dB (stretch) |
-| SFDR, fs/16, 100 mVpp | 57.31 dB at least (ss_cold) | at least 44 dB |
-| power at tt | 1.531 mW | at most 9 mW |
+| null at code 000, three corners | 0.33300 to 0.33310 fs | 0.3233 to 0.3433 fs |
+| null at code 111, three corners | 0.44283 to 0.44306 fs | 0.4334 to 0.4534 fs |
+| null error at code 011, three corners | 0.00028 to 0.00043 fs | at most 0.01 fs |
+| attenuation at the designed null, tt, codes 000, 011, 111 | 68.65, 69.82, 74.45 dB | at least 40 dB |
+| the same, worst of three codes, three corners | 68.33 (ff_hot) to 70.03 dB | at least 40 dB |
+| the same, 8 mismatch samples at tt | 55.66 to 65.45 dB | at least 34 dB |
+| worst single bank phase, three corners | 67.25 dB | at least 40 dB (project) |
+| a at tt, codes 000, 011, 111 | -0.324, -0.237, -0.114 % | budget 0.1 %, missed |
+| supply rejection at 1 MHz, corners / mismatch | 88.90 to 91.60 dB / 55.62 dB at least | at least 40 dB |
+| supply rejection at 10 MHz, corners | 82.96 to 86.36 dB | at least 30 dB (stretch) |
+| SFDR, fs/16, 100 mVpp | 57.14 dB at least (ss_cold) | at least 44 dB |
+| power at tt | 1.557 mW | at most 9 mW |
 | readout settling to 0.01 % | 7.21 ns at most | at most 10 ns |
-| handover gap, schematic driver and latch | 29.7 to 94.4 ps (run D) | 0 to 150 ps |
-| handover gap, drawn driver and latch, RC-extracted lines | 40.3 to 122.6 ps (run D) | 0 to 150 ps |
-| model against transistors, null, all eight codes at tt | 0.00003 to 0.00085 fs | at most 0.005 fs |
+| handover gap, schematic driver and latch, D and pclk through the port buffers | 59.8 to 128.9 ps | 0 to 150 ps |
+| handover gap, drawn driver and latch, RC-extracted lines, the same sources | 51.5 to 90.3 ps | 0 to 150 ps |
+| model against transistors, null, all eight codes at tt | 0.00001 to 0.00023 fs | at most 0.005 fs |
 
-In run A the whole circuit's configuration ended SIGNOFF OPEN: every row met but the three rows
-of the drawn bank's budget for the null (a, the outer taps and tap 0), which stand in
-signoff/pending with three recorded attempts (doc/attempts) and their figures; its three faults
-were caught. The drawn bank's configuration ended SIGNOFF FAIL: besides its listed rows
-x_coupling (0.0727 % against 0.015 %, three recorded attempts) and bbm_gap_drawn (cavnul_pg not
-drawn), the item bbm_gap_drawn/schematic, the same gap of 155.63 ps on the pulse generator's
-schematic, had no row of its own in signoff/pending. It has one now; its figure and fault (bank_map_slip,
-caught by LVS) are as in run A. signoff/pending also holds two checks of the impulse bench against
-other measurements (three one-code runs and `make tone`, doc/notes.md sections 19 and 20). Run A
-took 66.2 minutes. Run B, the clean-clone CI run of commit 378d07e started on 2026-12-25 at 02:46,
-read every figure of the table above the same, and both configurations ended SIGNOFF OPEN with
-only the rows of signoff/pending failing and all four faults caught; it took 73.5 minutes. Run C,
-of commit 0847eae (the same benches), took 66.2 minutes, over the 60 allowed (section 6). Run D,
-the clean-clone CI run of commit 957f3af (2026-12-25, 10:05; the driver's output PMOS at 36 um,
-the benches started from the sequencer's reset state), ended with both configurations SIGNOFF
-OPEN on the rows of signoff/pending alone and all four faults caught; the two handover-gap lines
-of the table are its figures, and its other figures were not compared with run A's here.
+In run E both configurations ended SIGNOFF OPEN on the rows of signoff/pending alone: the whole
+circuit's on the three rows of the drawn bank's budget for the null (a, the outer taps and tap
+0), the drawn bank's on x_coupling (0.0727 % against 0.015 %) and on bbm_gap_drawn, met on the
+pulse generator's schematic until cavnul_pg is drawn; x_coupling and the three budget rows have
+three recorded attempts each (doc/attempts). All four planted faults were caught. signoff/pending also holds two
+checks of the impulse bench against other measurements (three one-code runs and `make tone`,
+doc/notes.md sections 19 and 20). Run E took 66.8 minutes, over the 60 allowed (section 6). The
+earlier runs A to D of the datasheet and the design notes are of the circuit before the latch's
+clocked-inverter input (design notes, section 22).
 
 The figure below shows the mean of the five phase responses at tt for the three codes of one
-three-code impulse run (run A, extracted bank), with the designed nulls dotted; doc/datasheet.md
+three-code impulse run (run E, extracted bank), with the designed nulls dotted; doc/datasheet.md
 has every code's curve.
 
 ![Impulse response at tt](doc/response_tt.png)
@@ -163,32 +156,32 @@ because the read lines put 2 to 4 mV of offset on the bus. The params file holds
 code and the design value at the other codes. The model then runs in Icarus on the impulse bench's
 five pulses (benches/model_pulses.sv), and benches/model_circuit.sp applies one pulse to the whole
 circuit. Both nulls are found as in the impulse bench (analysis/model_measures.py). At tt the
-block runs read the following, with the null of the whole circuit (run A, the clean-clone CI run of
-commit 1616e9c started 2026-12-24 22:20, section 6; extracted bank).
+block runs read the following, with the null of the whole circuit (run E, the clean-clone CI run of
+commit e92e0f1 started 2026-12-26 08:04, section 6; extracted bank).
 
 | code | a (blocks) | unit 3 / unit 1 | pole_pre | pole_post | gain | model null (fs) | circuit null (fs) | difference (fs) |
 |---|---|---|---|---|---|---|---|---|
-| 000 | 0.99997 | 0.9996 | 0.343 | 0.270 | 1.484 | 0.33333 | 0.33311 | 0.00022 |
-| 001 | 1.12471 | 0.9996 | 0.334 | 0.270 | 1.485 | 0.34505 | 0.34488 | 0.00017 |
-| 010 | 1.24964 | 0.9996 | 0.325 | 0.270 | 1.485 | 0.35741 | 0.35724 | 0.00017 |
-| 011 | 1.37435 | 0.9995 | 0.317 | 0.270 | 1.485 | 0.37057 | 0.37040 | 0.00018 |
-| 100 | 1.49927 | 0.9995 | 0.309 | 0.270 | 1.485 | 0.38489 | 0.38486 | 0.00003 |
-| 101 | 1.62395 | 0.9995 | 0.302 | 0.270 | 1.486 | 0.40080 | 0.40091 | 0.00010 |
-| 110 | 1.74889 | 0.9996 | 0.295 | 0.270 | 1.486 | 0.41939 | 0.41970 | 0.00031 |
-| 111 | 1.87354 | 0.9996 | 0.288 | 0.270 | 1.486 | 0.44310 | 0.44395 | 0.00085 |
+| 000 | 0.99998 | 0.9998 | 0.343 | 0.270 | 1.485 | 0.33333 | 0.33313 | 0.00020 |
+| 001 | 1.12470 | 0.9997 | 0.334 | 0.270 | 1.486 | 0.34505 | 0.34482 | 0.00023 |
+| 010 | 1.24945 | 0.9996 | 0.325 | 0.270 | 1.486 | 0.35739 | 0.35725 | 0.00014 |
+| 011 | 1.37411 | 0.9996 | 0.317 | 0.270 | 1.486 | 0.37055 | 0.37043 | 0.00012 |
+| 100 | 1.49900 | 0.9995 | 0.309 | 0.270 | 1.487 | 0.38485 | 0.38474 | 0.00011 |
+| 101 | 1.62363 | 0.9995 | 0.302 | 0.270 | 1.487 | 0.40076 | 0.40077 | 0.00001 |
+| 110 | 1.74851 | 0.9995 | 0.295 | 0.270 | 1.487 | 0.41933 | 0.41931 | 0.00002 |
+| 111 | 1.87309 | 0.9995 | 0.288 | 0.270 | 1.487 | 0.44300 | 0.44302 | 0.00002 |
 
-The block runs' a lies within 0.08 % of 1 + k/8 at every code (model_blocks_a reads -0.048 % at
-code 011), and the model's null within 0.00085 fs of the whole circuit's. The whole circuit's
-one-pulse run, from its null, reads a 0.24 % low at code 000, 0.17 % low at 011 and 0.12 % high
+The block runs' a lies within 0.11 % of 1 + k/8 at every code (model_blocks_a reads -0.065 % at
+code 011), and the model's null within 0.00023 fs of the whole circuit's. The whole circuit's
+one-pulse run, from its null, reads a 0.22 % low at code 000, 0.14 % low at 011 and 0.10 % low
 at 111: the held x nodes' coupling to samp (doc/notes.md section 18), which the block runs do not
 hold, moves the whole circuit's a by a few tenths of a percent. The one-pulse run's null at code
-011 (0.37040 fs) lies 0.00011 fs above the three-code impulse run's (0.37029 fs).
+011 (0.37043 fs) lies 0.00014 fs above the three-code impulse run's (0.37029 fs).
 The planted fault unit2_cell_dropped drops one s2_8 cell from each half of the bank in its SPICE
 and its layout script; LVS still matches, and it is judged on the row model_blocks_a (the block
 runs' error of a at code 011, tt, within 0.1 %), not on a whole-circuit impulse run. That row
 reads the `blocks` bench (benches/model.py --blocks): the model bench's block runs alone, without
 the model and the one-pulse whole circuit, which are five sixths of the model bench's time. In
-run A the patched copy read a 9.158 % low there, and the row missed as it should.
+run E the patched copy read a 9.156 % low there, and the row missed as it should.
 
 ## 5. Tools
 
@@ -208,48 +201,50 @@ The project needs these tools, which the machine image provides:
 
 ## 6. CI time
 
-The times below come from run D, the clean-clone CI run of commit 957f3af started on 2026-12-25
-at 10:05 (`.ci/run` with an empty HOME, 8 cores: the whole circuit's configuration with 8 workers,
+The times below come from run E, the clean-clone CI run of commit e92e0f1 started on 2026-12-26
+at 08:04 (`.ci/run` with an empty HOME, 8 cores: the whole circuit's configuration with 8 workers,
 the drawn bank's with 2 beside it and the measurement tests beside both), read from the files of
-each run folder (first to last file written). It took 86.7 minutes (5199 s) and exited 0,
-with both configurations SIGNOFF OPEN on the rows of signoff/pending and all four faults caught.
-The bank configuration's runs ended after 25.0 minutes, the whole circuit's benches after
-84.0 and its three faults after 86.6. The machine's counters read 670 CPU-minutes busy
-of the 693 that 8 cores give in that time. Run C, of commit 0847eae (2026-12-25, 04:40), took
-66.2 minutes and 514 CPU-minutes; run B, of commit 378d07e (02:46, the same benches as run C),
-73.5 minutes; the CI run of commit a3c0d21 (08:49), 75 minutes (below). The plan's figures
-(CAVNUL architecture, section "Verification cost and CI budget") are those of the drawn-bank
-circuit's CI before the three-code impulse bench, the pulsed latch and the one-record supply
-bench: 84 to 98 minutes, about 685 CPU-minutes.
+each run folder (first to last file written). It took 66.8 minutes (4008 s) and exited 0, with
+both configurations SIGNOFF OPEN on the rows of signoff/pending and all four faults caught. The
+bank configuration's runs ended after 11.4 minutes, the whole circuit's benches after 65.7 and
+its three faults after 66.8. The machine's CPU counters were not read in this run. Run D, of
+commit 957f3af (2026-12-25, 10:05), took 86.7 minutes and 670 CPU-minutes; run C, of commit
+0847eae (04:40), 66.2 minutes and 514 CPU-minutes. The plan's figures (CAVNUL architecture,
+section "Verification cost and CI budget") are those of the drawn-bank circuit's CI before the
+three-code impulse bench, the pulsed latch and the one-record supply bench: 84 to 98 minutes,
+about 685 CPU-minutes.
 
-| bench | runs | minutes a run, run D | run-minutes, run D | run C | run B | plan, before |
+| bench | runs | minutes a run, run E | run-minutes, run E | run D | run C | plan, before |
 |---|---|---|---|---|---|---|
-| impulse, three codes in one 2645 ns record | 3 corner + 8 mismatch | 27.2 to 39.8 | 394.3 | 288.2 | 324.1 | 33 runs, 380 |
-| supply, one record | 3 corner + 8 mismatch | 16.2 to 18.4 | 185.8 | 150.1 | 162.3 | 11 runs, 197 |
-| sine, 32 outputs | 3 | 9.3 to 10.4 | 29.6 | 23.6 | 27.4 |  |
-| model: block runs, Icarus, one-pulse whole circuit | 8 codes | 3.8 to 4.3 | 32.0 | 29.3 | 34.1 |  |
-| blocks: the model bench's block runs alone | 1 | 0.8 | 0.8 | 0.7 | 0.7 |  |
-| startup | 3 | 3.8 to 4.2 | 12.0 | 9.5 | 10.6 |  |
-| drivers, hold, cmfb, noise, sfcheck, seqcheck | 16 | 0.0 to 2.5 | 6.5 | 4.9 | 5.7 |  |
-| seqbench, seqreset, seqflow | 3 | 0.0 to 2.3 | 2.3 | 1.8 | 1.9 |  |
-| faults: driver stage (drivers bench, 3 corners), logic slip, unit-2 cell (blocks bench) | 5 | 0.0 to 2.5 | 5.0 | 4.3 | 3.9 |  |
-| bank configuration: hold | 3 | 8.3 to 10.1 | 27.5 | 21.1 | 24.5 |  |
-| bank configuration: drivers on the drawn driver, latch and RC lines | 3 | 4.9 to 5.9 | 16.3 | 19.9 | 22.3 |  |
-| bank configuration: lines; coupling; the fault | 3; 3; 1 | 0.0 to 1.2 | 3.8 | 3.3 | 2.9 |  |
-| measurement tests (pytest, beside the sign-off) | 1 | 10.8 | 10.8 | 9.3 | 9.3 | |
-| total | | | 726.7 | 566.0 | 629.7 | 685 |
+| impulse, three codes in one 2645 ns record | 3 corner + 8 mismatch | 23.7 to 28.9 | 290.7 | 394.3 | 288.2 | 33 runs, 380 |
+| supply, one record | 3 corner + 8 mismatch | 13.8 to 16.4 | 161.9 | 185.8 | 150.1 | 11 runs, 197 |
+| sine, 32 outputs | 3 | 7.8 to 8.4 | 24.3 | 29.6 | 23.6 |  |
+| model: block runs, Icarus, one-pulse whole circuit | 8 codes | 3.1 to 3.5 | 26.6 | 32.0 | 29.3 |  |
+| blocks: the model bench's block runs alone | 1 | 0.6 | 0.6 | 0.8 | 0.7 |  |
+| startup | 3 | 2.9 to 3.1 | 9.1 | 12.0 | 9.5 |  |
+| drivers, hold, cmfb, noise, sfcheck, seqcheck | 16 | 0.0 to 0.8 | 3.6 | 6.5 | 4.9 |  |
+| seqbench, seqreset, seqflow | 3 | 0.0 to 1.6 | 1.6 | 2.3 | 1.8 |  |
+| faults: driver stage (drivers bench, 3 corners), logic slip, unit-2 cell (blocks bench) | 5 | 0.0 to 0.6 | 2.2 | 5.0 | 4.3 |  |
+| bank configuration: hold | 3 | 0.9 to 1.2 | 3.1 | 27.5 | 21.1 |  |
+| bank configuration: drivers on the drawn driver, latch and RC lines | 3 | 2.8 to 5.8 | 13.7 | 16.3 | 19.9 |  |
+| bank configuration: lines; coupling; the fault | 3; 3; 1 | 0.0 to 1.5 | 3.9 | 3.8 | 3.3 |  |
+| measurement tests (pytest, beside the sign-off) | 1 | 8.5 | 8.5 | 10.8 | 9.3 | |
+| total | | | 549.8 | 726.7 | 566.0 | 685 |
 
-Run-minutes are each run's wall minutes; for the first 25.0 minutes 11 processes shared the 8
-cores, and 8 after. The CPU-minutes, 670, are more than twice 240, so CI needs the 8-core
-machine: on 2 cores the run could not finish within CI's 120 minutes. Run D is over the 60
-minutes allowed (30 aimed at) by 26.7 minutes. What costs most is the impulse bench (54 % of run
-D's run-minutes: eleven whole-circuit runs of 2645 ns), then the supply bench (26 %); the whole
+Run-minutes are each run's wall minutes; for the first 11.4 minutes 11 processes shared the 8
+cores, and 8 after. The run-minutes, 549.8, are more than twice 240, so CI needs the 8-core
+machine: on 2 cores the run could not finish within CI's 120 minutes. Run E is over the 60
+minutes allowed (30 aimed at) by 6.8 minutes. What costs most is the impulse bench (53 % of run
+E's run-minutes: eleven whole-circuit runs of 2645 ns), then the supply bench (29 %); the whole
 circuit's 36 runs set the end.
 
-Run D's whole-circuit runs took longer than run C's on nearly the same benches (the impulse runs up to 39.8
-minutes against 29.0; the bank configuration's hold runs 8.3 to 10.1 against 6.1
-to 8.2; the measurement tests 10.8 minutes against 9.3), as run B's had: the machine's speed under
-CI's load moved by up to a third between runs, more than any lever below saves. Why was not traced.
+Run E's whole-circuit runs took about as long as run C's and less than run D's: the machine's
+speed under CI's load moved by up to a third between runs (run D's impulse runs up to 39.8
+minutes, run C's up to 29.0, run E's up to 28.9), more than any lever below saves; why was not
+traced. The levers that run E adds are the drivers bench's bisected thresholds and the bank's
+hold bench's step limit (27.5 run-minutes in run D, 3.1 in run E). The retiming latch's clocked-inverter input, two devices more in each of the thirty
+latches, costs about 2.5 % of a whole-circuit run (design notes, section 22); the drivers bench's
+bisected thresholds and the hold bench's step limit pay for it.
 A whole-circuit run spends almost all its time in its transient: with signoff's start-up file,
 expanding the kit's transistor subcircuits takes about 5 s and the operating point 2.5 s; about
 212 time points a period (an impulse run at tt), nearly all within 1 ns of the sequencer's four
@@ -257,8 +252,11 @@ clock ticks, each costing a device evaluation of all 1,900 transistors.
 
 The savings kept, each measured on one run first: the three-code impulse run (26 % less than three
 one-code runs at tt, doc/notes.md section 19), the pulsed static latch in place of the dynamic flop
-(2 % of a run's time), the drivers bench's coarse-and-fine threshold sweeps and shorter record
-(382 s against 696 s a run, section 17), reltol 3e-4, a 1 ns step limit, the sawtooth clock, the
+(2 % of a run's time), the drivers bench's shorter record (section 17) and its thresholds bisected
+from 14 operating points in place of 91 DC sweep points (158 against 313 run-seconds for the three
+corners on the schematic cells, 546 against 705 on the drawn bank's; section 21), the bank's hold
+bench with a 100 ps step limit in place of a 10 ps fixed step (a sixth of a run's time, the figure
+as near a 5 ps reference; section 21), reltol 3e-4, a 1 ns step limit, the sawtooth clock, the
 simulators' heaps on huge pages, the sine bench's two-cycle record, KLU kept after `reset` and in
 the lines bench, the block runs as their own bench for the model's fault, the impulse fit's
 post-pole columns (section 13), the model bench's one-pulse record three periods shorter (19 %
@@ -272,8 +270,8 @@ nothing: a looser reltol (1e-3 saves 23 % and moved a by 0.05 to 0.13 %), device
 with the reset-state operating point: the circuit's own release transient is still in the fit),
 its tones fitted over fewer outputs than one 1 MHz cycle, the impulse bench's first pulse two
 periods earlier with three quiet periods after a code step (a moved by up to 0.033 %), a 2 ns
-step limit (no saving), the sequencer's bridge edges at 300 ps (10 % slower), and the bank's hold
-bench at a 20 ps step (the figure moved by 10 % at ss_cold; sections 13 and 21). No lever that
+step limit (no saving) and the sequencer's bridge edges at 300 ps (10 % slower) (sections 13 and
+21). No lever that
 keeps every row's corners, samples and accuracy is left in the benches; the whole-circuit runs'
 count is fixed by the rows, and their length by the impulse fit's unknowns, the supply tones'
 settling and the circuit's release transient.
