@@ -82,7 +82,7 @@ xr_a_s2_1 vdd vss a_s2_1_d ck ckb vss clr_n a_s2_1_q cavnul_rt
 xr_b_s3   vdd vss b_s3_d   ck ckb vss clr_n b_s3_q   cavnul_rt
 xr_c_s1   vdd vss c_s1_d   ck ckb vss clr_n c_s1_q   cavnul_rt
 * the other eighteen latches hold D low, cleared at the start, and only load
-* ck and ckb; x and D stay low there, so their D lines carry no buffer
+* ck and ckb; D and q stay low there, so their D lines carry no buffer
 xr_x0  vdd vss vss ck ckb vss clr_n x0  cavnul_rt
 xr_x1  vdd vss vss ck ckb vss clr_n x1  cavnul_rt
 xr_x2  vdd vss vss ck ckb vss clr_n x2  cavnul_rt
@@ -149,10 +149,9 @@ xrn drn grn sn vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.
 .options klu
 * At ss_cold (-40 C) direct Newton converges on none of the operating points
 * while a driver holds a bank's sampling line low; each then takes dynamic
-* gmin stepping. On the
-* drawn bank's RC-extracted lines benches/drivers_bank.sp takes three fixed
-* gmin steps instead; here, on the schematic cells, those fail and source
-* stepping follows, which is slower (doc/notes.md section 21).
+* gmin stepping. On the drawn bank's RC-extracted lines benches/drivers_bank.sp
+* takes three fixed gmin steps instead; here, on the schematic cells, those
+* fail and source stepping follows, which is slower (doc/notes.md section 21).
 
 .control
 set num_threads=1
