@@ -4,7 +4,8 @@ CAVNUL design review record
 The plan was reviewed before design by reviewers who had the requirements and the plan alone.
 A second review later checked three cases against the first whole circuit, a third read the
 changed plan (retiming, impulse method, layout, CI budget) with the specification, and a fourth
-measured the drawn-bank circuit and read the changed verification plan. Each row gives
+measured the drawn-bank circuit and read the changed verification plan; a fifth measured the
+whole circuit at specification and read the plan beyond it. Each row gives
 the failing case, its severity, the fix (or the reason for none) and the bench, test or run that
 covers it, or says that none does yet.
 
@@ -244,3 +245,49 @@ Line loads, bus capacitance and vrst's couplings were not the cause. One whole-c
      - high
      - clocked-inverter latch input and clocked keeper: 51.5 to 128.9 ps
      - drivers bench with buffered D and pclk (bbm_gap, bbm_gap_drawn)
+
+Review of the whole circuit at specification and of the plan beyond it
+-----------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 27 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason
+     - covered by
+   * - R10
+     - the direct tone reads the null shallower than the impulse fit (67.0, 67.5 and 69.3 dB
+       against 69.2, 69.7 and 75.1 dB at tt)
+     - high
+     - not traced yet; the datasheet quotes the fit and points to the tone's figures in the design
+       notes (section 20), both referred to the input charge a period
+     - `make tone` outside CI; listed in signoff/pending (impulse_tone_agreement)
+   * - R11
+     - an interferer at the null passes the transconductor whole; its headroom at ss, 1.62 V,
+       -40 C was unchecked
+     - high
+     - none yet: the sine bench prints min_headroom_v of the input tail, CMFB tails and
+       follower loads (0.071 V at ss_cold in run E), not of the cascodes, and no row holds it
+     - none yet
+   * - R12
+     - the handover gap is judged at three corners without mismatch
+     - high
+     - crossings run for every change of the driver or latch (design notes, sections 15, 20
+       and 22); 8 mismatch samples at ss_cold on the drawn cells overlap in some samples
+       (-35.7 to 46.0 ps, design notes section 22)
+     - no mismatch row yet; the crossings' figures in the design notes
+   * - R13
+     - vcm tracks the supply, and a filter against a supply tone would break start-up
+     - medium
+     - vcm left unfiltered; how much of a 1 MHz tone reaches vcm is not measured yet
+     - none yet
+   * - R14
+     - the accuracy rule was looser than the rows it guards, and the cost budget did not close
+     - high
+     - reltol 3e-4 and the step limits judged against `make reference` (reltol 1e-5); the
+       hold bench's step limit against a 5 ps reference (design notes, sections 13 and 21);
+       CI at 66.8 minutes, over its 60 (signoff/pending, ci_time)
+     - the comparison tables in the design notes; the README's CI table from run E

@@ -42,7 +42,9 @@ corner, source (model, schematic or extracted layout) and the run that made it, 
 curves, the model's parameters and the open rows. In short, from the clean-clone CI run of
 commit e92e0f1 started on 2026-12-26 at 08:04 (run E of the datasheet, section 6 below), on the
 whole circuit with the redrawn bank put back from its extraction (capacitance only) and every
-other block from its schematic, and for the handover gap also on the drawn driver and latch:
+other block from its schematic, and for the handover gap also on the drawn driver and latch.
+Null frequencies and attenuations are the impulse fit's, referred to the input charge a period
+(the direct tone, `make tone`, reads the null shallower: doc/notes.md section 20):
 
 | figure | value, run E | limit |
 |---|---|---|

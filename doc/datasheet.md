@@ -126,6 +126,10 @@ and with the drivers bench feeding the latches through the sequencer's port buff
 notes, section 22). Both configurations ended SIGNOFF OPEN on the rows in signoff/pending alone,
 and all four planted faults were caught. The crossings of the specification's ranges and the
 direct tone are in the design notes, sections 20 and 22 (the latter for the handover gap).
+Null frequencies and attenuations below are the impulse fit's, referred to the input charge a
+period; the direct tone at the null (`make tone`, design notes section 20), referred the same
+way, reads 67.0 to 69.3 dB at tt where the fit read 69.2 to 75.1 dB on the same redrawn bank
+(runs of commit 1616e9c).
 
 | row | limit | worst value | where | source, run |
 |---|---|---|---|---|
